@@ -1,0 +1,22 @@
+* csa: the charge-sensitive amplifier that shapes in itself (architecture: the technique).
+* Telescopic cascoded common source: NMOS input, NMOS cascode, PMOS cascode, PMOS current-source load,
+* and CL to ground at the output. With the feedback network from out to in, the loop's own pole
+* tau_r = CL*Ct/(gm*Cf) and the feedback's tau_f = Rf*Cf make the CR-RC response (R4).
+* Ports: VDD VSS in out vbp vcasp vcasn (bias voltages from the bias block).
+.subckt csa VDD VSS in out vbp vcasp vcasn
+* Input: 20 copies of the bias block's reference NMOS unit (w=7 l=1) as 20 fingers, run at 20x the
+* reference current (100 uA) so it sits at the reference's current density: gm = 20*gm_ref ~ 20*ln(K)/Rb
+* tracks 1/Rb, hence 1/Rf (the technique). W*L = 140 um^2 balances 1/f against white noise for
+* Ct ~ 1.6 pF with the kit's flicker parameters (R5); moderate inversion (IC ~ 1.5) for gm/I ~ 18.
+xmin n1 in VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
+* NMOS cascode: short L for low Cgs at the output, W=40 so its V_GS stays near the input's at 100 uA.
+xmcn out vcasn n1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
+* PMOS cascode: short L, wide enough that its V_SG leaves the output room to swing to VDD - 0.45 V.
+xmcp out vcasp n2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
+* Load: 20 copies of the bias block's PMOS unit (w=4 l=2) on vbp, 100 uA. Long L and strong inversion
+* (low gm/I) keep its current noise, which adds directly at the input, well below the input device's.
+xmld n2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1
+* CL: the loop's dominant pole; a large MIM (area-dominated, +-12% over cap corners) so that the ratio
+* CL/Cf tracks with the feedback's large bridge MIMs (R8).
+xcl out VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+.ends csa

@@ -1,0 +1,15 @@
+* wireloads: estimated wire loads on the blocks' ports (routing over substrate at ~0.05..0.1 fF/um for the
+* lengths the floor plan implies). Kept out of the leaf cells so that a drawn block's extraction replaces
+* them; the channel top level and the loop bench place this one subcircuit.
+* The input node is kept short (bump pad to CSA gate, ~150 um); the output runs to the feedback row and
+* the discriminator (~200 um); bias lines cross the pixel (~300 um).
+.subckt wireloads in out vbp vcasp vcasn vbd hit sel_lo VSS
+cw_in in VSS 15f
+cw_out out VSS 20f
+cw_vbp vbp VSS 20f
+cw_vcasp vcasp VSS 20f
+cw_vcasn vcasn VSS 20f
+cw_vbd vbd VSS 20f
+cw_hit hit VSS 5f
+cw_sel sel_lo VSS 5f
+.ends wireloads

@@ -1,0 +1,275 @@
+"""Tests of benches/measure.py: signals with known answers, worst picks in both orders, garbled inputs."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+from measure import Unmeasurable  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+MEASURE = os.path.join(HERE, "..", "benches", "measure.py")
+
+
+def crrc(t, t0, tau, height, base=0.5):
+    """base + height * (x e^(1-x)) with x = (t - t0)/tau: peaks at t0 + tau with the given height."""
+    x = np.clip((t - t0) / tau, 0, None)
+    return base + height * x * np.exp(1 - x)
+
+
+def test_pulse_known_crrc():
+    t = np.linspace(0, 6e-6, 6001)
+    v = crrc(t, 2e-6, 180e-9, 0.12)
+    gain, peaking, undershoot = measure.pulse(t, v, 2e-6, 2e-15)
+    assert gain == pytest.approx(60.0, rel=1e-3)          # 0.12 V / 2 fC
+    assert peaking == pytest.approx(180.0, abs=0.5)        # ns
+    assert undershoot == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_charge_scales_gain_and_start_time_moves_peaking():
+    t = np.linspace(0, 7e-6, 7001)
+    v = crrc(t, 2e-6, 180e-9, 0.12)
+    assert measure.pulse(t, v, 2e-6, 4e-15)[0] == pytest.approx(30.0, rel=1e-3)
+    # A start taken 100 ns late reads 100 ns less: the peaking time runs from the pulse's start.
+    assert measure.pulse(t, v, 2.1e-6, 2e-15)[1] == pytest.approx(80.0, abs=0.5)
+
+
+def test_pulse_undershoot_known():
+    t = np.linspace(0, 6e-6, 6001)
+    v = crrc(t, 2e-6, 180e-9, 0.1) - 0.01 * np.exp(-((t - 5.5e-6) / 200e-9) ** 2)
+    assert measure.pulse(t, v, 2e-6, 1e-15)[2] == pytest.approx(10.0, rel=0.01)
+
+
+def test_pulse_negative_going_output_fails():
+    t = np.linspace(0, 6e-6, 6001)
+    v = 1.0 - (crrc(t, 2e-6, 180e-9, 0.1) - 0.5)
+    with pytest.raises(Unmeasurable):
+        measure.pulse(t, v, 2e-6, 1e-15)
+
+
+def test_pulse_short_record_fails():
+    t = np.linspace(0, 2.5e-6, 100)
+    with pytest.raises(Unmeasurable):
+        measure.pulse(t, crrc(t, 2e-6, 180e-9, 0.1), 2e-6, 1e-15)
+
+
+def test_inl_straight_line_is_zero_and_known_bow():
+    q = [0.5, 1, 2, 4, 6, 8]
+    assert measure.inl(q, [0.06 * x + 0.001 for x in q]) == pytest.approx(0, abs=1e-9)
+    heights = [0.06 * x for x in q]
+    heights[3] += 0.0048                                  # 1% of 0.48 V at 8 fC, before the fit shares it out
+    got = measure.inl(q, heights)
+    slope, offset = np.polyfit(q, heights, 1)
+    expected = max(abs(h - (slope * x + offset)) for x, h in zip(q, heights)) / (slope * 8 + offset) * 100
+    assert got == pytest.approx(expected, rel=1e-9)
+    assert 0.5 < got < 1.0
+
+
+def test_inl_worst_in_either_order():
+    q = [0.5, 1, 2, 4, 6, 8]
+    heights = [0.06 * x for x in q]
+    heights[1] += 0.002
+    heights[4] -= 0.004
+    forward = measure.inl(q, heights)
+    backward = measure.inl(q[::-1], heights[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_inl_needs_points():
+    with pytest.raises(Unmeasurable):
+        measure.inl([1, 2], [0.1, 0.2])
+    with pytest.raises(Unmeasurable):
+        measure.inl([1, 2, 4], [0.3, 0.2, 0.1])
+
+
+def test_enc_white_noise_known():
+    f = np.linspace(100, 1e9, 100001)
+    density = np.full_like(f, 1e-8)                       # 10 nV/rtHz over ~1 GHz: 316 uV rms
+    rms = 1e-8 * math.sqrt(1e9 - 100)
+    expected = rms / (60e-3 / 1e-15) / 1.602176634e-19
+    assert measure.enc(f, density, 60.0) == pytest.approx(expected, rel=1e-6)
+    assert measure.enc(f, density, 30.0) == pytest.approx(2 * expected, rel=1e-6)
+
+
+def test_enc_garbled_fails():
+    with pytest.raises(Unmeasurable):
+        measure.enc([1e3, 1e2], [1e-8, 1e-8], 60)
+    with pytest.raises(Unmeasurable):
+        measure.enc([1e2, 1e3], [1e-8, 1e-8], 0)
+
+
+def test_contributors_group_totals_not_parts():
+    f = np.array([1e2, 1e3, 1e4])
+    table = {
+        "frequency": f,
+        "onoise_spectrum": np.full(3, math.sqrt(1.0)),
+        "onoise.m.xch.xcsa.xmin.msky130_fd_pr__nfet_01v8": np.full(3, math.sqrt(0.7)),
+        "onoise.m.xch.xcsa.xmin.msky130_fd_pr__nfet_01v8.1overf": np.full(3, math.sqrt(0.5)),
+        "onoise_r.xch.xfb.xr1.x0.rrbody_2": np.full(3, math.sqrt(0.2)),
+        "onoise_r.xch.xfb.xr1.x0.rrbody_2_thermal": np.full(3, math.sqrt(0.2)),
+        "onoise_d.xdet.dleak": np.full(3, math.sqrt(0.1)),
+    }
+    devices, blocks = measure.contributors(table)
+    assert devices["xcsa.xmin"] == pytest.approx(0.7)
+    assert devices["xfb.xr1"] == pytest.approx(0.2)
+    assert devices["xdet.dleak"] == pytest.approx(0.1)
+    assert list(blocks) == ["xcsa", "xfb", "xdet"]
+
+
+def test_loop_gain_middlebrook_known():
+    f = np.logspace(2, 9, 200)
+    s = 2j * np.pi * f
+    gain = 1e4 / (1 + s / (2 * np.pi * 1e3))              # the driver's open-circuit gain G
+    z_a, z_b = 1e5 / (1 + s * 1e5 * 1e-12), 1e6 + 0 * s    # driver output and load impedances
+    truth = gain * z_b / (z_a + z_b)
+    tv = gain + z_a / z_b
+    ti = (1 + gain) * z_b / z_a
+    assert np.allclose(measure.loop_gain(tv, ti), truth, rtol=1e-9)
+
+
+def test_phase_margin_two_poles_known():
+    f = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * f
+    p1, p2, a0 = 2 * np.pi * 1e3, 2 * np.pi * 10e6, 1e4
+    t = a0 / ((1 + s / p1) * (1 + s / p2))
+    # The exact crossing: |T(w)| = 1, solved on a fine grid.
+    w = np.logspace(6, 9, 2_000_001) * 2 * np.pi
+    mag = a0 / np.sqrt((1 + (w / p1) ** 2) * (1 + (w / p2) ** 2))
+    wc = w[np.argmin(abs(mag - 1))]
+    pm_true = 180 - math.degrees(math.atan(wc / p1) + math.atan(wc / p2))
+    pm, ugf = measure.phase_margin(f, t)
+    assert pm == pytest.approx(pm_true, abs=0.2)
+    assert ugf == pytest.approx(wc / 2 / np.pi, rel=0.01)
+    # The other sign (positive feedback at DC) is refused rather than read as a margin.
+    with pytest.raises(Unmeasurable):
+        measure.phase_margin(f, -t)
+
+
+def test_phase_margin_no_crossing_fails():
+    f = np.logspace(2, 4, 50)
+    with pytest.raises(Unmeasurable):
+        measure.phase_margin(f, 1e4 / (1 + 2j * np.pi * f / 1e9))
+
+
+def test_mean_power_known():
+    t = np.linspace(0, 10e-6, 1001)
+    v = np.full_like(t, 1.8)
+    i = np.where(t < 5e-6, 1e-3, 100e-6)
+    watts, amperes = measure.mean_power(t, v, i, 5e-6, 10e-6)
+    assert amperes == pytest.approx(100e-6, rel=0.01)
+    assert watts == pytest.approx(0.18e-3, rel=0.01)
+    with pytest.raises(Unmeasurable):
+        measure.mean_power(t, v, i, 5e-6, 20e-6)
+
+
+def test_read_table_missing_and_garbled(tmp_path):
+    with pytest.raises(Unmeasurable):
+        measure.read_table(str(tmp_path / "none.dat"))
+    bad = tmp_path / "bad.dat"
+    bad.write_text("time v(out)\n0 0.5\n1e-9 nan\n")
+    with pytest.raises(Unmeasurable):
+        measure.read_table(str(bad))
+    short = tmp_path / "short.dat"
+    short.write_text("time v(out)\n0 0.5\n1e-9\n")
+    with pytest.raises(Unmeasurable):
+        measure.read_table(str(short))
+
+
+def test_read_pairs_garbled(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("t0 = 2e-6\ncharge = \n")
+    with pytest.raises(Unmeasurable):
+        measure.read_pairs(str(bad))
+
+
+def test_command_fails_on_missing_data(tmp_path):
+    done = subprocess.run([sys.executable, MEASURE, "pulse"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "Error:" in done.stdout
+    assert "gain_mv_fc" not in done.stdout
+
+
+def test_command_pulse_end_to_end(tmp_path):
+    t = np.linspace(0, 6e-6, 3001)
+    with open(tmp_path / "pulse.dat", "w") as stream:
+        stream.write(" time v(out)\n")
+        for x, y in zip(t, crrc(t, 2e-6, 150e-9, 0.09)):
+            stream.write(f" {x:.8e} {y:.8e}\n")
+    (tmp_path / "pulse.txt").write_text("t0 = 2e-6\ncharge = 2e-15\n")
+    done = subprocess.run([sys.executable, MEASURE, "pulse"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True, check=True)
+    values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(values["gain_mv_fc"]) == pytest.approx(45.0, rel=2e-3)
+    assert float(values["peaking_ns"]) == pytest.approx(150.0, abs=1)
+
+
+def test_miscounts_known_and_unfinished():
+    t = np.linspace(0, 80e-6, 8001)
+    count = np.where(t < 26e-6, 0, np.where(t < 49e-6, 3, 4))
+    done = np.where((t > 24e-6) & (t < 26e-6) | (t > 48e-6) & (t < 50e-6), 1, 0)
+    total, read = measure.miscounts(t, count, done, [(25.3e-6, 0), (49.5e-6, 4)], 4)
+    assert (total, read) == (0, [0, 4])
+    total, read = measure.miscounts(t, count, done, [(25.3e-6, 1), (49.5e-6, 4)], 4)
+    assert total == 1
+    # Unequal misses in both orders give the same sum.
+    assert measure.miscounts(t, count, done, [(49.5e-6, 2), (25.3e-6, 1)], 4)[0] == 3
+    assert measure.miscounts(t, count, done, [(25.3e-6, 1), (49.5e-6, 2)], 4)[0] == 3
+    # Not done at the check time: every injection of the case is a miss.
+    assert measure.miscounts(t, count, done, [(30e-6, 3)], 4)[0] == 4
+
+
+def test_miscounts_garbled_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(Unmeasurable):
+        measure.miscounts(t, np.full_like(t, 1.5), np.ones_like(t), [(5e-6, 1)], 4)
+    with pytest.raises(Unmeasurable):
+        measure.miscounts(t, np.ones_like(t), np.ones_like(t), [(20e-6, 1)], 4)
+
+
+def _injections(heights):
+    t = np.linspace(0, 40e-6, 40001)
+    sel = np.zeros_like(t)
+    out = np.full_like(t, 0.5)
+    for edge, height in zip([5e-6, 15e-6, 25e-6], heights):
+        sel[(t >= edge) & (t < edge + 1e-6)] = 1.8
+        out += crrc(t, edge, 180e-9, height, base=0) * (t < edge + 5e-6)
+    return t, out, sel
+
+
+def test_peak_spread_known_in_both_orders():
+    assert measure.peak_spread(*_injections([0.10, 0.102, 0.097]), 0, 40e-6) == pytest.approx(3.0, rel=0.02)
+    assert measure.peak_spread(*_injections([0.10, 0.097, 0.102]), 0, 40e-6) == pytest.approx(3.0, rel=0.02)
+    assert measure.peak_spread(*_injections([0.10, 0.10, 0.10]), 0, 40e-6) == pytest.approx(0.0, abs=0.05)
+    with pytest.raises(Unmeasurable):
+        measure.peak_spread(*_injections([0.10, 0.10, 0.10]), 0, 10e-6)
+
+
+def test_fired_both_ways_and_garbled():
+    t = np.linspace(0, 10e-6, 1001)
+    hit = np.where((t > 8.1e-6) & (t < 8.4e-6), 1.8, 0.0)
+    assert measure.fired(t, hit, 7.9e-6, 10e-6, 1.8) is True
+    assert measure.fired(t, hit, 1.9e-6, 4e-6, 1.8) is False
+    # A logic level of 3.3 V puts the decision at 1.65 V: a 1.8 V pulse still fires, a 1.2 V one does not.
+    assert measure.fired(t, hit * (1.2 / 1.8), 7.9e-6, 10e-6, 3.3) is False
+    with pytest.raises(Unmeasurable):
+        measure.fired(t, np.full_like(t, 1.8), 7.9e-6, 10e-6, 1.8)
+    with pytest.raises(Unmeasurable):
+        measure.fired(t, hit, 20e-6, 30e-6, 1.8)
+
+
+def test_nodeset_generator_keeps_channel_nodes_and_refuses_garbage():
+    sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+    import nodeset
+    log = ("Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n"
+           "vdd 1.8\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\nvvdd#branch -1e-4\n")
+    assert nodeset.nodesets(log) == [".nodeset v(xch.xbias.n1)=0.635636", ".nodeset v(out)=0.65"]
+    with pytest.raises(SystemExit):
+        nodeset.nodesets("no table here")
+    with pytest.raises(SystemExit):
+        nodeset.nodesets("Initial Transient Solution\nvdd 1.8\n")
