@@ -31,7 +31,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 channel: rtl
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
+	@cat build/signoff/channel.sim.channel/spec/channel/tt/post.log
 
 test: rtl unit
 	$(SIGNOFF) run $(CONFIG)

@@ -9,6 +9,8 @@ inject: gain through the test-charge injector at 2 fC against gain from a 2 fC c
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
+* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
+.include nodeset.spice
 vvdd vdd 0 {vdd}
 xch vdd 0 in out hit vth vhi vlo sel_lo channel
 xdet in 0 detector

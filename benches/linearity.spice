@@ -6,6 +6,8 @@ linearity: peak output against charge from 0.5 to 8 fC, against the least-square
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
+* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
+.include nodeset.spice
 vvdd vdd 0 {vdd}
 xch vdd 0 in out hit vth vhi vlo sel_lo channel
 xdet in 0 detector

@@ -13,6 +13,8 @@ loop: phase margin of the CSA's feedback loop with the 1 pF detector, broken at 
 .include ../cells/wireloads.spice
 .include detector.spice
 .include fixture.spice
+* A starting point for the operating point (benches/nodeset.py --blocks; docs/failures.md).
+.include nodeset_blocks.spice
 vvdd vdd 0 {vdd}
 xbias vdd 0 vbp vcasp vcasn vbd bias
 xcsa vdd 0 in a vbp vcasp vcasn csa

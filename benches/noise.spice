@@ -7,6 +7,8 @@ noise: equivalent noise charge at 1 pF and 1 nA from .noise at the CSA output
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
+* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
+.include nodeset.spice
 vvdd vdd 0 {vdd}
 xch vdd 0 in out hit vth vhi vlo sel_lo channel
 xdet in 0 detector

@@ -5,6 +5,8 @@ power: idle supply power of the whole channel, from a transient
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
+* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
+.include nodeset.spice
 vvdd vdd 0 {vdd}
 xch vdd 0 in out hit vth vhi vlo sel_lo channel
 xdet in 0 detector
