@@ -6,8 +6,9 @@
 .subckt csa VDD VSS in out vbp vcasp vcasn
 * Input: 20 copies of the bias block's reference NMOS unit (w=7 l=1) as 20 fingers, run at 20x the
 * reference current (100 uA) so it sits at the reference's current density: gm = 20*gm_ref ~ 20*ln(K)/Rb
-* tracks 1/Rb, hence 1/Rf (the technique). W*L = 140 um^2 balances 1/f against white noise for
-* Ct ~ 1.6 pF with the kit's flicker parameters (R5); moderate inversion (IC ~ 1.5) for gm/I ~ 18.
+* tracks 1/Rb, hence 1/Rf (the technique). W*L = 140 um^2 lies inside the 100..200 um^2 that R5 gives for
+* the balance of 1/f against white noise with the kit's flicker parameters (Ct ~ 1.8 pF with the detector);
+* moderate inversion, gm/I ~ 18 at 100 uA. The noise bench lists it as 67..77 % of the output noise.
 xmin n1 in VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
 * NMOS cascode: short L for low Cgs at the output, W=40 so its V_GS stays near the input's at 100 uA.
 xmcn out vcasn n1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1

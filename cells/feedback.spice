@@ -2,7 +2,8 @@
 * Each section is one res_xhigh_po_0p35 segment bridged by its own cap_mim_m3_1. The segment's
 * poly-to-substrate capacitance (0.106 fF/um^2, lumped by the kit at its two ends) is about 10 fF;
 * the bridge is 16x that, so the chain behaves as a capacitive ladder above 1/(R*Cb) and its
-* phase lag near 1/tau_f stays small. Effective Cf ~ 11 fF (160 fF / 8, less the ladder's loss);
+* phase lag near 1/tau_f stays small. Effective Cf ~ 11 fF (160 fF / 8, less the ladder's loss to the
+* substrate, a hand estimate);
 * Rf = 8 x 2.5 MOhm = 20 MOhm.
 * Ports: in (CSA input), out (CSA output), VSS (substrate under the poly).
 .subckt feedback in out VSS

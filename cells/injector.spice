@@ -28,8 +28,8 @@ xi2n plob plo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 xi3p phib phi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
 xi3n phib phi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * Transmission gates: 1 um / 0.15 um pairs. On-resistance of a few kOhm against the ~15 fF far plate
-* gives a few-ns RC, well inside the pulse's 100 ns rise; small so their own channel charge (a few fC
-* spread over the far plate, not the input) and overlap capacitance stay small beside Cinj.
+* gives a few-ns RC, well inside the pulse's 100 ns rise; small so their own channel charge (~1 fC at most,
+* dumped on the far plate, not the input) and overlap capacitance stay small beside Cinj.
 xtlon fp plo vlo VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 xtlop fp plob vlo VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 xthin fp phi vhi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
