@@ -17,16 +17,9 @@ channel: the whole channel with the sequencer in d_cosim (Icarus), counting hits
 * and prints miscounts (the sum of |count - expected|, plus n_inj for a case that never finished), and
 * peak_spread_pct: how far the 2nd..4th peaks of case B lie from the 1st (a return edge's rebound under the
 * next injection at the minimum t_low).
-.include ../cells/channel.spice
-.include detector.spice
-.include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
-.include nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* The channel under test, its detector and supply (dut.spice).
+.include dut.spice
 xlev vhi vlo nc_vth nc_sel 0 levels vhi_v=1.0 vlo_v=0.96 vhi_step=0.21 vhi_t=25.5u
-chit hit 0 2f
 
 * The threshold: an ideal track-and-hold of the baseline (bench only), then 60 mV above it.
 ebuf tr 0 out 0 1

@@ -6,16 +6,9 @@ inject: gain through the test-charge injector at 2 fC against gain from a 2 fC c
 *    sel_lo rises at 8 us (1 ns edges through 100 Ohm) and the far plate falls from vhi to vlo.
 * benches/measure.py takes each peak over its own baseline and prints gain_error_pct =
 * |gain(injector) / gain(current pulse) - 1| * 100, beside cinj_ff and both gains.
-.include ../cells/channel.spice
-.include detector.spice
-.include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
-.include nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* The channel under test, its detector and supply (dut.spice).
+.include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd} sel_v={vdd} sel_t=8u sel_w=10u
-chit hit 0 2f
 ipulse in 0 dc 0 pulse(0 0.4u 2u 0.5n 0.5n 4.5n 1)
 * The injector whose capacitance is measured: same cell, its cin on a source, its far plate on vlo.
 xinjm vdd 0 cm vhim vlom selm injector

@@ -4,16 +4,9 @@ noise: equivalent noise charge at 1 pF and 1 nA from .noise at the CSA output
 * noise (enable_noisy_r in signoff's start-up file; shown by rcheck). Then a 1 fC pulse (0.2 uA for 4.5 ns
 * plus two 0.5 ns edges) gives the peak charge gain. benches/measure.py integrates the output spectrum, divides
 * by the gain (enc_e) and lists the largest contributors by block and device.
-.include ../cells/channel.spice
-.include detector.spice
-.include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
-.include nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* The channel under test, its detector and supply (dut.spice).
+.include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
-chit hit 0 2f
 ipulse in 0 dc 0 ac 1 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)
 .control
 set wr_singlescale

@@ -2,16 +2,9 @@ power: idle supply power of the whole channel, from a transient
 * The channel idle (no signal, sel_lo low, threshold above the baseline) from its operating point for 10 us;
 * benches/measure.py averages v(vdd) * i(vdd) over 5..10 us and prints p_mw and idd_ua. A transient, not
 * the .op alone, so that a point that only looks settled would show as drift.
-.include ../cells/channel.spice
-.include detector.spice
-.include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
-.include nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* The channel under test, its detector and supply (dut.spice).
+.include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
-chit hit 0 2f
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,16 +5,9 @@ threshold: the discriminator's threshold range in charge, at both ends, on the w
 * 2. For each end Qt of the range, vth = baseline + Qt * gain (through 10 kOhm and 1 pF), then one transient
 *    with 0.7*Qt at 2 us (must not fire) and 1.3*Qt at 8 us (must fire), as 5 ns current pulses.
 * benches/measure.py reads hit around each pulse and prints range_miss, the number of wrong decisions.
-.include ../cells/channel.spice
-.include detector.spice
-.include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
-.include nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* The channel under test, its detector and supply (dut.spice).
+.include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
-chit hit 0 2f
 ibelow in 0 dc 0 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)
 iabove in 0 dc 0 pulse(0 0 8u 0.5n 0.5n 4.5n 1)
 .control

@@ -80,7 +80,8 @@ own bench in Icarus.
 ## Layout of the repository
 
 - cells/: one block a file (bias, csa, feedback, injector, disc), the top level channel.spice and wireloads.spice.
-- benches/: plain ngspice decks, one a bench; detector.spice (1 pF, 1 nA diode with eg = xti = 0) and
+- benches/: plain ngspice decks, one a bench; dut.spice (the channel under test as the whole-channel benches
+  place it); detector.spice (1 pF, 1 nA diode with eg = xti = 0) and
   fixture.spice (tester levels and threshold through their source impedances); measure.py turns each deck's
   data into its figures; nodeset*.spice are generated starting points for operating points (nodeset.py).
 - rtl/: tm_sequencer.sv, the d_cosim wrapper tm_cosim.sv, the self-checking bench tb_tm_sequencer.sv.
