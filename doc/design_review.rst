@@ -25,7 +25,8 @@ Held for the plan. The threshold range is stated in charge: 0.5 to 3 fC above th
 bench sets vth at both ends from the corner's own baseline and gain, and checks that 0.7x the threshold
 charge stays quiet and 1.3x fires (project row threshold_range, every corner). The discriminator's pair is
 pfet_01v8_lvt with its body at VDD; its own bench (disc) runs at vth 0.35, 0.6 and 0.9 V at every corner.
-At ss_cold it still switches up to about 0.97 V (0.9 V within 100 ns on a plain 10 mV step), which bounds
+In scratch runs of the disc deck at more levels (not committed), at ss_cold it switched within 100 ns up
+to about 0.97 V on the bench's +20 mV step (0.9 V on a plain 10 mV step), which bounds
 the range's top at that corner's ~0.70 V baseline plus ~3.5 fC.
 
 3. Linearity is not run where the swing is largest and the headroom smallest
