@@ -3,6 +3,7 @@
 #   make channel    the main job: the whole channel at typical, printing the hit counts
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
+#   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -12,7 +13,12 @@ CONFIG   := signoff/channel.toml
 
 RTL := rtl/tm_sequencer.sv
 
-all: rtl
+# Drawn blocks: one Magic script each, run from the project's root; each writes build/layout/CELL.gds.
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+all: rtl layout
 
 rtl: build/rtl/tm_cosim.vvp
 
@@ -24,6 +30,13 @@ build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tb_tm_sequencer.sv $(RTL)
 
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || (tail -30 build/layout/$*.log; exit 1)
+	test -s $@
+
 seqsim: build/rtl/tb_tm_sequencer.vvp
 	$(VVP) -n $<
 
@@ -34,7 +47,10 @@ channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 	@cat build/signoff/channel.sim.channel/spec/channel/tt/post.log
 
-test: rtl unit
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/ (the channel, and one of kind analog for each drawn block), whole.
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl seqsim unit channel test
+test: rtl layout unit
+	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+.PHONY: all rtl layout seqsim unit channel test
