@@ -3,6 +3,7 @@
 #   make channel    the main job: the whole channel at typical, printing the hit counts
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
+#   make nodesets   regenerate the benches' operating-point starting points from a typical channel run
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
 IVERILOG ?= iverilog
@@ -30,6 +31,11 @@ build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tb_tm_sequencer.sv $(RTL)
 
+nodesets: rtl
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
+	$(PYTHON) benches/nodeset.py build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset.spice
+	$(PYTHON) benches/nodeset.py --blocks build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset_blocks.spice
+
 layout: $(LAYOUT)
 
 build/layout/%.gds: layout/%.tcl
@@ -53,4 +59,4 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 test: rtl layout unit
 	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-.PHONY: all rtl layout seqsim unit channel test
+.PHONY: all rtl nodesets layout seqsim unit channel test
