@@ -4,6 +4,7 @@
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
 #   make nodesets   regenerate the benches' operating-point starting points from a typical channel run
+#   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
 IVERILOG ?= iverilog
@@ -60,3 +61,10 @@ test: rtl layout unit
 	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 .PHONY: all rtl nodesets layout seqsim unit channel test
+
+# The crossings of the ranges that CI leaves out, outside CI (about 15 minutes on 6 cores); writes
+# docs/crossings.md, misses included.
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py -j 6
+
+.PHONY: crossings

@@ -1,0 +1,143 @@
+"""The crossings of the specification's ranges that CI leaves out (architecture: corners); writes docs/crossings.md.
+
+    python3 benches/crossings.py [-j CORES]        (`make crossings`)
+
+Runs each block's benches (rcheck for the feedback, pulse, loop and noise for the CSA, inject for the injector,
+disc for the discriminator, startup for the bias) and the linearity and threshold benches, through
+`signoff sim`, at:
+  - the corners of benches/crossings.toml (the channel's configuration plus five crossings of process, supply,
+    temperature and passives), on the views that signoff/channel.toml names (extracted where a block is drawn);
+  - the two CI extremes, ss_cold and ff_hot, with the res_xhigh_po temperature coefficient that ngspice drops
+    (design review R7), on schematics: copies of cells/ and benches/ in build/crossings/ with every xhigh_po
+    body scaled by R(T)/R(25 C) from the kit's model (tc1 = -1.47e-3 - 5e-7*rs /K, tc2 = 2.7e-6 /K^2, rs the
+    corner's sheet resistance), the benches' read-out copies of Rb included.
+signoff judges every row; this script only runs it and writes its row lines and per-corner values into
+docs/crossings.md, misses included. It exits non-zero when a run can't be made (a signoff error, no values).
+"""
+
+import csv
+import datetime
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup"]
+CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh"]
+# name: (CI corner it copies, temperature in C, sheet resistance of its res corner in ohm/sq)
+TC_CORNERS = {"ss_cold_tc": ("ss_cold", -40.0, 2300.0), "ff_hot_tc": ("ff_hot", 85.0, 1700.0)}
+XHIGH = re.compile(r"(sky130_fd_pr__res_xhigh_po_0p35\b[^\n]*?\bl=)([0-9.]+)")
+LEFF_OFFSET = 0.0592  # um: the kit's leff = l - 0.0592 for res_xhigh_po
+
+
+def tc_factor(temp, sheet):
+    """R(temp) / R(25 C) of the kit's xhigh_po body."""
+    tc1, tc2, dt = -1.47e-3 - 5e-7 * sheet, 2.7e-6, temp - 25.0
+    return 1 + tc1 * dt + tc2 * dt * dt
+
+
+def scale_lengths(text, factor):
+    """Every res_xhigh_po_0p35 instance with its effective length (l - 0.0592 um) scaled by factor."""
+    return XHIGH.sub(lambda m: f"{m.group(1)}{(float(m.group(2)) - LEFF_OFFSET) * factor + LEFF_OFFSET:.4f}", text)
+
+
+def tc_config(name, corner, temp, sheet):
+    """Writes build/crossings/NAME/ (scaled cells and benches) and its configuration; returns the latter's path."""
+    folder = os.path.join("build", "crossings", name)
+    shutil.rmtree(folder, ignore_errors=True)
+    factor = tc_factor(temp, sheet)
+    for part in ("cells", "benches"):
+        os.makedirs(os.path.join(folder, part))
+        for entry in sorted(os.listdir(part)):
+            source = os.path.join(part, entry)
+            if os.path.isfile(source):
+                with open(source) as stream:
+                    text = stream.read()
+                with open(os.path.join(folder, part, entry), "w") as stream:
+                    stream.write(scale_lengths(text, factor) if entry.endswith(".spice") else text)
+    with open("signoff/channel.toml") as stream:
+        config = stream.read()
+    config = config.replace('"cells/{cell}.spice"', f'"{folder}/cells/{{cell}}.spice"')
+    config = re.sub(r'deck = "benches/', f'deck = "{folder}/benches/', config)
+    with open("signoff/channel.limits.toml") as stream:
+        locked = stream.read()
+    block = re.search(r'\[\[corner\]\]\nname = "%s"\n(.*?)(?=\n\n)' % corner, locked, re.S)
+    if not block:
+        raise SystemExit(f"crossings.py: no corner {corner} in signoff/channel.limits.toml")
+    config += f'\n# R(T)/R(25 C) = {factor:.4f} on every xhigh_po (benches/crossings.py)\n[[corner]]\nname = "{name}"\n{block.group(1)}\n'
+    path = os.path.join(folder, "crossings.toml")
+    with open(path, "w") as stream:
+        stream.write(config)
+    return path, factor
+
+
+def simulate(config, corners, out, cores, schematic=False):
+    """One signoff sim of every bench at the given corners: (its row lines, its figure lines, values.csv rows)."""
+    command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(out + ".log", "w") as stream:
+        stream.write(log)
+    values_path = os.path.join(out, "spec", "values.csv")
+    if done.returncode != 0 or not os.path.exists(values_path):
+        print(log[-3000:])
+        raise SystemExit(f"crossings.py: signoff sim failed (exit {done.returncode}); its output is in {out}.log")
+    with open(values_path) as stream:
+        values = list(csv.DictReader(stream))
+    if not values:
+        raise SystemExit(f"crossings.py: {values_path} holds no value")
+    rows = [line for line in log.splitlines() if line.startswith("row ")]
+    figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
+    return rows, figures, values
+
+
+def table(values, corners):
+    """Markdown: one line a row, one column a corner."""
+    by_row = {}
+    for value in values:
+        by_row.setdefault((value["row"], value["unit"]), {})[value["where"]] = value["value"]
+    lines = ["| row | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for (row, unit), where in by_row.items():
+        lines.append(f"| {row} | {unit} | " + " | ".join(f"{float(where[c]):.4g}" if c in where else "" for c in corners) + " |")
+    return lines
+
+
+def main(argv):
+    cores = int(argv[argv.index("-j") + 1]) if "-j" in argv else 4
+    os.chdir(ROOT)
+    os.makedirs("build/crossings", exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "layout"],
+                           capture_output=True, text=True).stdout.strip()
+    sections = []
+    rows, figures, values = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores)
+    sections.append(("Crossings of process, supply, temperature and passives",
+                     "The views that signoff/channel.toml names (extracted where a block is drawn).",
+                     CROSSINGS, rows, figures, values))
+    for name, (corner, temp, sheet) in TC_CORNERS.items():
+        config, factor = tc_config(name, corner, temp, sheet)
+        rows, figures, values = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True)
+        sections.append((f"{corner} with the xhigh_po temperature coefficient ({name})",
+                         f"Schematics; every xhigh_po body, Rf and Rb and the benches' read-out copies included, scaled "
+                         f"by R({temp:g} C)/R(25 C) = {factor:.4f} (rs = {sheet:g} ohm/sq).", [name], rows, figures, values))
+    text = ["# Crossings", "",
+            "Generated by `make crossings` (benches/crossings.py), which runs `signoff sim` on the benches below and",
+            "copies signoff's own row lines and values here; nothing in this file is judged by the script.",
+            f"Run on {datetime.date.today().isoformat()} from commit {commit}"
+            + (" with uncommitted changes in cells, benches, signoff or layout." if dirty else "."),
+            f"Benches: {', '.join(BENCHES)}. Corners: benches/crossings.toml; the temperature-coefficient runs are",
+            "described in benches/crossings.py.", ""]
+    for title, view, corners, rows, figures, values in sections:
+        text += [f"## {title}", "", view, ""] + table(values, corners) + ["", "signoff's row lines:", "", "```"]
+        text += rows + ["```", "", "Every figure the benches printed:", "", "```"] + figures + ["```", ""]
+    with open("docs/crossings.md", "w") as stream:
+        stream.write("\n".join(text))
+    print("wrote docs/crossings.md")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
