@@ -9,7 +9,8 @@ printing a stale or made-up value.
     linearity  inl_pct                                    from linearity.txt (t0, charges in fC) and lin_Q.dat
     noise      enc_e and the top contributors             from noise.dat (per-device output spectra)
     power      p_mw, idd_ua                               from power.dat (time, v(vdd), supply current)
-    inject     gain_error_pct                             from inject.dat and inject.txt (times, Cinj, levels)
+    inject     gain_error_pct, crowbar and far-plate charge  from inject.dat, inject_ports.dat and inject.txt
+    injector   charge_error_pct, crowbar and far-plate charge from injector.dat and injector.txt (the block alone)
     channel    miscounts, peak_spread_pct                 from channel.dat (count, done) and channel.txt (cases)
     threshold  range_miss                                 from threshold.txt and thr_Q.dat (hit)
     loop       pm_deg, ugf_mhz                            from loop_v.dat and loop_i.dat (Middlebrook)
@@ -264,6 +265,44 @@ def peak_spread(time, out, sel, t_from, t_to, before=200e-9, after=1e-6):
     return max(abs(h / heights[0] - 1) for h in heights[1:]) * 100
 
 
+def edge_charge(time, current, t_edge, before=5e-9, after=100e-9):
+    """The charge (C) that a current carries from `before` ahead of an edge to `after` it, trapezoids on the
+    given points."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 10 or time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise Unmeasurable("edge charge: needs a rising time axis of at least 10 points and a current on it")
+    if not np.all(np.isfinite(current)):
+        raise Unmeasurable("edge charge: the current is not finite")
+    if time[0] > t_edge - before or time[-1] < t_edge + after:
+        raise Unmeasurable(f"edge charge: the run does not cover the edge at {t_edge:g} s and its window")
+    inside = (time >= t_edge - before) & (time <= t_edge + after)
+    if inside.sum() < 10:
+        raise Unmeasurable(f"edge charge: too few points around the edge at {t_edge:g} s")
+    t, i = time[inside], current[inside]
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+def injector_edges(step, same_hi, same_lo, t_active, t_return):
+    """Figures of the injector's two edges in fC, from its port currents in three runs. Each run is
+    (time, into_hi, out_of_lo): into_hi flows from the vhi line into the block, out_of_lo out of the block into
+    the vlo line. `step` has the tester levels apart; `same_hi` has both lines at vhi's level and `same_lo`
+    both at vlo's, so no current can cross from one line to the other, and each gate switches at the level
+    it has in `step`.
+    At the active edge (far plate vhi -> vlo) the vhi gate opens first: what comes in from vhi beyond its own
+    charge at the same level (same_hi) went on through the far plate into vlo: crowbar_active_fc. At the return
+    edge the vlo gate opens first: what goes out into vlo beyond same_lo came from vhi: crowbar_return_fc.
+    farplate_*_fc is the charge that moved the far plate in `step`: out into vlo less in from vhi at the
+    active edge, the other way round at the return edge."""
+    found = {}
+    hi = lambda run, edge: edge_charge(run[0], run[1], edge)
+    lo = lambda run, edge: edge_charge(run[0], run[2], edge)
+    found["crowbar_active_fc"] = (hi(step, t_active) - hi(same_hi, t_active)) * 1e15
+    found["crowbar_return_fc"] = (lo(step, t_return) - lo(same_lo, t_return)) * 1e15
+    found["farplate_active_fc"] = (lo(step, t_active) - hi(step, t_active)) * 1e15
+    found["farplate_return_fc"] = (hi(step, t_return) - lo(step, t_return)) * 1e15
+    return found
+
+
 def fired(time, hit, t_from, t_to, high):
     """Whether hit crosses half of the logic high level inside [t_from, t_to]."""
     time, hit = np.asarray(time, float), np.asarray(hit, float)
@@ -352,6 +391,12 @@ def main(argv):
         _say("gain_pulse_mv_fc", by_pulse)
         _say("gain_inject_mv_fc", by_injector)
         _say("gain_error_pct", abs(by_injector / by_pulse - 1) * 100)
+        runs = []
+        for name in ("inject_ports.dat", "inject_same_hi.dat", "inject_same_lo.dat"):
+            table = read_table(where(name))
+            runs.append((column(table, "time"), column(table, "i(vihi)"), column(table, "i(vilo)")))
+        for name, value in injector_edges(*runs, one(values, "t_inject"), one(values, "t_return")).items():
+            _say(name, value)
     elif kind == "loop":
         v_run, i_run = read_table(where("loop_v.dat")), read_table(where("loop_i.dat"))
         freq = column(v_run, "frequency")

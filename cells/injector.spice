@@ -1,8 +1,9 @@
 * injector: the test-charge injector (architecture: blocks). Cinj's far plate is switched between the
 * tester levels vhi and vlo by two transmission gates; sel_lo rising (far plate vhi -> vlo) draws
 * Q = Cinj*(vhi - vlo) of electrons' sign out of the CSA input (the active edge); sel_lo falling
-* puts it back (the return edge). A break-before-make generator (an inverter and two cross-coupled NOR
-* gates) opens one gate before the other closes, so the tester levels are never shorted together.
+* puts it back (the return edge). A break-before-make generator (an inverter, two cross-coupled NOR
+* gates and a two-inverter phase chain behind each) opens both halves of one gate before either half of
+* the other closes, so the tester levels are never shorted together (design review R16).
 * Ports: VDD VSS cin (to the CSA input) vhi vlo (tester levels) sel_lo (from the sequencer).
 .subckt injector VDD VSS cin vhi vlo sel_lo
 * Cinj: 2.09 x 2.09 um cap_mim_m3_1, 2 fF/um^2 on (w+0.15)(l+0.15) -> 10 fF; top plate (c0) on cin so
@@ -11,22 +12,37 @@ xcinj cin fp sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 mult=1
 * Local inverter: selb = not sel_lo. Minimum-ish devices; 1.5x PMOS for a balanced threshold.
 xi1p selb sel_lo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
 xi1n selb sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* NOR A: plo = NOR(selb, phi); high (far plate on vlo) only once phi has fallen.
-* NOR B: phi = NOR(sel_lo, plo); high (far plate on vhi) only once plo has fallen.
+* Break before make on both halves (design review R16). Each gate's two phases come one after the other
+* from its own NOR: rlo -> plob (the PMOS phase) -> plo (the NMOS phase), and rhi -> phib -> phi. A gate
+* therefore opens and closes PMOS first, NMOS last, and its NMOS phase is the last sign of it. Each NOR
+* takes that last phase of the other gate: the vlo gate is asked for (rlo) only once phi has fallen, that
+* is after phib has risen, so both halves of the vhi gate are open; and the other way round. The dead time
+* is a NOR and an inverter (~0.1 ns at tt) after the closing gate's NMOS phase has fallen below the NOR's
+* threshold (~0.7 V), where that NMOS, its source at the tester level (0.8..1 V), is already off. With the
+* PMOS phases one inverter behind the NMOS ones (the first cut), the order rested on the devices'
+* thresholds at the tester levels: the inject bench read at most 5e-5 fC from vhi into vlo per edge at tt
+* and ff_hot (its noise floor) for the first cut, and 1e-5 fC for this one; the same cell with its NORs'
+* cross inputs grounded (no break before make) read 0.089 fC at the return edge.
+* NOR A: rlo = NOR(selb, phi). NOR B: rhi = NOR(sel_lo, plo).
 * Series PMOS at 2x width so each NOR's rising edge is not much slower than the inverter's.
 xnap1 na1 selb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnap2 plo phi na1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnan1 plo selb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xnan2 plo phi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnap2 rlo phi na1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
+xnan1 rlo selb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnan2 rlo phi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xnbp1 nb1 sel_lo VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnbp2 phi plo nb1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnbn1 phi sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xnbn2 phi plo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* Complements for the transmission gates' PMOS.
-xi2p plob plo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi2n plob plo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xi3p phib phi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi3n phib phi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnbp2 rhi plo nb1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
+xnbn1 rhi sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnbn2 rhi plo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* Phase chains: minimum-ish inverters, each loaded by one 1 um transmission-gate half (~2 fF) and the next
+* inverter or NOR input; ~50 ps a stage at tt.
+xi2p plob rlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
+xi2n plob rlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi3p plo plob VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
+xi3n plo plob VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi4p phib rhi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
+xi4n phib rhi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi5p phi phib VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
+xi5n phi phib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * Transmission gates: 1 um / 0.15 um pairs. On-resistance of a few kOhm against the ~15 fF far plate
 * gives a few-ns RC, well inside the pulse's 100 ns rise; small so their own channel charge (~1 fC at most,
 * dumped on the far plate, not the input) and overlap capacitance stay small beside Cinj.

@@ -273,3 +273,63 @@ def test_nodeset_generator_keeps_channel_nodes_and_refuses_garbage():
         nodeset.nodesets("no table here")
     with pytest.raises(SystemExit):
         nodeset.nodesets("Initial Transient Solution\nvdd 1.8\n")
+
+
+def _bump(t, at, charge, width=0.2e-9):
+    """A Gaussian current pulse at `at` that carries `charge` coulombs."""
+    return charge / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((t - at) / width) ** 2)
+
+
+def _injector_runs(crowbar_active, crowbar_return):
+    """Port currents (time, into_hi, out_of_lo) of the step run and of the two same-level runs: 2.8 fC moves
+    the far plate at each edge; the opening gate's own feedthrough (+0.3 fC at vhi, -0.4 fC at vlo, as a
+    bipolar pair of pulses) is the same in the step run and in the run at its level."""
+    t = np.linspace(0, 240e-9, 24001)
+    t_active, t_return = 10e-9, 120e-9
+    feed_hi = _bump(t, t_active + 0.3e-9, 0.5e-15) - _bump(t, t_active + 0.6e-9, 0.2e-15)
+    feed_lo = _bump(t, t_return + 0.3e-9, -0.6e-15) + _bump(t, t_return + 0.6e-9, 0.2e-15)
+    cross_a = _bump(t, t_active + 0.8e-9, crowbar_active)
+    cross_r = _bump(t, t_return + 0.8e-9, crowbar_return)
+    plate_a = _bump(t, t_active + 1.2e-9, 2.8e-15, 0.4e-9)
+    plate_r = _bump(t, t_return + 1.2e-9, 2.8e-15, 0.4e-9)
+    step = (t, feed_hi + cross_a + plate_r + cross_r, plate_a + cross_a + feed_lo + cross_r)
+    same_hi = (t, feed_hi, np.zeros_like(t))
+    same_lo = (t, np.zeros_like(t), feed_lo)
+    return step, same_hi, same_lo, t_active, t_return
+
+
+def test_injector_edges_known_crowbar_and_far_plate():
+    found = measure.injector_edges(*_injector_runs(0.05e-15, 0.02e-15))
+    assert found["crowbar_active_fc"] == pytest.approx(0.05, rel=1e-3)
+    assert found["crowbar_return_fc"] == pytest.approx(0.02, rel=1e-3)
+    # Far plate: out into vlo less in from vhi (2.85 - 0.35) at the active edge; in from vhi less out into
+    # vlo (2.82 - (-0.38)) at the return edge.
+    assert found["farplate_active_fc"] == pytest.approx(2.5, rel=1e-3)
+    assert found["farplate_return_fc"] == pytest.approx(3.2, rel=1e-3)
+    clean = measure.injector_edges(*_injector_runs(0.0, 0.0))
+    assert clean["crowbar_active_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert clean["crowbar_return_fc"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_injector_edges_sign_of_each_port():
+    step, same_hi, same_lo, t_active, t_return = _injector_runs(0.05e-15, 0.02e-15)
+    # vhi's current read the other way round (out of the block) turns the active edge's crowbar negative.
+    swapped = (step[0], -step[1], step[2])
+    found = measure.injector_edges(swapped, same_hi, same_lo, t_active, t_return)
+    assert found["crowbar_active_fc"] < -0.5
+    # The reference taken for the step run (and the other way round) reads the crowbar with its sign turned.
+    found = measure.injector_edges(same_hi, step, same_lo, t_active, t_return)
+    assert found["crowbar_active_fc"] == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_injector_edges_missing_or_garbled_fails():
+    step, same_hi, same_lo, t_active, t_return = _injector_runs(0.05e-15, 0.02e-15)
+    short = tuple(x[:12001] for x in same_lo)                # ends at 120 ns, before the return edge's window
+    with pytest.raises(Unmeasurable):
+        measure.injector_edges(step, same_hi, short, t_active, t_return)
+    broken = (step[0], step[1].copy(), step[2])
+    broken[1][5000] = np.nan
+    with pytest.raises(Unmeasurable):
+        measure.injector_edges(broken, same_hi, same_lo, t_active, t_return)
+    with pytest.raises(Unmeasurable):
+        measure.injector_edges((step[0], step[1][:-1], step[2]), same_hi, same_lo, t_active, t_return)
