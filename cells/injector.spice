@@ -21,7 +21,7 @@ xi1n selb sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 * threshold (~0.7 V), where that NMOS, its source at the tester level (0.8..1 V), is already off. With the
 * PMOS phases one inverter behind the NMOS ones (the first cut), the order rested on the devices'
 * thresholds at the tester levels: the inject bench read at most 5e-5 fC from vhi into vlo per edge at tt
-* and ff_hot (its noise floor) for the first cut, and 1e-5 fC for this one; the same cell with its NORs'
+* and ff_hot (its noise floor) for the first cut, and at most 1.4e-5 fC for this one; the same cell with its NORs'
 * cross inputs grounded (no break before make) read 0.089 fC at the return edge.
 * NOR A: rlo = NOR(selb, phi). NOR B: rhi = NOR(sel_lo, plo).
 * Series PMOS at 2x width so each NOR's rising edge is not much slower than the inverter's.
