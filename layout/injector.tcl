@@ -1,0 +1,243 @@
+# injector: the test-charge injector (cells/injector.spice) drawn in Magic from the kit's generators.
+# Run from the project's root by `make layout`; writes build/layout/injector.gds and quits.
+#
+# Floor plan (um; x to the right, y up), read bottom to top and left to right:
+#
+#   y 8.93..9.41   VDD rail (metal1) over an n-tap strip, across the logic
+#   y 6.3 ..9.6    n-well: the PMOS row, diffusion centres at y 7.7, gates contacted below
+#   y 2.55..6.09   nine metal2 tracks, one a net (fp phi plo rlo selb sel_lo rhi plob phib, bottom up);
+#                  metal1 columns come down and up to them through via1
+#   y 1.35         the NMOS row, diffusion centres, gates contacted above
+#   y 0   ..0.48   VSS rail (metal1) over a p-tap strip, the whole width: the one VSS
+#
+#   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out to the left edge only;
+#                  its bottom plate (metal3, the far plate fp) is led right to the fp track
+#   x 4.6..4.9     a VSS metal1 wall between Cinj and the switching columns
+#   x 6.0..19.0    eleven columns at a 1.3 um pitch, PMOS above NMOS:
+#                  k0 vlo gate, k1 vhi gate (the two transmission gates, next to Cinj),
+#                  k2 plob->plo, k3 rlo->plob (the vlo gate's phase chain),
+#                  k4 k5 NOR A (rlo = NOR(selb, phi), series PMOS joined by na1),
+#                  k6 sel_lo->selb, k7 k8 NOR B (rhi = NOR(sel_lo, plo), joined by nb1),
+#                  k9 rhi->phib, k10 phib->phi (the vhi gate's phase chain)
+#
+# Devices are the kit's generators with guard 0: PMOS contacted at the bottom of the gate only (topc 0),
+# NMOS at the top only (botc 0), so that every gate meets the track channel between the rows and every
+# source strip reaches its rail without crossing a gate contact.
+
+set out build/layout/injector.gds
+drc off
+snap internal
+load injector
+box values 0 0 0 0
+
+# ---- small drawing words: a rectangle in um, a via on a track, a device by its diffusion centre ----
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+# Each device is a cell drawn by the kit's generator (one cell for each set of sizes) and placed by its
+# origin, which the generator puts at the centre of the device's bounding box. With one gate contact left
+# off, the diffusion's centre sits 0.155 um above (NMOS) or 0.18 um below (PMOS) that origin.
+proc place {name device params x y} {
+    global made
+    set key "$device $params"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::$device {*}$params]
+        load injector
+    }
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $made($key) child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+proc nmos {name x yc w} {
+    place $name sky130_fd_pr__nfet_01v8 [list w $w l 0.15 nf 1 guard 0 botc 0 topc 1] $x [expr {$yc + 0.155}]
+}
+proc pmos {name x yc w} {
+    place $name sky130_fd_pr__pfet_01v8 [list w $w l 0.15 nf 1 guard 0 botc 1 topc 0] $x [expr {$yc - 0.18}]
+}
+
+# ---- rows and tracks ----
+set yN 1.35                       ;# NMOS diffusion centres
+set yP 7.7                        ;# PMOS diffusion centres
+set vss {0 0.48}                  ;# VSS rail, metal1
+set vdd {8.93 9.41}               ;# VDD rail, metal1
+set pitch 1.3
+set k0 6.0
+proc col {k} { global k0 pitch; return [expr {$k0 + $k * $pitch}] }
+# Track centres, 0.41 um apart, each 0.26 um of metal2.
+set t 0
+foreach net {fp phi plo rlo selb sel_lo rhi plob phib} {
+    set track($net) [expr {2.68 + 0.41 * $t}]
+    incr t
+}
+proc track {net x1 x2} {
+    global track
+    rect metal2 $x1 [expr {$track($net) - 0.13}] $x2 [expr {$track($net) + 0.13}]
+}
+# Gate contacts: NMOS above its diffusion by 0.275 um, PMOS below by 0.32 um (pad centres).
+proc ngate {w} { global yN; return [expr {$yN + $w / 2.0 + 0.275}] }
+proc pgate {w} { global yP; return [expr {$yP - $w / 2.0 - 0.32}] }
+
+# Metal1 strips of a column at x: the gate (0.29 wide, on the device's axis), the right strip (drain side,
+# 0.26 wide, 0.14 from the gate), the left strip (source side, mirrored), and a source pad to its rail.
+proc gate_strip {x y1 y2} { rect metal1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2 }
+proc right_strip {x y1 y2} { rect metal1 [expr {$x + 0.285}] $y1 [expr {$x + 0.545}] $y2 }
+proc left_strip {x y1 y2} { rect metal1 [expr {$x - 0.545}] $y1 [expr {$x - 0.285}] $y2 }
+proc to_vss {x w} { global yN vss; rect metal1 [expr {$x - 0.335}] [lindex $vss 0] [expr {$x - 0.105}] [expr {$yN + $w / 2.0}] }
+proc to_vdd {x w} { global yP vdd; rect metal1 [expr {$x - 0.335}] [expr {$yP - $w / 2.0}] [expr {$x - 0.105}] [lindex $vdd 1] }
+
+# An inverter column: PMOS wp over NMOS wn, gate on track `in`, drains on track `out`.
+proc inverter {k pname nname wp wn in out} {
+    global yN yP track
+    set x [col $k]
+    pmos $pname $x $yP $wp
+    nmos $nname $x $yN $wn
+    to_vdd $x $wp
+    to_vss $x $wn
+    gate_strip $x [expr {[ngate $wn] - 0.115}] [expr {[pgate $wp] + 0.115}]
+    via1 $x $track($in)
+    right_strip $x [expr {$yN - $wn / 2.0}] [expr {$yP + $wp / 2.0}]
+    via1 [expr {$x + 0.415}] $track($out)
+}
+
+# A transmission gate column: PMOS gate on track `pg`, NMOS gate on track `ng`; sources (left) on the tester
+# level, drains (right) on the far plate.
+proc tgate {k pname nname pg ng} {
+    global yN yP track
+    set x [col $k]
+    pmos $pname $x $yP 1
+    nmos $nname $x $yN 1
+    gate_strip $x [expr {$track($pg) - 0.18}] [expr {[pgate 1] + 0.115}]
+    via1 $x $track($pg)
+    gate_strip $x [expr {[ngate 1] - 0.115}] [expr {$track($ng) + 0.18}]
+    via1 $x $track($ng)
+    left_strip $x [expr {$yN - 0.5}] [expr {$yP + 0.5}]
+    right_strip $x [expr {$yN - 0.5}] [expr {$yP + 0.5}]
+    via1 [expr {$x + 0.415}] $track(fp)
+}
+
+# ---- rails with their ties: the p-tap strip under VSS (whole width), the n-tap strip under VDD ----
+set xr [expr {[col 10] + 0.9}]
+rect metal1 0 [lindex $vss 0] $xr [lindex $vss 1]
+rect psubdiff 0.1 0.07 [expr {$xr - 0.1}] 0.41
+rect psubdiffcont 0.22 0.155 [expr {$xr - 0.22}] 0.325
+rect locali 0.14 0.155 [expr {$xr - 0.14}] 0.325
+rect viali 0.22 0.155 [expr {$xr - 0.22}] 0.325
+set xl [expr {[col 0] - 0.9}]
+rect nwell $xl 6.3 $xr 9.6
+rect metal1 $xl [lindex $vdd 0] $xr [lindex $vdd 1]
+rect nsubdiff [expr {$xl + 0.3}] 9.0 [expr {$xr - 0.3}] 9.34
+rect nsubdiffcont [expr {$xl + 0.42}] 9.085 [expr {$xr - 0.42}] 9.255
+rect locali [expr {$xl + 0.34}] 9.085 [expr {$xr - 0.34}] 9.255
+rect viali [expr {$xl + 0.42}] 9.085 [expr {$xr - 0.42}] 9.255
+
+# ---- Cinj at the left end, and the VSS wall between it and the switching columns ----
+set xm 2.2
+set ym 4.5
+place xcinj sky130_fd_pr__cap_mim_m3_1 {w 2.09 l 2.09} $xm $ym
+# cin: the top plate's metal4 led straight out to the left edge (1.1 um), crossing nothing.
+rect metal4 0 [expr {$ym - 0.4}] [expr {$xm - 1.5}] [expr {$ym + 0.4}]
+# fp: the bottom plate's metal3 led down and right to a via2 onto the fp track.
+rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] [expr {$xm + 1.975}] [expr {$ym - 1.0}]
+rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] 5.45 [expr {$track(fp) + 0.2}]
+rect via2 5.05 [expr {$track(fp) - 0.14}] 5.33 [expr {$track(fp) + 0.14}]
+rect metal2 4.96 [expr {$track(fp) - 0.185}] 5.42 [expr {$track(fp) + 0.185}]
+# The wall: VSS metal1 from the rail up past the tracks.
+rect metal1 4.6 [lindex $vss 0] 4.9 6.4
+
+# ---- the two transmission gates ----
+tgate 0 xtlop xtlon plob plo
+tgate 1 xthip xthin phib phi
+track fp 5.0 [expr {[col 1] + 0.6}]
+
+# ---- the vlo gate's phase chain: rlo -> plob -> plo ----
+inverter 3 xi2p xi2n 0.84 0.42 rlo plob
+inverter 2 xi3p xi3n 0.84 0.42 plob plo
+
+# ---- NOR A: rlo = NOR(selb, phi) ----
+set x4 [col 4]
+set x5 [col 5]
+pmos xnap1 $x4 $yP 1.68
+nmos xnan1 $x4 $yN 0.42
+to_vdd $x4 1.68
+to_vss $x4 0.42
+gate_strip $x4 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+via1 $x4 $track(selb)
+right_strip $x4 [expr {$yN - 0.21}] [expr {$track(rlo) + 0.18}]
+via1 [expr {$x4 + 0.415}] $track(rlo)
+pmos xnap2 $x5 $yP 1.68
+nmos xnan2 $x5 $yN 0.42
+to_vss $x5 0.42
+gate_strip $x5 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+via1 $x5 $track(phi)
+right_strip $x5 [expr {$yN - 0.21}] [expr {$yP + 0.84}]
+via1 [expr {$x5 + 0.415}] $track(rlo)
+# na1: the first PMOS's drain to the second's source, across the diffusion row.
+rect metal1 [expr {$x4 + 0.105}] [expr {$yP - 0.3}] [expr {$x5 - 0.105}] [expr {$yP + 0.3}]
+
+# ---- sel_lo -> selb ----
+inverter 6 xi1p xi1n 0.84 0.42 sel_lo selb
+
+# ---- NOR B: rhi = NOR(sel_lo, plo) ----
+set x7 [col 7]
+set x8 [col 8]
+pmos xnbp1 $x7 $yP 1.68
+nmos xnbn1 $x7 $yN 0.42
+to_vdd $x7 1.68
+to_vss $x7 0.42
+gate_strip $x7 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+via1 $x7 $track(sel_lo)
+right_strip $x7 [expr {$yN - 0.21}] [expr {$track(rhi) + 0.18}]
+via1 [expr {$x7 + 0.415}] $track(rhi)
+pmos xnbp2 $x8 $yP 1.68
+nmos xnbn2 $x8 $yN 0.42
+to_vss $x8 0.42
+gate_strip $x8 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+via1 $x8 $track(plo)
+right_strip $x8 [expr {$yN - 0.21}] [expr {$yP + 0.84}]
+via1 [expr {$x8 + 0.415}] $track(rhi)
+# nb1
+rect metal1 [expr {$x7 + 0.105}] [expr {$yP - 0.3}] [expr {$x8 - 0.105}] [expr {$yP + 0.3}]
+
+# ---- the vhi gate's phase chain: rhi -> phib -> phi ----
+inverter 9 xi4p xi4n 0.84 0.42 rhi phib
+inverter 10 xi5p xi5n 0.84 0.42 phib phi
+
+# ---- the tracks, each from its first via to its last ----
+track phi [expr {[col 1] - 0.2}] [expr {[col 10] + 0.6}]
+track plo [expr {[col 0] - 0.2}] [expr {[col 8] + 0.2}]
+track rlo [expr {[col 3] - 0.2}] [expr {[col 5] + 0.6}]
+track selb [expr {[col 4] - 0.2}] [expr {[col 6] + 0.6}]
+track sel_lo [expr {[col 6] - 0.2}] $xr
+track rhi [expr {[col 7] + 0.2}] [expr {[col 9] + 0.2}]
+track plob [expr {[col 0] - 0.2}] [expr {[col 3] + 0.6}]
+track phib [expr {[col 1] - 0.2}] [expr {[col 10] + 0.2}]
+
+# ---- ports, on metal in this cell, in the subcircuit's order ----
+set n 0
+foreach {name layer x y} [list \
+        VDD metal1 [expr {$xr - 0.5}] [expr {[lindex $vdd 0] + 0.24}] \
+        VSS metal1 [expr {$xr - 0.5}] 0.24 \
+        cin metal4 0.3 $ym \
+        vhi metal1 [expr {[col 1] - 0.415}] [expr {$yN + 0.2}] \
+        vlo metal1 [expr {[col 0] - 0.415}] [expr {$yN + 0.2}] \
+        sel_lo metal2 [expr {$xr - 0.2}] $track(sel_lo)] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make [incr n]
+}
+
+# ---- check and write ----
+select top cell
+drc on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "injector: Magic DRC (full) errors: $errors"
+if {$errors > 0} { puts [drc listall why] }
+file mkdir build/layout
+gds write $out
+puts "injector: wrote $out"
+quit -noprompt
