@@ -303,6 +303,20 @@ def injector_edges(step, same_hi, same_lo, t_active, t_return):
     return found
 
 
+def charge_error(time, into_source, t_active, t_return, expected):
+    """Largest |charge / expected - 1| in % over the two edges of one level step, from the current that flows
+    out of cin into the source that holds it (the CSA's input as a virtual ground). At the active edge the far
+    plate falls and the source supplies `expected` (Cinj times the step): the current integrates to
+    -expected; at the return edge to +expected. A charge of the wrong sign reads as an error of 200 %."""
+    if not expected > 0:
+        raise Unmeasurable("charge error: the expected charge must be positive")
+    errors = []
+    for edge, sign in ((t_active, -1), (t_return, 1)):
+        charge = edge_charge(time, into_source, edge, before=5e-9, after=200e-9)
+        errors.append(abs(sign * charge / expected - 1) * 100)
+    return max(errors)
+
+
 def fired(time, hit, t_from, t_to, high):
     """Whether hit crosses half of the logic high level inside [t_from, t_to]."""
     time, hit = np.asarray(time, float), np.asarray(hit, float)
@@ -322,7 +336,7 @@ def _say(name, value):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py pulse|linearity|noise|loop")
+        raise SystemExit("usage: measure.py pulse|linearity|noise|power|inject|injector|channel|threshold|loop")
     kind, folder = argv[1], os.environ.get("SIGNOFF_DIR", ".")
     where = lambda name: os.path.join(folder, name)
     if kind == "pulse":
@@ -396,6 +410,27 @@ def main(argv):
             table = read_table(where(name))
             runs.append((column(table, "time"), column(table, "i(vihi)"), column(table, "i(vilo)")))
         for name, value in injector_edges(*runs, one(values, "t_inject"), one(values, "t_return")).items():
+            _say(name, value)
+    elif kind == "injector":
+        values = read_pairs(where("injector.txt"))
+        t_active, t_return, cinj = one(values, "t_inject"), one(values, "t_return"), one(values, "cinj_ff") * 1e-15
+        steps, levels = values.get("step_fc", []), values.get("vlo", [])
+        if not steps or len(steps) != len(levels):
+            raise Unmeasurable("injector: each level step needs its vlo")
+        worst = 0.0
+        for step, vlo in zip(steps, levels):
+            table = read_table(where(f"injector_{step:g}.dat"))
+            error = charge_error(column(table, "time"), column(table, "i(vcin)"), t_active, t_return,
+                                 cinj * (one(values, "vhi") - vlo))
+            print(f"step {step:g} fC (vlo {vlo:.4f} V): charge error {error:.4f} %")
+            worst = max(worst, error)
+        _say("cinj_ff", cinj * 1e15)
+        _say("charge_error_pct", worst)
+        runs = []
+        for name in (f"injector_{one(values, 'crowbar_step_fc'):g}.dat", "injector_same_hi.dat", "injector_same_lo.dat"):
+            table = read_table(where(name))
+            runs.append((column(table, "time"), column(table, "i(vihi)"), column(table, "i(vilo)")))
+        for name, value in injector_edges(*runs, t_active, t_return).items():
             _say(name, value)
     elif kind == "loop":
         v_run, i_run = read_table(where("loop_v.dat")), read_table(where("loop_i.dat"))

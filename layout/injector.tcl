@@ -12,7 +12,7 @@
 #
 #   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out to the left edge only;
 #                  its bottom plate (metal3, the far plate fp) is led right to the fp track
-#   x 4.6..4.9     a VSS metal1 wall between Cinj and the switching columns
+#   x 4.4..4.7     a VSS metal1 wall between Cinj and the switching columns
 #   x 6.0..19.0    eleven columns at a 1.3 um pitch, PMOS above NMOS:
 #                  k0 vlo gate, k1 vhi gate (the two transmission gates, next to Cinj),
 #                  k2 plob->plo, k3 rlo->plob (the vlo gate's phase chain),
@@ -64,7 +64,10 @@ set vss {0 0.48}                  ;# VSS rail, metal1
 set vdd {8.93 9.41}               ;# VDD rail, metal1
 set pitch 1.3
 set k0 6.0
-proc col {k} { global k0 pitch; return [expr {$k0 + $k * $pitch}] }
+proc col {k} {
+    global k0 pitch
+    return [expr {$k0 + $k * $pitch + ($k >= 2 ? 0.4 : 0)}]
+}
 # Track centres, 0.41 um apart, each 0.26 um of metal2.
 set t 0
 foreach net {fp phi plo rlo selb sel_lo rhi plob phib} {
@@ -101,9 +104,12 @@ proc inverter {k pname nname wp wn in out} {
     via1 [expr {$x + 0.415}] $track($out)
 }
 
-# A transmission gate column: PMOS gate on track `pg`, NMOS gate on track `ng`; sources (left) on the tester
-# level, drains (right) on the far plate.
-proc tgate {k pname nname pg ng} {
+# A transmission gate column: PMOS gate on track `pg`, NMOS gate on track `ng`. The drains (far plate) take
+# the strip on side `fp` (right: +1, left: -1), next to the other gate's far-plate strip; the sources (the
+# tester level) take a strip on the other side, 0.74 um out from the device's axis and joined to the two
+# source pads by short bars across the rows, so that the line runs with the gate strip and 0.66 um of space
+# between it and the far plate.
+proc tgate {k pname nname pg ng fp} {
     global yN yP track
     set x [col $k]
     pmos $pname $x $yP 1
@@ -112,9 +118,17 @@ proc tgate {k pname nname pg ng} {
     via1 $x $track($pg)
     gate_strip $x [expr {[ngate 1] - 0.115}] [expr {$track($ng) + 0.18}]
     via1 $x $track($ng)
-    left_strip $x [expr {$yN - 0.5}] [expr {$yP + 0.5}]
-    right_strip $x [expr {$yN - 0.5}] [expr {$yP + 0.5}]
-    via1 [expr {$x + 0.415}] $track(fp)
+    set near [expr {$x + $fp * 0.285}]
+    set far [expr {$x + $fp * 0.545}]
+    rect metal1 [expr {min($near, $far)}] [expr {$yN - 0.5}] [expr {max($near, $far)}] [expr {$yP + 0.5}]
+    via1 [expr {$x + $fp * 0.415}] $track(fp)
+    set inner [expr {$x - $fp * 0.105}]
+    set near [expr {$x - $fp * 0.74}]
+    set far [expr {$x - $fp * 1.0}]
+    rect metal1 [expr {min($near, $far)}] [expr {$yN - 0.5}] [expr {max($near, $far)}] [expr {$yP + 0.5}]
+    foreach y [list $yN $yP] {
+        rect metal1 [expr {min($inner, $near)}] [expr {$y - 0.15}] [expr {max($inner, $near)}] [expr {$y + 0.15}]
+    }
 }
 
 # ---- rails with their ties: the p-tap strip under VSS (whole width), the n-tap strip under VDD ----
@@ -138,18 +152,18 @@ set ym 4.5
 place xcinj sky130_fd_pr__cap_mim_m3_1 {w 2.09 l 2.09} $xm $ym
 # cin: the top plate's metal4 led straight out to the left edge (1.1 um), crossing nothing.
 rect metal4 0 [expr {$ym - 0.4}] [expr {$xm - 1.5}] [expr {$ym + 0.4}]
-# fp: the bottom plate's metal3 led down and right to a via2 onto the fp track.
-rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] [expr {$xm + 1.975}] [expr {$ym - 1.0}]
-rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] 5.45 [expr {$track(fp) + 0.2}]
-rect via2 5.05 [expr {$track(fp) - 0.14}] 5.33 [expr {$track(fp) + 0.14}]
-rect metal2 4.96 [expr {$track(fp) - 0.185}] 5.42 [expr {$track(fp) + 0.185}]
+# fp: the bottom plate's metal3 led down to a via2 onto the fp track, left of the wall, so that the far
+# plate's metal3 and via stay off the vlo line.
+rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] [expr {$xm + 1.8}] [expr {$ym - 1.0}]
+rect via2 [expr {$xm + 1.36}] [expr {$track(fp) - 0.14}] [expr {$xm + 1.64}] [expr {$track(fp) + 0.14}]
+rect metal2 [expr {$xm + 1.27}] [expr {$track(fp) - 0.185}] [expr {$xm + 1.73}] [expr {$track(fp) + 0.185}]
 # The wall: VSS metal1 from the rail up past the tracks.
-rect metal1 4.6 [lindex $vss 0] 4.9 6.4
+rect metal1 4.4 [lindex $vss 0] 4.7 6.4
 
 # ---- the two transmission gates ----
-tgate 0 xtlop xtlon plob plo
-tgate 1 xthip xthin phib phi
-track fp 5.0 [expr {[col 1] + 0.6}]
+tgate 0 xtlop xtlon plob plo 1
+tgate 1 xthip xthin phib phi -1
+track fp [expr {$xm + 1.3}] [expr {[col 1] - 0.2}]
 
 # ---- the vlo gate's phase chain: rlo -> plob -> plo ----
 inverter 3 xi2p xi2n 0.84 0.42 rlo plob
@@ -220,8 +234,8 @@ foreach {name layer x y} [list \
         VDD metal1 [expr {$xr - 0.5}] [expr {[lindex $vdd 0] + 0.24}] \
         VSS metal1 [expr {$xr - 0.5}] 0.24 \
         cin metal4 0.3 $ym \
-        vhi metal1 [expr {[col 1] - 0.415}] [expr {$yN + 0.2}] \
-        vlo metal1 [expr {[col 0] - 0.415}] [expr {$yN + 0.2}] \
+        vhi metal1 [expr {[col 1] + 0.87}] [expr {$yN + 1.0}] \
+        vlo metal1 [expr {[col 0] - 0.87}] [expr {$yN + 1.0}] \
         sel_lo metal2 [expr {$xr - 0.2}] $track(sel_lo)] {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer

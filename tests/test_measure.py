@@ -333,3 +333,27 @@ def test_injector_edges_missing_or_garbled_fails():
         measure.injector_edges(broken, same_hi, same_lo, t_active, t_return)
     with pytest.raises(Unmeasurable):
         measure.injector_edges((step[0], step[1][:-1], step[2]), same_hi, same_lo, t_active, t_return)
+
+
+def test_charge_error_known_and_sign():
+    t = np.linspace(0, 3e-6, 30001)
+    q = 2e-15
+    # 2 % more than expected at the active edge, exact at the return edge.
+    current = -_bump(t, 1e-6 + 2e-9, 1.02 * q, 1e-9) + _bump(t, 2e-6 + 2e-9, q, 1e-9)
+    assert measure.charge_error(t, current, 1e-6, 2e-6, q) == pytest.approx(2.0, rel=1e-3)
+    # Half the charge reads 50 %; the sign turned over reads 200 % and more.
+    assert measure.charge_error(t, current / 2, 1e-6, 2e-6, q) == pytest.approx(50.0, rel=1e-3)
+    assert measure.charge_error(t, -current, 1e-6, 2e-6, q) == pytest.approx(202.0, rel=1e-3)
+
+
+def test_charge_error_missing_or_garbled_fails():
+    t = np.linspace(0, 3e-6, 30001)
+    current = -_bump(t, 1e-6 + 2e-9, 2e-15, 1e-9) + _bump(t, 2e-6 + 2e-9, 2e-15, 1e-9)
+    with pytest.raises(Unmeasurable):
+        measure.charge_error(t[:15000], current[:15000], 1e-6, 2e-6, 2e-15)   # the return edge is cut off
+    with pytest.raises(Unmeasurable):
+        measure.charge_error(t, current, 1e-6, 2e-6, 0.0)
+    broken = current.copy()
+    broken[10000] = np.inf
+    with pytest.raises(Unmeasurable):
+        measure.charge_error(t, broken, 1e-6, 2e-6, 2e-15)
