@@ -10,15 +10,22 @@
 #   y 1.35         the NMOS row, diffusion centres, gates contacted above
 #   y 0   ..0.48   VSS rail (metal1) over a p-tap strip, the whole width: the one VSS
 #
-#   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out to the left edge only;
-#                  its bottom plate (metal3, the far plate fp) is led right to the fp track
+#   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out 0.7 um to the left edge
+#                  and crossing nothing else; its bottom plate (metal3, the far plate fp) led down to a
+#                  via2 onto the fp track at its right-hand corner
 #   x 4.4..4.7     a VSS metal1 wall between Cinj and the switching columns
-#   x 6.0..19.0    eleven columns at a 1.3 um pitch, PMOS above NMOS:
-#                  k0 vlo gate, k1 vhi gate (the two transmission gates, next to Cinj),
+#   x 6.0, 7.3     the two transmission gates, k0 (vlo) and k1 (vhi), mirrored so that their far-plate
+#                  strips face each other and their tester lines run on the outer sides
+#   x 9.0..19.4    nine columns at a 1.3 um pitch, PMOS above NMOS:
 #                  k2 plob->plo, k3 rlo->plob (the vlo gate's phase chain),
 #                  k4 k5 NOR A (rlo = NOR(selb, phi), series PMOS joined by na1),
 #                  k6 sel_lo->selb, k7 k8 NOR B (rhi = NOR(sel_lo, plo), joined by nb1),
 #                  k9 rhi->phib, k10 phib->phi (the vhi gate's phase chain)
+#
+# The far plate is the only switching net near Cinj; sel_lo enters at the right-hand end, 15 um away from
+# cin, and the phases stay in the columns. Extracted (signoff extract): cin couples to fp (0.59 fF beside the
+# MIM) and VSS (0.22 fF) only; the far plate couples 0.44 fF to vhi and 0.48 fF to vlo, most of it
+# (0.17 fF a device) between the source and drain pads inside the 1 um transmission-gate devices.
 #
 # Devices are the kit's generators with guard 0: PMOS contacted at the bottom of the gate only (topc 0),
 # NMOS at the top only (botc 0), so that every gate meets the track channel between the rows and every
@@ -151,7 +158,7 @@ set xm 2.2
 set ym 4.5
 place xcinj sky130_fd_pr__cap_mim_m3_1 {w 2.09 l 2.09} $xm $ym
 # cin: the top plate's metal4 led straight out to the left edge (1.1 um), crossing nothing.
-rect metal4 0 [expr {$ym - 0.4}] [expr {$xm - 1.5}] [expr {$ym + 0.4}]
+rect metal4 0 [expr {$ym - 0.2}] [expr {$xm - 1.5}] [expr {$ym + 0.2}]
 # fp: the bottom plate's metal3 led down to a via2 onto the fp track, left of the wall, so that the far
 # plate's metal3 and via stay off the vlo line.
 rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] [expr {$xm + 1.8}] [expr {$ym - 1.0}]
