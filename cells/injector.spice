@@ -21,7 +21,7 @@ xi1n selb sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 * fallen below the NOR's threshold (~0.7 V), where that NMOS, its source at the tester level (0.8..1 V),
 * is already off. With the PMOS phases one inverter behind the NMOS ones (the first cut), the order rested
 * on the devices' thresholds at the tester levels. The inject bench reads the charge from vhi into vlo at
-* each edge: at most 5e-5 fC (its noise floor) for the first cut at tt and ff_hot, at most 1.4e-5 fC for
+* each edge: within 5.2e-5 fC of zero (its noise floor) for the first cut at tt and ff_hot, within 1.4e-5 fC for
 * this one at the three corners; the same cell with its NORs' cross inputs grounded (no break before make)
 * reads 0.089 fC at the return edge. The drawn block reads 0.07..0.11 fC an edge over the three corners:
 * not conduction but C times the step through the far plate's coupling to the line whose gate is open
