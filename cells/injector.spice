@@ -21,11 +21,12 @@ xi1n selb sel_lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 * fallen below the NOR's threshold (~0.7 V), where that NMOS, its source at the tester level (0.8..1 V),
 * is already off. With the PMOS phases one inverter behind the NMOS ones (the first cut), the order rested
 * on the devices' thresholds at the tester levels. The inject bench reads the charge from vhi into vlo at
-* each edge: within 5.2e-5 fC of zero (its noise floor) for the first cut at tt and ff_hot, within 1.4e-5 fC for
-* this one at the three corners; the same cell with its NORs' cross inputs grounded (no break before make)
-* reads 0.089 fC at the return edge. The drawn block reads 0.07..0.11 fC an edge over the three corners:
-* not conduction but C times the step through the far plate's coupling to the line whose gate is open
-* (0.44 fF to vhi, 0.48 fF to vlo extracted, ~0.17 fF of each between the pads of one 1 um device).
+* each edge: within 5.2e-5 fC of zero (its noise floor) for the first cut at tt and ff_hot, within
+* 1.4e-5 fC for this one at the three corners; the same cell with its NORs' cross inputs grounded (no break
+* before make) reads 0.089 fC at the return edge. The drawn block reads 0.07..0.11 fC an edge over the
+* three corners: not conduction but C times the step through the far plate's coupling to the line whose
+* gate is open (0.44 fF to vhi, 0.48 fF to vlo extracted, ~0.17 fF of each between the pads of one 1 um
+* device).
 * NOR A: rlo = NOR(selb, phi). NOR B: rhi = NOR(sel_lo, plo).
 * Series PMOS at 2x width so each NOR's rising edge is not much slower than the inverter's.
 xnap1 na1 selb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
