@@ -35,6 +35,8 @@ vselm selm 0 dc {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+* Times to 12 digits: the steps at the injector's edges can be shorter than wrdata's default 8.
+set numdgt=12
 save v(out) i(v.xdet.vleak) i(vcm) i(vihi) i(vilo)
 ac lin 1 1meg 1meg
 let cinj = abs(i(vcm))/(2*pi*1e6)

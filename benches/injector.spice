@@ -30,6 +30,8 @@ vselm selm 0 dc {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+* Times to 12 digits: the steps at the injector's edges can be shorter than wrdata's default 8.
+set numdgt=12
 save i(vcin) i(vihi) i(vilo) i(vcm)
 ac lin 1 1meg 1meg
 let cinj = abs(i(vcm))/(2*pi*1e6)

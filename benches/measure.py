@@ -267,10 +267,11 @@ def peak_spread(time, out, sel, t_from, t_to, before=200e-9, after=1e-6):
 
 def edge_charge(time, current, t_edge, before=5e-9, after=100e-9):
     """The charge (C) that a current carries from `before` ahead of an edge to `after` it, trapezoids on the
-    given points."""
+    given points (a repeated time adds nothing)."""
     time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.size < 10 or time.shape != current.shape or np.any(np.diff(time) <= 0):
-        raise Unmeasurable("edge charge: needs a rising time axis of at least 10 points and a current on it")
+    # Two points may print at one time: the solver's steps at an edge can be shorter than wrdata's digits.
+    if time.size < 10 or time.shape != current.shape or np.any(np.diff(time) < 0):
+        raise Unmeasurable("edge charge: needs a time axis of at least 10 points that never falls, and a current on it")
     if not np.all(np.isfinite(current)):
         raise Unmeasurable("edge charge: the current is not finite")
     if time[0] > t_edge - before or time[-1] < t_edge + after:

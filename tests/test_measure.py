@@ -357,3 +357,17 @@ def test_charge_error_missing_or_garbled_fails():
     broken[10000] = np.inf
     with pytest.raises(Unmeasurable):
         measure.charge_error(t, broken, 1e-6, 2e-6, 2e-15)
+
+
+def test_edge_charge_repeated_time_and_falling_axis():
+    t = np.linspace(0, 300e-9, 3001)
+    current = _bump(t, 100e-9, 1e-15, 1e-9)
+    # A point repeated at one time (as wrdata prints two steps closer than its digits) changes nothing.
+    # (Compared in fC: pytest.approx keeps an absolute tolerance of 1e-12 beside rel.)
+    repeated_t = np.insert(t, 1001, t[1001])
+    repeated_i = np.insert(current, 1001, current[1001])
+    assert measure.edge_charge(t, current, 100e-9) * 1e15 == pytest.approx(1.0, rel=1e-5)
+    assert measure.edge_charge(repeated_t, repeated_i, 100e-9) * 1e15 == pytest.approx(1.0, rel=1e-5)
+    assert measure.edge_charge(t, 2 * current, 100e-9) * 1e15 == pytest.approx(2.0, rel=1e-5)
+    with pytest.raises(Unmeasurable):
+        measure.edge_charge(t[::-1], current[::-1], 100e-9)
