@@ -1,0 +1,143 @@
+# csa: the charge-sensitive amplifier of cells/csa.spice, drawn from the kit's generators.
+# Run from the project's root (make layout): writes build/layout/csa.gds.
+#
+# Floor plan, bottom to top along x = 0 (the telescopic stack), CL on the right:
+#   in     pin at the bottom edge, into the gate bar under the input device: the input net stays short, at
+#          the opposite end of the stack from the output
+#   xmin   input NMOS, 22 fingers of w = 7, l = 1 (20 + a dummy at each end, gate and diffusions on VSS) in a
+#          substrate guard ring; VSS bus on the lower half of its columns, n1 bus on the upper half
+#   xmcn   NMOS cascode, 4 fingers of w = 10, l = 0.5, in its own guard ring; gate bar vcasn to the left
+#   out    between the cascodes, and over to the top plate of CL
+#   xmcp   PMOS cascode, 4 fingers of w = 10, l = 0.5, in an n-well with its n-tap ring; gate bar vcasp to the left
+#   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDD), n-tap ring, one n-well with
+#          the cascode's; n2 bus on the lower half of its columns, VDD bus on the upper half; vbp on top
+#   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSS
+# Columns of a device are its source/drain contacts; the generator numbers them 0..nf from the left at a pitch
+# of l + 0.29 um. Buses are metal 2 across a device with a via 1 on each column of their net.
+# Coordinates in um.
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc at {x y w h} {             ;# a box of w x h centred on (x, y), for the kit's via procedures
+    box values [expr {$x - $w/2.0}]um [expr {$y - $h/2.0}]um [expr {$x + $w/2.0}]um [expr {$y + $h/2.0}]um
+}
+proc device {cell gen params} {  ;# a kit generator drawn into a cell of its own, origin at its centre
+    load $cell
+    box values 0 0 0 0
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+}
+proc place {cell x y} { getcell $cell child 0 0 parent ${x}um ${y}um }
+
+# A placed MOS: fingers, column pitch, origin y, and (read off the generator's output, relative to the
+# origin) the y span of the columns' metal 1, the y span of the gate pads' metal 1 and their half width.
+proc mos {name nf pitch y col pad hw} { set ::dev($name) [list $nf $pitch $y $col $pad $hw] }
+proc colx {d i} { lassign $::dev($d) nf p; expr {($i - $nf/2.0) * $p} }
+proc gatex {d f} { lassign $::dev($d) nf p; expr {[colx $d $f] + $p/2.0} }
+proc ys {d which} {             ;# a local y span of device d in the cell's coordinates
+    lassign $::dev($d) nf p y col pad
+    set s [expr {$which eq "col" ? $col : $pad}]
+    list [expr {$y + [lindex $s 0]}] [expr {$y + [lindex $s 1]}]
+}
+proc bus {d cols y1 y2 {xl ""} {xr ""}} {   ;# metal 2 from y1 to y2 (local), via 1 on each listed column
+    lassign $::dev($d) nf p y
+    set xs {}
+    foreach i $cols { lappend xs [colx $d $i] }
+    set xs [lsort -real $xs]
+    if {$xl eq ""} { set xl [expr {[lindex $xs 0] - 0.2}] }
+    if {$xr eq ""} { set xr [expr {[lindex $xs end] + 0.2}] }
+    rect m2 $xl [expr {$y + $y1}] $xr [expr {$y + $y2}]
+    foreach x $xs { at $x [expr {$y + ($y1 + $y2)/2.0}] 0.26 0.26; sky130::via1_draw }
+}
+proc gatebar {d f1 f2} {        ;# metal 1 across the gate pads of fingers f1..f2
+    lassign $::dev($d) nf p y col pad hw
+    lassign [ys $d pad] y1 y2
+    rect m1 [expr {[gatex $d $f1] - $hw}] $y1 [expr {[gatex $d $f2] + $hw}] $y2
+}
+proc dummy {d f i} {            ;# the gate pad of dummy finger f tied to its outer column i
+    lassign $::dev($d) nf p y col pad hw
+    lassign [ys $d pad] y1 y2
+    lassign [ys $d col] c1 c2
+    set xc [colx $d $i]
+    rect m1 [expr {min($xc - 0.115, [gatex $d $f] - $hw)}] $y1 [expr {max($xc + 0.115, [gatex $d $f] + $hw)}] $y2
+    rect m1 [expr {$xc - 0.115}] [expr {min($y1, $c1)}] [expr {$xc + 0.115}] [expr {max($y2, $c2)}]
+}
+proc odd {a b} { set l {}; for {set i $a} {$i <= $b} {incr i 2} { lappend l $i }; return $l }
+
+drc off
+snap internal
+device csa_min sky130_fd_pr__nfet_01v8 {w 7 l 1 nf 22 topc 0 botc 1 viagl 100 viagr 100}
+device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 4 topc 0 botc 1}
+device csa_mcp sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 4 topc 1 botc 0}
+device csa_mld sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
+device csa_cl  sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
+load csa
+
+#   name  nf pitch y      columns' m1      gate pads' m1      pad half width
+mos min  22 1.29  0.0    {-3.345 3.655}   {-3.735 -3.505}    0.48
+mos mcn   4 0.79  10.93  {-4.845 5.155}   {-5.235 -5.005}    0.23
+mos mcp   4 0.79  23.6   {-5.18 4.82}     {5.025 5.255}      0.23
+mos mld  22 2.29  33.0   {-2.18 1.82}     {2.025 2.255}      0.98
+
+# ---- input device: in at the bottom; VSS on the lower half of the columns, n1 on the upper
+place csa_min 0 0
+gatebar min 1 20
+rect m1 -0.5 -5.5 0.5 -3.505
+at 0 -5.2 0.2 0.2; label in c m1
+dummy min 0 0
+dummy min 21 22
+bus min [concat 0 [odd 1 21] 22] -2.1 -1.1 -14.9 14.9
+foreach x {-14.76 14.76} { at $x -1.6 0.26 0.26; sky130::via1_draw }
+bus min [odd 2 20] 1.9 2.9
+at -14.76 0 0.2 0.2; label VSS c m1
+
+# ---- NMOS cascode: n1 from the input's drains, out on top; vcasn to the left
+place csa_mcn 0 10.93
+bus mcn {0 2 4} -4.0 -3.0
+rect m2 -0.4 1.9 0.4 7.93
+bus mcn {1 3} 3.5 4.5
+gatebar mcn 0 3
+rect m1 -7.0 5.695 -1.2 5.925
+at -6.8 5.81 0.2 0.2; label vcasn c m1
+
+# ---- PMOS cascode: out at the bottom, n2 on top; vcasp to the left
+place csa_mcp 0 23.6
+bus mcp {1 3} -4.4 -3.4
+rect m2 -0.4 14.43 0.4 20.2
+bus mcp {0 2 4} 3.0 4.0
+gatebar mcp 0 3
+rect m1 -7.0 28.625 -1.2 28.855
+at -6.8 28.74 0.2 0.2; label vcasp c m1
+
+# ---- PMOS load: n2 on the lower half of the columns, VDD on the upper; vbp out at the top
+place csa_mld 0 33.0
+rect nwell -2.415 29.0 2.415 30.5
+bus mld [odd 2 20] -1.9 -1.1
+rect m2 -0.4 26.6 0.4 31.9
+bus mld [concat 0 [odd 1 21] 22] 0.4 1.4 -25.9 25.9
+foreach x {-25.76 25.76} { at $x 33.9 0.26 0.26; sky130::via1_draw }
+gatebar mld 1 20
+dummy mld 0 0
+dummy mld 21 22
+rect m1 -0.5 35.025 0.5 36.5
+at 0 36.2 0.2 0.2; label vbp c m1
+at -25.76 33.0 0.2 0.2; label VDD c m1
+
+# ---- CL right of the stack: top plate on out (metal 4), bottom plate on VSS (metal 3 down to the VSS bus)
+place csa_cl 28.5 9.0
+rect m2 -0.4 17.0 14.8 17.8
+at 14.4 17.4 0.28 0.28; sky130::via2_draw
+at 14.4 17.4 0.32 0.32; sky130::via3_draw
+rect m3 14.1 17.1 14.7 17.7
+rect m4 14.1 16.9 18.0 17.9
+at 8.0 17.4 0.2 0.2; label out c m2
+rect m2 14.6 -3.3 17.6 -1.1
+rect m3 16.57 -3.5 17.9 -2.0
+at 17.2 -2.9 0.28 0.28; sky130::via2_draw
+
+file mkdir build/layout
+select top cell
+port makeall
+gds write build/layout/csa.gds
+quit -noprompt
