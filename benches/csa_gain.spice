@@ -1,4 +1,4 @@
-csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL and the loads it drives
+csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL
 * The CSA (drawn block: extracted when signoff/csa.toml or channel.toml lists its layout) is biased by the
 * bias cell's vbp, vcasp, vcasn. A bench-only DC closure holds its operating point where the channel puts it:
 * lfb (1 GH) from out to in closes the loop at DC and is open at 10 Hz, and cin (1 F) couples the test

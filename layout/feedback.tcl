@@ -1,30 +1,35 @@
 # feedback: the CSA's Rf-Cf network of cells/feedback.spice, drawn from the kit's generators.
 # Run from the project's root (make layout): writes build/layout/feedback.gds.
 #
-# Floor plan, left to right: one row of 130 res_xhigh_po_0p35 legs (l = 21.25 um each) in one guard ring,
+# Floor plan, left to right: one row of 82 res_xhigh_po_0p35 legs (l = 34 um each) in one guard ring,
 #   leg 0          dummy, both ends on the guard ring (VSS)
-#   legs 1..16     section 1 (Rs1 = 16 legs in series = 340 um), MIM Cb1 over them
+#   legs 1..10     section 1 (Rs1 = 10 legs in series = 340 um), MIM Cb1 over the lower half of them
 #   ...
-#   legs 113..128  section 8, MIM Cb8 over them
-#   leg 129        dummy
+#   legs 71..80    section 8, MIM Cb8 over them
+#   leg 81         dummy
 # Legs are joined in metal 1, alternately at the top and the bottom, so the chain runs in at the bottom of
-# leg 1 and every section starts and ends at the bottom; node n_k is the bottom join of legs 16k, 16k+1.
+# leg 1 and every section starts and ends at the bottom; node n_k is the bottom join of legs 10k, 10k+1.
 # Below the row, each node n_k has a via stack to metal 3, which runs up to the bottom plate of MIM k+1,
 # and a via 3 to metal 4, which runs up to the top plate of MIM k (the schematic's c0 toward the output).
 # The guard ring is the substrate tap and the only VSS.
+# The sizes keep the ladder's nodes light (every fF from a node to the substrate takes from the bridging,
+# design review R1): 10 legs a section rather than 16 (each leg's two contact heads are ~0.18 fF each in
+# Magic's extraction), spaced so that a section is as wide as a MIM needs (11.9 um: plate, contact and the
+# 1.2 um bottom plate spacing), and the MIMs low over their legs so that the straps to the joins are short.
 # Coordinates in um; the row is centred on (0, 0).
 
 set W     0.35                  ;# leg width (the kit's 0p35 device)
-set L     21.25                 ;# leg length: 16 legs = 340 um, the schematic's segment
-set PITCH 0.83                  ;# the generator's leg pitch (w + 0.48 spacing)
-set NLEG  130                   ;# 8 sections x 16 legs, and one dummy leg at each end
-set NSEC  16                    ;# legs per section
-set CTOP  {10.57 12.675}        ;# metal 1 of a leg's top contact (y); the bottom one is mirrored
-set YBUS  -11.4                 ;# centre of the via stacks on the bottom joins
-set YM    0.0                   ;# centre of the MIMs
+set L     34                    ;# leg length: 10 legs = 340 um, the schematic's segment
+set SPACE 0.84                  ;# leg to leg (the generator's minimum is 0.48): a section 10 x 1.19 um wide
+set PITCH [expr {$W + $SPACE}]
+set NSEC  10                    ;# legs per section
+set NLEG  [expr {8*$NSEC + 2}]  ;# 8 sections, and one dummy leg at each end
+set CTOP  [list [expr {$L/2 - 0.055}] [expr {$L/2 + 2.05}]]  ;# metal 1 of a leg's top contact (y); the bottom one is mirrored
+set YBUS  [expr {-$L/2 - 0.775}]  ;# centre of the via stacks on the bottom joins
+set YM    -11.5                 ;# centre of the MIMs: over the lower half of the legs, near the joins
 set CBOFF 0.73                  ;# the MIM generator's capacitor sits 0.73 um left of its origin (contact on the right)
 set RING  [expr {($NLEG - 1)/2.0*$PITCH + $W/2 + 0.48 + 0.17}]  ;# guard ring's outer edge, x (the generator's spacing)
-set RINGY -13.27                ;# centre of the guard ring's bottom side, y
+set RINGY [expr {-$L/2 - 2.645}]  ;# centre of the guard ring's bottom side, y
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -44,7 +49,7 @@ proc secx {k} { global NSEC; expr {([legx [expr {$NSEC*$k - $NSEC + 1}]] + [legx
 
 drc off
 snap internal
-device feedback_row sky130_fd_pr__res_xhigh_po_0p35 [list w $W l $L nx $NLEG guard 1 viagb 100]
+device feedback_row sky130_fd_pr__res_xhigh_po_0p35 [list w $W l $L nx $NLEG res_spacing $SPACE guard 1 viagb 100]
 device feedback_cb sky130_fd_pr__cap_mim_m3_1 {w 8.8 l 8.8}
 load feedback
 
@@ -79,9 +84,9 @@ for {set k 0} {$k <= 8} {incr k} {
     if {$k == 0} {
         set x [legx 1]
     } elseif {$k == 8} {
-        set x [legx 128]
+        set x [legx [expr {8*$NSEC}]]
     } else {
-        set x [expr {([legx [expr {16*$k}]] + [legx [expr {16*$k + 1}]]) / 2.0}]
+        set x [expr {([legx [expr {$NSEC*$k}]] + [legx [expr {$NSEC*$k + 1}]]) / 2.0}]
     }
     at $x $YBUS 0.26 0.26; sky130::via1_draw
     at $x $YBUS 0.28 0.28; sky130::via2_draw
