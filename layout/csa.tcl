@@ -95,7 +95,7 @@ at -14.76 0 0.2 0.2; label VSS c m1
 # ---- NMOS cascode: n1 from the input's drains, out on top; vcasn to the left
 place csa_mcn 0 10.93
 bus mcn {0 2 4} -4.0 -3.0
-rect m2 -0.4 1.9 0.4 7.93
+rect m2 -0.4 1.9 0.4 7.93                     ;# n1: the input's drain bus up to this source bus
 bus mcn {1 3} 3.5 4.5
 gatebar mcn 0 3
 rect m1 -7.0 5.695 -1.2 5.925
@@ -108,7 +108,7 @@ at 2.15 -1.6 0.28 0.28; sky130::via2_draw
 # ---- PMOS cascode: out at the bottom, n2 on top; vcasp to the left
 place csa_mcp 0 23.6
 bus mcp {1 3} -4.4 -3.4
-rect m2 -0.4 14.43 0.4 20.2
+rect m2 -0.4 14.43 0.4 20.2                   ;# out: the NMOS cascode's drain bus up to this drain bus
 bus mcp {0 2 4} 3.0 4.0
 gatebar mcp 0 3
 rect m1 -7.0 28.625 -1.2 28.855
@@ -121,9 +121,9 @@ at 1.15 33.9 0.28 0.28; sky130::via2_draw
 
 # ---- PMOS load: n2 on the lower half of the columns, VDD on the upper; vbp out at the top
 place csa_mld 0 33.0
-rect nwell -2.415 29.0 2.415 30.5
+rect nwell -2.415 29.0 2.415 30.5             ;# one n-well with the PMOS cascode's
 bus mld [odd 2 20] -1.9 -1.1
-rect m2 -0.4 26.6 0.4 31.9
+rect m2 -0.4 26.6 0.4 31.9                    ;# n2: the PMOS cascode's source bus up to this drain bus
 bus mld [concat 0 [odd 1 21] 22] 0.4 1.4 -25.9 25.9
 foreach x {-25.76 25.76} { at $x 33.9 0.26 0.26; sky130::via1_draw }
 gatebar mld 1 20
@@ -135,7 +135,7 @@ at -25.76 33.0 0.2 0.2; label VDD c m1
 
 # ---- CL right of the stack: top plate on out (metal 4), bottom plate on VSS (metal 3 down to the VSS bus)
 place csa_cl 28.5 9.0
-rect m2 -0.4 17.0 14.8 17.8
+rect m2 -0.4 17.0 14.8 17.8                   ;# out, from the strap between the cascodes
 at 14.4 17.4 0.28 0.28; sky130::via2_draw
 at 14.4 17.4 0.32 0.32; sky130::via3_draw
 rect m3 14.1 17.1 14.7 17.7
