@@ -36,6 +36,10 @@ rin src in 1k
 cin in 0 2p
 * ---- the discriminator, its output loaded by a sky130_fd_sc_hd-sized input
 xdut vdd 0 in vth hit vbd disc
+* A starting point for its operating point (hit low, in below vth), from the typical run: without it one
+* mismatch sample in 30 went through gmin stepping, where a bias resistor's body printed an error.
+.nodeset v(xdut.s)={lev+0.65} v(xdut.a)=0.62 v(xdut.b)=0.61 v(xdut.c)=0.43 v(xdut.o)={vdd-0.15} v(hit)=0
++ v(xdut.hb)={vdd} v(xdut.nb)=0.7 v(xdut.pb)={vdd-0.49} v(xdut.h)=0.62
 chit hit 0 5f
 .control
 set num_threads=1
