@@ -5,7 +5,7 @@ csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL
 * source into in. Only the bench uses these ideal elements. The output carries only the CSA's own CL (no
 * feedback network, discriminator or wire load), so the figure is the amplifier's own.
 * Prints gain_db at 10 Hz (the architecture plans >= 70 dB; meas prints it, and prints nothing if it fails) and
-* the operating point of in and out.
+* the operating point of in, out and the cascodes' sources n1 and n2 (their headroom).
 * Starting points: the bias block's (benches/nodeset.py --blocks), and out at in's, where the closure holds it
 * (without it the op at ss_cold passes through a gmin step where the bias cell's start-up resistor errs).
 .include nodeset_blocks.spice
@@ -21,7 +21,9 @@ set wr_singlescale
 op
 let vin_op = v(in)
 let vout_op = v(out)
-print vin_op vout_op
+let vn1_op = v(xcsa.n1)
+let vn2_op = v(xcsa.n2)
+print vin_op vout_op vn1_op vn2_op
 ac dec 10 1 100
 meas ac gain_db find vdb(out) at=10
 .endc

@@ -10,10 +10,13 @@
 * the balance of 1/f against white noise with the kit's flicker parameters (Ct ~ 1.8 pF with the detector);
 * moderate inversion, gm/I ~ 18 at 100 uA. The noise bench lists it as 67..77 % of the output noise.
 xmin n1 in VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
-* NMOS cascode: short L for low Cgs at the output, W=40 so its V_GS stays near the input's at 100 uA.
-xmcn out vcasn n1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
-* PMOS cascode: short L, wide enough that its V_SG leaves the output room to swing to VDD - 0.45 V.
-xmcp out vcasp n2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
+* NMOS cascode: l=1, not 0.5, for the open-loop gain (>= 70 dB, architecture): its r_o times its gm
+* sets the resistance looking down from out, and at l=0.5 the extracted CSA read 69.77 dB at ss_cold.
+* W/L = 80 as at w=40 l=0.5 (8 fingers of 10), so its V_GS at 100 uA stays near the input's.
+xmcn out vcasn n1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
+* PMOS cascode: l=1 for the same reason (the resistance looking up); W/L = 80 as at w=40 l=0.5, wide
+* enough that its V_SG leaves the output room to swing to VDD - 0.45 V.
+xmcp out vcasp n2 VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
 * Load: 20 copies of the bias block's PMOS unit (w=4 l=2) on vbp, 100 uA. Long L and strong inversion
 * (low gm/I) keep its current noise, which adds directly at the input, well below the input device's.
 xmld n2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1

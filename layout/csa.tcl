@@ -6,9 +6,9 @@
 #          the opposite end of the stack from the output
 #   xmin   input NMOS, 22 fingers of w = 7, l = 1 (20 + a dummy at each end, gate and diffusions on VSS) in a
 #          substrate guard ring; VSS bus on the lower half of its columns, n1 bus on the upper half
-#   xmcn   NMOS cascode, 4 fingers of w = 10, l = 0.5, in its own guard ring (to VSS); gate bar vcasn to the left
+#   xmcn   NMOS cascode, 8 fingers of w = 10, l = 1, in its own guard ring (to VSS); gate bar vcasn to the left
 #   out    between the cascodes, and over to the top plate of CL
-#   xmcp   PMOS cascode, 4 fingers of w = 10, l = 0.5, in an n-well with its n-tap ring (to VDD); gate bar vcasp left
+#   xmcp   PMOS cascode, 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDD); gate bar vcasp left
 #   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDD), n-tap ring, one n-well with
 #          the cascode's; n2 bus on the lower half of its columns, VDD bus on the upper half; vbp on top
 #   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSS
@@ -68,16 +68,16 @@ proc odd {a b} { set l {}; for {set i $a} {$i <= $b} {incr i 2} { lappend l $i }
 drc off
 snap internal
 device csa_min sky130_fd_pr__nfet_01v8 {w 7 l 1 nf 22 topc 0 botc 1 viagl 100 viagr 100}
-device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 4 topc 0 botc 1 viagr 100}
-device csa_mcp sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 4 topc 1 botc 0 viagr 100}
+device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 8 topc 0 botc 1 viagr 100}
+device csa_mcp sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 8 topc 1 botc 0 viagr 100}
 device csa_mld sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
 device csa_cl  sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 load csa
 
 #   name  nf pitch y      columns' m1      gate pads' m1      pad half width
 mos min  22 1.29  0.0    {-3.345 3.655}   {-3.735 -3.505}    0.48
-mos mcn   4 0.79  10.93  {-4.845 5.155}   {-5.235 -5.005}    0.23
-mos mcp   4 0.79  23.6   {-5.18 4.82}     {5.025 5.255}      0.23
+mos mcn   8 1.29  10.93  {-4.845 5.155}   {-5.235 -5.005}    0.48
+mos mcp   8 1.29  23.6   {-5.18 4.82}     {5.025 5.255}      0.48
 mos mld  22 2.29  33.0   {-2.18 1.82}     {2.025 2.255}      0.98
 
 # ---- input device: in at the bottom; VSS on the lower half of the columns, n1 on the upper
@@ -94,34 +94,33 @@ at -14.76 0 0.2 0.2; label VSS c m1
 
 # ---- NMOS cascode: n1 from the input's drains, out on top; vcasn to the left
 place csa_mcn 0 10.93
-bus mcn {0 2 4} -4.0 -3.0
+bus mcn {0 2 4 6 8} -4.0 -3.0
 rect m2 -0.4 1.9 0.4 7.93                     ;# n1: the input's drain bus up to this source bus
-bus mcn {1 3} 3.5 4.5
-gatebar mcn 0 3
-rect m1 -7.0 5.695 -1.2 5.925
-at -6.8 5.81 0.2 0.2; label vcasn c m1
-at 2.15 6.5 0.26 0.26; sky130::via1_draw      ;# its guard ring to the VSS bus, in metal 3 over the n1 bus
-at 2.15 6.5 0.28 0.28; sky130::via2_draw
-rect m3 1.95 -1.8 2.35 6.7
-at 2.15 -1.6 0.28 0.28; sky130::via2_draw
+bus mcn {1 3 5 7} 3.5 4.5
+gatebar mcn 0 7
+rect m1 -8.0 5.695 -4.5 5.925
+at -7.8 5.81 0.2 0.2; label vcasn c m1
+at 5.73 6.5 0.26 0.26; sky130::via1_draw      ;# its guard ring to the VSS bus, in metal 3 over the n1 bus
+at 5.73 6.5 0.28 0.28; sky130::via2_draw
+rect m3 5.53 -1.8 5.93 6.7
+at 5.73 -1.6 0.28 0.28; sky130::via2_draw
 
 # ---- PMOS cascode: out at the bottom, n2 on top; vcasp to the left
 place csa_mcp 0 23.6
-bus mcp {1 3} -4.4 -3.4
+bus mcp {1 3 5 7} -4.4 -3.4
 rect m2 -0.4 14.43 0.4 20.2                   ;# out: the NMOS cascode's drain bus up to this drain bus
-bus mcp {0 2 4} 3.0 4.0
-gatebar mcp 0 3
-rect m1 -7.0 28.625 -1.2 28.855
-at -6.8 28.74 0.2 0.2; label vcasp c m1
-at 2.15 28.0 0.26 0.26; sky130::via1_draw     ;# its n-tap ring to the VDD bus, in metal 3 over the n2 bus
-at 2.15 28.0 0.28 0.28; sky130::via2_draw
-rect m3 1.95 27.8 2.35 34.1
-rect m3 0.95 33.7 2.35 34.1
-at 1.15 33.9 0.28 0.28; sky130::via2_draw
+bus mcp {0 2 4 6 8} 3.0 4.0
+gatebar mcp 0 7
+rect m1 -8.0 28.625 -4.5 28.855
+at -7.8 28.74 0.2 0.2; label vcasp c m1
+at 5.73 28.0 0.26 0.26; sky130::via1_draw     ;# its n-tap ring to the VDD bus, in metal 3 over the n2 bus
+at 5.73 28.0 0.28 0.28; sky130::via2_draw
+rect m3 5.53 27.8 5.93 34.1
+at 5.73 33.9 0.28 0.28; sky130::via2_draw
 
 # ---- PMOS load: n2 on the lower half of the columns, VDD on the upper; vbp out at the top
 place csa_mld 0 33.0
-rect nwell -2.415 29.0 2.415 30.5             ;# one n-well with the PMOS cascode's
+rect nwell -5.995 29.0 5.995 30.5             ;# one n-well with the PMOS cascode's
 bus mld [odd 2 20] -1.9 -1.1
 rect m2 -0.4 26.6 0.4 31.9                    ;# n2: the PMOS cascode's source bus up to this drain bus
 bus mld [concat 0 [odd 1 21] 22] 0.4 1.4 -25.9 25.9
