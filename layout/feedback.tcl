@@ -31,6 +31,7 @@ set PITCH [expr {$W + $SPACE}]
 set NLEG  [expr {8*$NF + 2}]    ;# 8 sections, and one dummy leg at each end
 set CTOP  [list [expr {$LF/2 - 0.055}] [expr {$LF/2 + 2.05}]]  ;# metal 1 of a dummy's top head (y); the bottom one is mirrored
 set HEADY [expr {-$LF/2 - 2.08}]  ;# bottom edge of the bottom heads' local interconnect
+set HEADH  2.16                  ;# a head's local interconnect, high
 set YBUS  [expr {-$LF/2 - 0.775}]  ;# centre of the via stacks on the bottom joins
 set YM    [expr {$YBUS + 6.275}]   ;# centre of the MIMs: over the lower part of the section, near the joins
 set CBOFF 0.73                  ;# the MIM generator's capacitor sits 0.73 um left of its origin (contact on the right)
@@ -75,7 +76,7 @@ for {set k 1} {$k <= 8} {incr k} {
 lassign $CTOP y1 y2
 for {set k 1} {$k < 8} {incr k} {
     set j [expr {$NF*$k}]
-    rect li [expr {[legx $j] - $W/2}] $HEADY [expr {[legx [expr {$j + 1}]] + $W/2}] [expr {$HEADY + 2.16}]
+    rect li [expr {[legx $j] - $W/2}] $HEADY [expr {[legx [expr {$j + 1}]] + $W/2}] [expr {$HEADY + $HEADH}]
 }
 
 # ---- dummy legs: both ends on the guard ring in local interconnect
@@ -87,7 +88,7 @@ foreach j [list 0 [expr {$NLEG - 1}]] {
     }
 }
 
-# ---- the bridge MIMs, one over each section (capacitor centred on the section's legs)
+# ---- the bridge MIMs, one over each section (capacitor centred on the section's fingers)
 for {set k 1} {$k <= 8} {incr k} {
     place feedback_cb [expr {[secx $k] + $CBOFF}] $YM
 }
