@@ -4,11 +4,12 @@
     python3 benches/nodeset.py --blocks build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset_blocks.spice
 
 Reads the "Initial Transient Solution" table of a channel bench run (typical corner, nominal devices) and
-keeps the nets that survive a block's extraction: the channel's ports, the nets between its blocks (xch.NET)
-and the inner nets of the bias block, which is not drawn. A drawn block's inner nets are renamed by the
-extraction (x1/n becomes x1_n), so none of the CSA's, the feedback's, the injector's or the discriminator's
-inner nets is kept. Branch currents and the internal nodes of the kit's behavioural resistor bodies
-(rbody_*) are left out too. With --blocks the names lose their xch. prefix and
+keeps the nets that survive a block's extraction: the channel's ports, the nets between its blocks (xch.NET),
+the inner nets of the bias block, which is not drawn, and the feedback's section nodes n1..n7, which the drawn
+feedback keeps by name (each section is one device there). Other inner nets of a drawn block, and the nets
+inside its devices, are renamed by the extraction (x1/n becomes x1_n), so none of the CSA's, the injector's
+or the discriminator's inner nets is kept. Branch currents and the internal nodes of the kit's behavioural
+resistor bodies (rbody_*) are left out too. With --blocks the names lose their xch. prefix and
 only the port `in` is kept, for benches that wire the blocks themselves (loop). The benches include the
 result as a starting point for their operating points: from all nodes at zero, Newton's iterates took a
 res_xhigh_po body's sqrt() out of range at some corners and mismatch samples (docs/failures.md).
@@ -29,7 +30,7 @@ def nodesets(log, blocks=False):
         if "#" in name or "rbody_" in name or not (name in PORTS or name.startswith("xch.")):
             continue
         inside = name.split(".")[1:-1]
-        if inside and inside[0] != "xbias":
+        if inside and inside[0] != "xbias" and inside != ["xfb"]:
             continue
         if blocks:
             if name in PORTS - {"in"}:
