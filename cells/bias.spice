@@ -1,64 +1,112 @@
-* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12).
-* NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.0 uA at tt (3.5 at ss_cold, 7.1 at
-* ff_hot). Its NMOS unit (w=7 l=1) runs in moderate inversion and M2's units in weak inversion, so
-* the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 units at 20*Iref, its load 20 PMOS units
-* (pfet_01v8 w=4 l=2) on vbp.
+* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14).
+* NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.17 uA at tt (3.55 at ss_cold, 7.32 at
+* ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
+* and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
+* at the unit's current density, its load 20 PMOS units (pfet_01v8 w=4 l=2) on vbp.
 * Ports: VDD VSS; vbp: gate voltage of the PMOS unit carrying Iref, RC-filtered (CSA load); vcasp,
 * vcasn: the CSA's cascode gates, both RC-filtered; vbd: the same gate voltage as vbp, unfiltered
 * (discriminator's current sources; gates only).
-* Supply current 20.2 uA at tt (13.6 ss_cold, 29.1 ff_hot): core 2*Iref, vbd branch Iref, vcasn and
-* vcasp branches Iref/2 each; the start-up draws leakage only (< 20 pA) once the reference is alive.
-* Simulated with benches/startup.spice and private fixtures of the CSA stack (ngspice, kit models).
+* Supply current 20.5 uA at tt (13.9 ss_cold, 29.5 ff_hot; .op of the block alone): core 2*Iref, vbd
+* branch Iref, vcasn and vcasp branches Iref/2 each; the start-up draws leakage only once the reference
+* is alive.
+* Matching (design review R13): the pixel's threshold at one vth moves with the CSA's baseline, which is
+* the input device's V_GS at the current that vbp sets, and with the gain. Each device below that sets
+* that current carries its share of the baseline's spread: the baseline's shift for one sigma of its
+* threshold (the kit's Pelgrom coefficients; Rb: its body mismatch), from .op runs of the channel at tt
+* with that one device shifted. Sum of squares 0.84 mV (4.7 mV with the first cut's sizes, where Rb was
+* 3.2 mV of it, M1 2.2, MP1 and MP2 1.5 each, MND 1.3, MPD 0.8); the CSA's own input device adds 0.29
+* of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.00 mV sigma (4.67 before),
+* gain 0.28 % (1.8 % before).
 .subckt bias VDD VSS vbp vcasp vcasn vbd
 *
 * ---------------- beta multiplier core ----------------
-* M1: the reference NMOS unit, diode-connected; n1 is the gate of every NMOS copy.
-xm1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
+* M1: the reference NMOS unit, diode-connected; n1 is the gate of every NMOS copy. W*L = 112 um^2
+* (sigma_Vt 0.31 mV): 0.53 mV of baseline per sigma, through Iref and through MND's copy (it was 2.2 mV
+* at w=7 l=1). W/L = 7 as the CSA's finger, so both sit at one current density.
+xm1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
 * M2: K = 8 units as separate instances (one mismatch draw each), Iref/8 each (weak inversion);
-* V_GS(M1) - V_GS(M2) = Iref*Rb sets Iref.
-xm2a m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2b m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2c m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2d m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2e m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2f m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2g m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xm2h m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-* MC2: cascode on M2 (gate vcn), holds M2's V_DS at 0.14..0.24 V whatever VDD is. Without it M2's
+* V_GS(M1) - V_GS(M2) = Iref*Rb sets Iref. Units equal to M1, so that K is the ratio of like devices
+* (0.03 mV of baseline per unit's sigma).
+xm2a m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2b m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2c m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2d m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2e m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2f m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2g m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2h m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+* MC2: cascode on M2 (gate vcn), holds M2's V_DS at 0.15..0.26 V whatever VDD is. Without it M2's
 * drain follows VDD and its DIBL moved Iref by 2.7 % between 0.92*VDD and VDD at ss_cold (the 1 ms ramp
-* then settled 34 us after 90 %); with it, 0.5 %. W=8 (4x the replica's density) keeps V_GS low.
+* then settled 34 us after 90 %); with it, 0.5 %. W=8 (4x the replica's density) keeps V_GS low;
+* V_DS 0.29 V at ss_cold against 0.05 V of saturation voltage.
 xmc2 vpl vcn m2d VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
-* Rb: l = 2.12 um at w = 0.35 um (Rf's width): 15.4 kOhm, 78 mV at tt (from V(ns)/Iref).
-xrb ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.12 mult=1
-* MP1, MP2: the core's mirror in pfet_01v8_lvt (w=4 l=2): V_SG 0.78 V at tt (0.89 at ss_cold) against
-* 1.28 (1.32) for the pfet_01v8 unit; vpl = 0.74 V at ss_cold leaves M2 and its cascode the headroom
-* that vbd = 0.30 V would not.
-xmp1 n1 vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmp2 vpl vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+* Rb: 16 parallel strings of one l = 32 um segment at w = 0.35 um (Rf's width, so gm still tracks 1/Rf):
+* 14.7 kOhm, 76 mV at tt (from V(ns)/Iref). 179 um^2 of body against 0.74 for the first cut's single
+* l = 2.12 segment: mismatch 0.35 % sigma (5.4 %), 0.21 mV of baseline (3.2 mV). The heads are 0.1 % of
+* a string (1.5 % of the short segment), so Rb's temperature and corner moves follow the body as Rf's do.
+xrb0 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb1 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb2 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb3 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb4 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb5 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb6 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb7 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb8 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb9 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb10 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb11 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb12 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb13 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb14 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb15 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+* MP1, MP2: the core's mirror in pfet_01v8_lvt, W/L = 0.5 (w=8 l=16): V_SG 1.10 V at tt, 1.12 at
+* ss_cold, where vpl = 0.50 V still leaves MC2 0.29 V of V_DS (the pfet_01v8 unit's V_SG, 1.37 V at
+* ss_cold, would leave 0.25 V for M2, Rb and MC2 together). Strong inversion (gm/I 3.8 /V against 6.2 at
+* w=4 l=2) and 128 um^2 each: sigma_Vt 0.96 mV, 0.22 mV of baseline each (1.5 mV at w=4 l=2).
+xmp1 n1 vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
+xmp2 vpl vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
 *
 * ---------------- vbd: the PMOS unit's gate at Iref ----------------
-* MND: NMOS unit copy on n1 pulls Iref through MPD, the pfet_01v8 unit (w=4 l=2) diode-connected:
-* vbd is the unit's own gate voltage at Iref. Outside the core's loop, so the 5 pF that the bypass
-* hangs on vbd during start-up does not slow the reference.
-xmnd vbd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
-xmpd vbd vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+* MND: NMOS unit copy on n1 pulls Iref through MPD; 0.31 mV of baseline per sigma (1.3 mV at w=7 l=1).
+xmnd vbd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+* MPD: the pfet_01v8 unit (w=4 l=2) as a 3 x 3 composite, three strings of three units in series (W/L = 2
+* as the load's unit, 72 um^2), diode-connected: vbd is the unit's gate voltage at Iref. Its mismatch is
+* 0.26 mV of baseline (0.8 mV for one unit). The strings need 13 mV more V_SG than one unit at the same
+* current (the units nearer vbd run with a source below VDD; DC sweep, all three corners within 2 mV), so
+* the load's 20 units carry 21.0 * I(M1) (108.5 uA at tt) against 19.1 * I(M1) with one unit, which left
+* the CSA's fingers below the unit's current density (the load runs at 0.2..0.4 V of V_SD).
+* Outside the core's loop, so the 5 pF that the bypass hangs on vbd during start-up does not slow the
+* reference.
+xmpda1 pda1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpda2 pda2 vbd pda1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpda3 vbd vbd pda2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb1 pdb1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb2 pdb2 vbd pdb1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb3 vbd vbd pdb2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc1 pdc1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc2 pdc2 vbd pdc1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc3 vbd vbd pdc2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 *
 * ---------------- vcn: NMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MP3: half an lvt core device, Iref/2 into the branch.
-xmp3 vcn vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
-* MN4: 1/40 replica of the CSA's NMOS cascode (w=40 l=0.5 at 20*Iref): same density, same V_GS.
+xmp3 vcn vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+* MN4: 1/40 replica of the CSA's NMOS cascode (w=40 l=0.5 at 20*Iref): same density, same V_GS. Its
+* mismatch (7.1 mV sigma at this size) moves the CSA's gain by 0.23 % per sigma through the input device's
+* V_DS: the largest term of the gain's spread that is left.
 xmn4 vcn vcn cx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
-* MN5: W/L = 1/4 in triode under the same gate; its V_DS (0.13/0.18/0.23 V at ss_cold/tt/ff_hot)
-* is what the CSA's input device gets (0.16/0.20/0.25 V in the fixture): saturated, with the NMOS
-* cascode saturated above it at the output's baseline.
-xmn5 cx vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
+* MN5: W/L = 0.2 in triode under the same gate; its V_DS (0.14/0.20/0.26 V at ss_cold/tt/ff_hot) sets
+* the CSA's input device's V_DS (0.16/0.21/0.27 V, .op of the channel): saturated, with the NMOS cascode
+* saturated above it at the output's baseline. l=4 (3.2 um^2, sigma_Vt 2.4 mV): 0.11 % of gain per sigma;
+* the first cut's w=0.5 l=2 (5.3 mV) moved it by 0.35 % per sigma (with the core resized, .op and a pulse).
+xmn5 cx vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 mult=1
 *
 * ---------------- vcasp: PMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MN6: half an NMOS unit on n1, Iref/2 out of the branch.
-xmn6 cpi n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 mult=1
+xmn6 cpi n1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
 * MP7: 1/40 replica of the CSA's PMOS cascode (w=40 l=0.5), well at VDD as the CSA's.
 xmp7 cpi cpi cy VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
-* MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.20 V at ss_cold, just above the
+* MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
 * load's saturation voltage), so the output swings to VDD - 0.445 V at ss_cold with the load and the
 * PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture).
 xmp8 cy cpi VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
@@ -74,16 +122,25 @@ xrc1 cpi rc1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xrc2 rc1 rc2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xrc3 rc2 vcasp VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xcc vcasp VDD sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
-* Bypass switches across the filter resistors, on while byp is high (start-up active, and the timer
-* after it). NMOS, since they pass 0.14..0.72 V; minimum size, little charge into the 5 pF.
-xsbp vbd byp vbp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xsbc cpi byp vcasp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* Bypass switches across the filter resistors, on while byp is high (start-up, the timer after it, and
+* after a supply dip). NMOS, since they pass 0.11..0.70 V, which a PMOS with its gate at VSS and its well
+* at VDD does not pass: with its source at 0.5 V a minimum lvt switch (w=0.42 l=0.35) measures 0.9 MOhm at tt and
+* 190 MOhm at ss_cold (|V_T| 0.50 and 0.73 V with the body effect; .op). Each sits in its own p-well in a deep
+* n-well on VDD, its body tied to the filtered node: the filtered node then has no n+ junction to the
+* substrate (R14). In a dip to 0.6 V the filter capacitors take vbp and vcasp to -0.7..-0.9 V; an n+
+* junction there (the first cut's switches) clamped them at about -0.6 V, drained their charge, and left
+* vbp 107 mV high after the dip, restored only through the 7.5 MOhm filter (40 us). The p-well's diode to
+* the deep n-well points to VDD and stays reverse-biased (the filtered nodes never rise above VDD); its
+* few fF beside 5.4 pF are not drawn here. Minimum size, little charge into the 5 pF.
+xsbp vbd byp vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xsbc cpi byp vcasp vcasp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 *
 * ---------------- R12 start-up: senses the reference current ----------------
 * RSU: every start-up device draws from vsu through this segment (2.5 MOhm): it limits what the
 * start-up takes while it acts, and its drop shows what it draws (benches/startup.spice reads it).
 xrsu VDD vsu VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-* MS: copy of the reference NMOS unit, gate on M1's gate: sinks ~Iref when alive, nothing when dead.
+* MS: w=7 l=1 (the CSA finger's size) on M1's gate: sinks ~Iref/2 when alive (1.6/2.6/4.0 uA at
+* ss_cold/tt/ff_hot, saturated), nothing when dead.
 xms sd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
 * MPU: the weak pull-up against MS (W/L = 0.42/8, and RSU in series), enabled while sdb is low.
 xmpu sd sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
@@ -101,14 +158,22 @@ xmst vpl sd sst VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * RST: MST's source resistor; its drop shows MST's current (benches/startup.spice reads it).
 xrst sst VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 * Bypass timer: MPC holds byp high while sdb is low; CB (1.46 pF to VDD) also lifts byp on every
-* supply rise. Once alive, MNB1-2 (two long copies on n1, ~30 nA at tt) discharge CB: with the 10 us
-* ramp the bypass opens ~37 us after the ramp began at tt (70 ss_cold, 22 ff_hot), after the CSA
-* has left its start-up swing (its load's gate charge moves by ~0.2 pC when the load leaves triode:
-* through the open filter that left vbp 12 mV low for ~100 us). At rest byp = 0, no current.
+* supply rise. Once alive, MNB1-2 (two long copies on n1) discharge CB, and the bypass opens well
+* after the CSA has left its start-up swing (its load's gate charge moves by ~0.2 pC when the load leaves
+* triode: through the open filter that left vbp 12 mV low for ~100 us). At rest byp = 0, no current.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xcb byp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
+* Re-arm after a supply dip (R14): sf follows VDD through RS (2.5 MOhm) into CS (0.8 pF), 2 us. When the
+* supply comes back up from a dip faster than that, VDD - sf exceeds MPF's |V_T| and MPF lifts byp to VDD:
+* the bypass closes again and the timer runs. A fall alone leaves the bypass as it is (in the dip the
+* reference is starved anyway) and the 1 ms ramp (VDD - sf ~4 mV) does not trigger it. MPF is lvt for the
+* 1.0 V dip at ss_cold, l=2 so that its leakage at V_SG = 0 (1 nA at ff_hot; 30 nA at l=0.5, which held byp
+* up) stays below what MNB1-2 sink.
+xrs VDD sf VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xcs sf VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
+xmpf byp sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
 *
 * ---------------- vcasn filter (design review R2) ----------------
 * The CSA's NMOS cascode sits on an input device with only ~0.2 V of V_DS, whose low intrinsic gain lets the
