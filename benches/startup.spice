@@ -1,176 +1,213 @@
-startup: the bias block's start-up from a dead supply, four supply waveforms (design review R12)
-* bias plus a fixture that loads its ports as the blocks do, all from kit devices: the CSA's telescopic
-* stack on vbp, vcasp, vcasn (load pfet 80/2 nf=20, PMOS cascode 40/0.5 nf=4, NMOS cascode 40/0.5 nf=4,
-* input nfet 140/1 nf=20), a 2 pF MIM on out, the 20 MOhm path in -> out as 8 x res_xhigh_po_0p35 l=340
-* with the feedback block's 160 fF bridge MIMs (without them the stack's loop oscillated in a private
-* run and shook the cascode gates), a 1 pF MIM for the detector at in, and the discriminator's 7 PMOS
-* units on vbd.
-* No .op: every run is `tran ... uic` from all nodes at 0 V.
+startup: the channel's start-up from a dead supply, dips and a killed reference (design review R12, R14, R18)
+* The channel top level (cells/channel.spice) with its five blocks and wire loads, the detector (1 pF, 1 nA)
+* and the tester's levels, as benches/dut.spice places them, but fed from a supply waveform instead of a
+* DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
 *   run 1: supply ramp 0 -> {vdd} in 10 us;   run 2: ramp in 1 ms;
-*   run 3: 10 us ramp, then at 60 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back (at 0.6 V the
-*          reference keeps 0.7 uA at tt, 0.04 at ss_cold, 1.9 at ff_hot, and recovers by itself);
-*   run 4: the same dip down to 0 V: the reference dies and the start-up acts again (sd rises to ~0.8 V).
+*   run 3: 10 us ramp, then at 150 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
+*   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
+*   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
+*          PMOS gate xbias.vpl at the supply for 1 us from 200 us: the reference dies and must come back.
 * Each run prints
-*   settle_us = from the supply's last rise through 90 % of {vdd} to the last time the reference current
-*               leaves the band of +-2 % around its value at the end of the run (0 if it was already in
-*               the band for good when the supply reached 90 %);
+*   settle_us = the later of the two settling times below, from the supply's last rise through 90 % of {vdd}
+*               (runs 1..4) or from the release of the bench switch (run 5); 0 if both were already settled:
+*               the reference current's last exit from +-2 % of its value at the end of the run, and the
+*               CSA output's (the baseline's) last exit from +-2 mV of its value at the end of the run;
 *   ibias_ua  = the reference current at the end of the run;
-*   isu_na    = the current the start-up draws at the end of the run.
-* Run 1 also prints iref_ua, vbp, vcasp, vcasn, vbd at its end, and vns_mv (Rb's drop: a false point of
+*   isu_na    = the current the start-up draws at the end of the run (its mean over the last 9 us: the
+*               read-out copies ring by +-0.5 nA from one time step to the next, which the mean cancels);
+*   and, to show that the run ends settled, drift_mv: the baseline at the end less the baseline 100 us
+*   earlier (runs 1, 3, 4, 5) or 300 us earlier (run 2).
+* Run 1 also prints iref_ua, vbp, vcasp, vcasn, vbd, out at its end, and vns_mv (Rb's drop: a false point of
 * the behavioural resistor would show as volts here instead of ~80 mV).
-* Read-out: the reference current is the current in Rb (xbias.xrb, xbias.ns -> VSS); the start-up draws
-* all its current through xbias.xrsu (VDD -> xbias.vsu) and, for its injector MST, xbias.xrst
-* (xbias.sst -> VSS). The deck copies each of those node voltages with a unity VCVS across an identical
-* kit resistor (same l and substrate, hence the same behavioural value at the corner) and reads the
-* copy's current in a 0 V source. Every measure has a name of its own in each run, so a failed one is an
-* error that voids the run instead of leaving an old value.
-.param tramp=10u tdip=1 tedge=0.5u vdip=0.6
+* Read-out: the reference current is the current in Rb (xbias.xrb0..xrb15, 16 equal strings from xbias.ns
+* to VSS); the start-up draws all its current through xbias.xrsu (VDD -> xbias.vsu) and, for its injector
+* MST, xbias.xrst (xbias.sst -> VSS). The deck copies each of those node voltages with a unity VCVS across
+* an identical kit resistor (same l and substrate, hence the same behavioural value at the corner) and
+* reads the copy's current in a 0 V source (Rb's copy is one string: its current times 16). Every measure
+* has a name of its own in each run, so a failed one is an error that voids the run instead of leaving an
+* old value.
+.include ../cells/channel.spice
+.include detector.spice
+.include fixture.spice
+.param tramp=10u tdip=1 tedge=0.5u vdip=0.6 tkill=1
 vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tdip+tedge+2u} {vdip} {tdip+2*tedge+2u} {vdd})
-xbias vdd 0 vbp vcasp vcasn vbd bias
-* ---- CSA stack ----
-xld a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1
-xcp out vcasp a vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
-xcn out vcasn b 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.0 as=7.5 pd=46.6 ps=58.2 nrd=0.007 nrs=0.007 mult=1
-xin b in 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
-* CL: 31.5 x 31.5 um MIM, 2 pF
-xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-* 20 MOhm from out to in: 8 segments, each bridged by a 160 fF MIM as in the feedback block
-xrf1 in f1 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf2 f1 f2 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf3 f2 f3 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf4 f3 f4 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf5 f4 f5 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf6 f5 f6 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf7 f6 f7 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrf8 f7 out 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xcf1 f1 in sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf2 f2 f1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf3 f3 f2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf4 f4 f3 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf5 f5 f4 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf6 f6 f5 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf7 f7 f6 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-xcf8 out f7 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1
-* detector capacitance at in: 22.2 x 22.2 um MIM, 1 pF
-xcdet in 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
-* ---- discriminator's current sources: 7 PMOS units on vbd ----
-xd1 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd2 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd3 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd4 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd5 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd6 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xd7 dd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-vdd7 dd 0 0
+xch vdd 0 in out hit vth vhi vlo sel_lo channel
+xdet in 0 detector
+chit hit 0 2f
+xlev vhi vlo vth sel_lo 0 levels vth_v=1.3
+* ---- bench switch of run 5: a kit PMOS from the supply onto the core's PMOS gate, its gate driven through
+* 1 kOhm; at the supply (off) except for 1 us from tkill
+xkill xch.xbias.vpl kg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=1
+vkill kd 0 pwl(0 {vdd} {tkill} {vdd} {tkill+10n} 0 {tkill+1u} 0 {tkill+1u+10n} {vdd})
+rkill kd kg 1k
 * ---- read-out copies ----
-erb rbt 0 xbias.ns 0 1
+erb rbt 0 xch.xbias.ns 0 1
 vrb rbt rbt2 0
-xrbcopy rbt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.12 mult=1
+xrbcopy rbt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
 esu1 sut 0 vdd 0 1
-esu2 sub 0 xbias.vsu 0 1
+esu2 sub 0 xch.xbias.vsu 0 1
 vsu sut sut2 0
 xsucopy sut2 sub 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-est stt 0 xbias.sst 0 1
+est stt 0 xch.xbias.sst 0 1
 vst stt stt2 0
 xstcopy stt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 .control
 set num_threads=1
-save v(vdd) i(vrb) i(vsu) i(vst) v(vbp) v(vcasp) v(vcasn) v(vbd) v(xbias.ns)
-* ---------------- run 1 ----------------
-tran 20n 200u uic
-let iref = i(vrb)*1e6
+save v(vdd) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
+* ---------------- run 1: 10 us ramp ----------------
+tran 20n 300u uic
+let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r1 when v(vdd)=$&v90 rise=last
-meas tran ifin_r1 find iref at=199u
+meas tran ifin_r1 find iref at=299u
+meas tran bfin_r1 find v(out) at=299u
+meas tran bold_r1 find v(out) at=199u
 let ierr = abs(iref - ifin_r1) - 0.02*ifin_r1
-meas tran tset_r1 when ierr=0 cross=last
-meas tran isu_r1 find isu at=199u
-let ds = (tset_r1 - t90_r1)*1e6
+let berr = abs(v(out) - bfin_r1) - 2e-3
+meas tran tseti_r1 when ierr=0 cross=last
+meas tran tsetb_r1 when berr=0 cross=last
+meas tran isu_r1 avg isu from=290u to=299u
+let tset = (tseti_r1 + tsetb_r1 + abs(tseti_r1 - tsetb_r1))/2
+let ds = (tset - t90_r1)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r1
 let isu_na = isu_r1
+let drift_mv = (bfin_r1 - bold_r1)*1e3
 print settle_us
 print ibias_ua
 print isu_na
+print drift_mv
 let iref_ua = ifin_r1
-meas tran vbp_r1 find v(vbp) at=199u
-meas tran vcasp_r1 find v(vcasp) at=199u
-meas tran vcasn_r1 find v(vcasn) at=199u
-meas tran vbd_r1 find v(vbd) at=199u
-meas tran vns_r1 find v(xbias.ns) at=199u
+meas tran vbp_r1 find v(xch.vbp) at=299u
+meas tran vcasp_r1 find v(xch.vcasp) at=299u
+meas tran vcasn_r1 find v(xch.vcasn) at=299u
+meas tran vbd_r1 find v(xch.vbd) at=299u
+meas tran vns_r1 find v(xch.xbias.ns) at=299u
 let vns_mv = vns_r1*1e3
 print iref_ua
 echo "vbp = $&vbp_r1"
 echo "vcasp = $&vcasp_r1"
 echo "vcasn = $&vcasn_r1"
 echo "vbd = $&vbd_r1"
+echo "out = $&bfin_r1"
 print vns_mv
-* ---------------- run 2 ----------------
+* ---------------- run 2: 1 ms ramp ----------------
 alterparam tramp=1m
 alterparam tdip=1
 alterparam vdip=0.6
+alterparam tkill=1
 reset
-tran 50n 1.1m uic
-let iref = i(vrb)*1e6
+tran 50n 1.4m uic
+let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r2 when v(vdd)=$&v90 rise=last
-meas tran ifin_r2 find iref at=1.099m
+meas tran ifin_r2 find iref at=1.399m
+meas tran bfin_r2 find v(out) at=1.399m
+meas tran bold_r2 find v(out) at=1.099m
 let ierr = abs(iref - ifin_r2) - 0.02*ifin_r2
-meas tran tset_r2 when ierr=0 cross=last
-meas tran isu_r2 find isu at=1.099m
-let ds = (tset_r2 - t90_r2)*1e6
+let berr = abs(v(out) - bfin_r2) - 2e-3
+meas tran tseti_r2 when ierr=0 cross=last
+meas tran tsetb_r2 when berr=0 cross=last
+meas tran isu_r2 avg isu from=1390u to=1.399m
+let tset = (tseti_r2 + tsetb_r2 + abs(tseti_r2 - tsetb_r2))/2
+let ds = (tset - t90_r2)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r2
 let isu_na = isu_r2
+let drift_mv = (bfin_r2 - bold_r2)*1e3
 print settle_us
 print ibias_ua
 print isu_na
-* ---------------- run 3 ----------------
+print drift_mv
+* ---------------- run 3: dip to 0.6 V at 150 us ----------------
 alterparam tramp=10u
-alterparam tdip=60u
+alterparam tdip=150u
 alterparam vdip=0.6
+alterparam tkill=1
 reset
-tran 20n 200u uic
-let iref = i(vrb)*1e6
+tran 20n 400u uic
+let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r3 when v(vdd)=$&v90 rise=last
-meas tran ifin_r3 find iref at=199u
+meas tran ifin_r3 find iref at=399u
+meas tran bfin_r3 find v(out) at=399u
+meas tran bold_r3 find v(out) at=299u
 let ierr = abs(iref - ifin_r3) - 0.02*ifin_r3
-meas tran tset_r3 when ierr=0 cross=last
-meas tran isu_r3 find isu at=199u
-let ds = (tset_r3 - t90_r3)*1e6
+let berr = abs(v(out) - bfin_r3) - 2e-3
+meas tran tseti_r3 when ierr=0 cross=last
+meas tran tsetb_r3 when berr=0 cross=last
+meas tran isu_r3 avg isu from=390u to=399u
+let tset = (tseti_r3 + tsetb_r3 + abs(tseti_r3 - tsetb_r3))/2
+let ds = (tset - t90_r3)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r3
 let isu_na = isu_r3
+let drift_mv = (bfin_r3 - bold_r3)*1e3
 print settle_us
 print ibias_ua
 print isu_na
-* ---------------- run 4 ----------------
+print drift_mv
+* ---------------- run 4: dip to 0 V at 150 us ----------------
 alterparam tramp=10u
-alterparam tdip=60u
+alterparam tdip=150u
 alterparam vdip=0
+alterparam tkill=1
 reset
-tran 20n 200u uic
-let iref = i(vrb)*1e6
+tran 20n 400u uic
+let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r4 when v(vdd)=$&v90 rise=last
-meas tran ifin_r4 find iref at=199u
+meas tran ifin_r4 find iref at=399u
+meas tran bfin_r4 find v(out) at=399u
+meas tran bold_r4 find v(out) at=299u
 let ierr = abs(iref - ifin_r4) - 0.02*ifin_r4
-meas tran tset_r4 when ierr=0 cross=last
-meas tran isu_r4 find isu at=199u
-let ds = (tset_r4 - t90_r4)*1e6
+let berr = abs(v(out) - bfin_r4) - 2e-3
+meas tran tseti_r4 when ierr=0 cross=last
+meas tran tsetb_r4 when berr=0 cross=last
+meas tran isu_r4 avg isu from=390u to=399u
+let tset = (tseti_r4 + tsetb_r4 + abs(tseti_r4 - tsetb_r4))/2
+let ds = (tset - t90_r4)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r4
 let isu_na = isu_r4
+let drift_mv = (bfin_r4 - bold_r4)*1e3
 print settle_us
 print ibias_ua
 print isu_na
+print drift_mv
+* ---------------- run 5: reference killed for 1 us at 200 us ----------------
+alterparam tramp=10u
+alterparam tdip=1
+alterparam vdip=0.6
+alterparam tkill=200u
+reset
+tran 20n 450u uic
+let iref = 16*i(vrb)*1e6
+let isu = (i(vsu) + i(vst))*1e9
+meas tran ifin_r5 find iref at=449u
+meas tran bfin_r5 find v(out) at=449u
+meas tran bold_r5 find v(out) at=349u
+let ierr = abs(iref - ifin_r5) - 0.02*ifin_r5
+let berr = abs(v(out) - bfin_r5) - 2e-3
+meas tran tseti_r5 when ierr=0 cross=last
+meas tran tsetb_r5 when berr=0 cross=last
+meas tran isu_r5 avg isu from=440u to=449u
+let tset = (tseti_r5 + tsetb_r5 + abs(tseti_r5 - tsetb_r5))/2
+let ds = (tset - 201.01e-6)*1e6
+let settle_us = (ds + abs(ds))/2
+let ibias_ua = ifin_r5
+let isu_na = isu_r5
+let drift_mv = (bfin_r5 - bold_r5)*1e3
+print settle_us
+print ibias_ua
+print isu_na
+print drift_mv
 .endc
