@@ -15,8 +15,8 @@
 * threshold (the kit's Pelgrom coefficients; Rb: its body mismatch), from .op runs of the channel at tt
 * with that one device shifted. Sum of squares 0.84 mV (4.7 mV with the first cut's sizes, where Rb was
 * 3.2 mV of it, M1 2.2, MP1 and MP2 1.5 each, MND 1.3, MPD 0.8); the CSA's own input device adds 0.29
-* of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.00 mV sigma (4.67 before),
-* gain 0.28 % (1.8 % before).
+* of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.06 mV sigma (4.67 mV with
+* the first cut's sizes), gain 0.42 % (1.8 %); the baseline's part of the threshold 138 e- (660 e-).
 .subckt bias VDD VSS vbp vcasp vcasn vbd
 *
 * ---------------- beta multiplier core ----------------
@@ -158,9 +158,11 @@ xmst vpl sd sst VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * RST: MST's source resistor; its drop shows MST's current (benches/startup.spice reads it).
 xrst sst VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 * Bypass timer: MPC holds byp high while sdb is low; CB (1.46 pF to VDD) also lifts byp on every
-* supply rise. Once alive, MNB1-2 (two long copies on n1) discharge CB, and the bypass opens well
-* after the CSA has left its start-up swing (its load's gate charge moves by ~0.2 pC when the load leaves
-* triode: through the open filter that left vbp 12 mV low for ~100 us). At rest byp = 0, no current.
+* supply rise. Once alive, MNB1-2 (two long copies on n1) discharge CB: with the 10 us ramp byp falls
+* below vbp + 0.5 V 78 us after the ramp began at tt (154 ss_cold, 40 ff_hot; 37/70/22 us with the first
+* cut's unit, whose n1 sat 37 mV higher), well after the CSA has left its start-up swing (its load's gate
+* charge moves by ~0.2 pC when the load leaves triode: through the open filter that left vbp 12 mV low for
+* ~100 us). At rest byp = 0, no current.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
