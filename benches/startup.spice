@@ -3,10 +3,12 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 * and the tester's levels, as benches/dut.spice places them, but fed from a supply waveform instead of a
 * DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
 *   run 1: supply ramp 0 -> {vdd} in 10 us;   run 2: ramp in 1 ms;
-*   run 3: 10 us ramp, then at 150 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
+*   run 3: 10 us ramp, then at 250 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
 *   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
-*          PMOS gate xbias.vpl at the supply for 1 us from 200 us: the reference dies and must come back.
+*          PMOS gate xbias.vpl at the supply for 1 us from 250 us: the reference dies and must come back.
+* The dips and the kill come after the bias block's bypass timer has let the filters act (the switches are
+* off by 190 us after the ramp at ss_cold, 95 us at tt).
 * Each run prints
 *   settle_us = the later of the two settling times below, from the supply's last rise through 90 % of {vdd}
 *               (runs 1..4) or from the release of the bench switch (run 5); 0 if both were already settled:
@@ -123,26 +125,26 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 3: dip to 0.6 V at 150 us ----------------
+* ---------------- run 3: dip to 0.6 V at 250 us ----------------
 alterparam tramp=10u
-alterparam tdip=150u
+alterparam tdip=250u
 alterparam vdip=0.6
 alterparam tkill=1
 reset
-tran 20n 400u uic
+tran 20n 500u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r3 when v(vdd)=$&v90 rise=last
-meas tran ifin_r3 find iref at=399u
-meas tran bfin_r3 find v(out) at=399u
-meas tran bold_r3 find v(out) at=299u
+meas tran ifin_r3 find iref at=499u
+meas tran bfin_r3 find v(out) at=499u
+meas tran bold_r3 find v(out) at=399u
 let ierr = abs(iref - ifin_r3) - 0.02*ifin_r3
 let berr = abs(v(out) - bfin_r3) - 2e-3
 meas tran tseti_r3 when ierr=0 cross=last
 meas tran tsetb_r3 when berr=0 cross=last
-meas tran isu_r3 avg isu from=390u to=399u
+meas tran isu_r3 avg isu from=490u to=499u
 let tset = (tseti_r3 + tsetb_r3 + abs(tseti_r3 - tsetb_r3))/2
 let ds = (tset - t90_r3)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -153,26 +155,26 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 4: dip to 0 V at 150 us ----------------
+* ---------------- run 4: dip to 0 V at 250 us ----------------
 alterparam tramp=10u
-alterparam tdip=150u
+alterparam tdip=250u
 alterparam vdip=0
 alterparam tkill=1
 reset
-tran 20n 400u uic
+tran 20n 500u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdd)[length(v(vdd))-1]
 let v90 = 0.9*vend
 meas tran t90_r4 when v(vdd)=$&v90 rise=last
-meas tran ifin_r4 find iref at=399u
-meas tran bfin_r4 find v(out) at=399u
-meas tran bold_r4 find v(out) at=299u
+meas tran ifin_r4 find iref at=499u
+meas tran bfin_r4 find v(out) at=499u
+meas tran bold_r4 find v(out) at=399u
 let ierr = abs(iref - ifin_r4) - 0.02*ifin_r4
 let berr = abs(v(out) - bfin_r4) - 2e-3
 meas tran tseti_r4 when ierr=0 cross=last
 meas tran tsetb_r4 when berr=0 cross=last
-meas tran isu_r4 avg isu from=390u to=399u
+meas tran isu_r4 avg isu from=490u to=499u
 let tset = (tseti_r4 + tsetb_r4 + abs(tseti_r4 - tsetb_r4))/2
 let ds = (tset - t90_r4)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -183,25 +185,25 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 5: reference killed for 1 us at 200 us ----------------
+* ---------------- run 5: reference killed for 1 us at 250 us ----------------
 alterparam tramp=10u
 alterparam tdip=1
 alterparam vdip=0.6
-alterparam tkill=200u
+alterparam tkill=250u
 reset
-tran 20n 450u uic
+tran 20n 500u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-meas tran ifin_r5 find iref at=449u
-meas tran bfin_r5 find v(out) at=449u
-meas tran bold_r5 find v(out) at=349u
+meas tran ifin_r5 find iref at=499u
+meas tran bfin_r5 find v(out) at=499u
+meas tran bold_r5 find v(out) at=399u
 let ierr = abs(iref - ifin_r5) - 0.02*ifin_r5
 let berr = abs(v(out) - bfin_r5) - 2e-3
 meas tran tseti_r5 when ierr=0 cross=last
 meas tran tsetb_r5 when berr=0 cross=last
-meas tran isu_r5 avg isu from=440u to=449u
+meas tran isu_r5 avg isu from=490u to=499u
 let tset = (tseti_r5 + tsetb_r5 + abs(tseti_r5 - tsetb_r5))/2
-let ds = (tset - 201.01e-6)*1e6
+let ds = (tset - 251.01e-6)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r5
 let isu_na = isu_r5
