@@ -171,21 +171,24 @@ xcb byp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
 * Re-arm after a supply dip (R14): sf follows VDD through RS (2.5 MOhm) into CS (0.40 pF), 1 us, and
 * forgets a fall within the 2 us of a dip. When the supply comes back up faster than that, VDD - sf
 * reaches 0.72 V (ss_cold, dip to 0.6 V) and MPF's current lifts the small node rf against MRL's 19 nA;
-* the inverter MRIN/MRIP then turns on MRB, which takes byp to VDD: the bypass closes again and the timer
-* runs. rf drives no more than a gate, so MPF fires in weak inversion: driving byp itself, it needed
-* ~0.75 V at ss_cold and the dip there left vbp 28 mV high (settled only through the filter, 20 us).
+* MRN then draws current through the diode MRD, and MRB (its 4.8x mirror) takes byp to VDD: the bypass
+* closes again and the timer runs. rf drives no more than a gate, so MPF fires in weak inversion: driving
+* byp itself, it needed ~0.75 V at ss_cold and the dip there left vbp 28 mV high (settled only through the
+* filter, 20 us). A CMOS inverter in MRN/MRD's place sat at VDD at rest, and its tt nodeset (1.8 V) above
+* the ss_cold supply sent the loop bench's .op into gmin stepping and a res_xhigh_po sqrt error; rq rests
+* at 1.1/1.4/1.7 V (ss_cold/tt/ff_hot), MRB then leaking under 2 pA.
 * A fall alone leaves the bypass as it is (in the dip the reference is starved anyway); the 1 ms ramp
 * (VDD - sf ~2 mV) does not trigger it. MPF is lvt and l=2 so that its leakage at V_SG = 0 (1 nA at
 * ff_hot; 30 nA at l=0.5) stays well below what MRL sinks (19/35/61 nA at ss_cold/tt/ff_hot, saturated);
 * MRL, a long device on n1 as MNB1, is off while the reference is dead, when the bypass is wanted
-* anyway. At rest rf = 0 and rfb = VDD: no current.
+* anyway. At rest rf = 0: no current.
 xrs VDD sf VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xcs sf VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
 xmpf rf sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
 xmrl rf n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrin rfb rf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrip rfb rf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrb byp rfb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xmrn rq rf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmrd rq rq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmrb byp rq VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 *
 * ---------------- vcasn filter (design review R2) ----------------
 * The CSA's NMOS cascode sits on an input device with only ~0.2 V of V_DS, whose low intrinsic gain lets the
