@@ -1,6 +1,8 @@
 disc bench: switching points, hysteresis, delay, idle current and kick into vth of the discriminator
-* For each threshold level (0.35, 0.6, 0.9 V) one transient from the operating point (time step at most 2 ns:
-* with 20 ns the delay read ~10 % short): `in` rests 20 mV below vth (idle current taken there), ramps up to
+* One transient from one operating point (time step at most 2 ns: with 20 ns the delay read ~10 % short)
+* runs the threshold levels 0.35, 0.6 and 0.9 V one after another, 46 us each (one operating point a level
+* made one mismatch sample in 15 go through gmin stepping, where a bias resistor's body printed an error).
+* In each level's 46 us: `in` rests 20 mV below vth (idle current taken there), ramps up to
 * vth + 20 mV and back at 2.5 mV/us (switching points where hit crosses vdd/2; with mismatch they lie
 * within +-10 mV of vth), drops to vth - 50 mV, then steps in 1 ns to vth + 20 mV for the delay, which runs
 * from `in` crossing vth + 10 mV to hit at vdd/2 (the step ends ~16 mV beyond the rising trip point, which
@@ -10,8 +12,9 @@ disc bench: switching points, hysteresis, delay, idle current and kick into vth 
 * kick_fc, the magnitude of the net charge that flows through the disc's vth pin from 50 ns before to
 * 200 ns after the rising decision on the ramp, where the input moves by only 0.6 mV, so it is the
 * decision's own kick (the line's 10 kOhm and 1 pF settle in 10 ns); and vth_bump_mv, the largest
-* excursion of the pin's voltage from the level then. Each level runs in a fresh plot, so a failed
-* measure leaves nothing behind: the figures built on it are not computed and not printed.
+* excursion of the pin's voltage from the level then. Each level's measures are destroyed after its figures
+* are printed, so a failed measure in the next level leaves no old value behind: the figures built on it
+* are not computed and not printed.
 * ---- supplies: the disc alone on vdd (its idle current), the bias block on its own source
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
@@ -21,45 +24,58 @@ vddf vddf 0 {vdd}
 xbias vddf 0 vbp vcasp vcasn vbd bias
 * A starting point for the bias block's operating point (benches/nodeset.py --blocks).
 .include nodeset_blocks.spice
-* ---- threshold: bench level through 10 kOhm with 1 pF to ground, read through a 0 V source at the pin
-.param lev=0.6
-vlev lev 0 dc {lev}
+* ---- threshold: bench level through 10 kOhm with 1 pF to ground, read through a 0 V source at the pin;
+* l1, l2, l3 for 0..46, 46..92 and 92..138 us, each step in 1 ns
+.param l1=0.35 l2=0.6 l3=0.9
+vlev lev 0 pwl(0u {l1} 46u {l1} 46.001u {l2} 92u {l2} 92.001u {l3} 138u {l3})
 rth lev vthl 10k
 cth vthl 0 1p
 vkick vthl vth dc 0
-* ---- input: source through 1 kOhm, 2 pF standing for the CSA's load
+* ---- input: source through 1 kOhm, 2 pF standing for the CSA's load. In each level's 46 us:
 * 0..4 us at lev-20 mV (idle); 4..20 us ramp up to lev+20 mV (2.5 mV/us); hold; 22..38 us ramp down to
 * lev-20 mV; 38 us drop to lev-50 mV; 42 us step (1 ns edge) to lev+20 mV for the delay.
-vsrc src 0 pwl(0 {lev-0.02} 4u {lev-0.02} 20u {lev+0.02} 22u {lev+0.02} 38u {lev-0.02}
-+ 38.001u {lev-0.05} 42u {lev-0.05} 42.001u {lev+0.02} 46u {lev+0.02})
+vsrc src 0 pwl(0u {l1-0.02} 4u {l1-0.02} 20u {l1+0.02} 22u {l1+0.02} 38u {l1-0.02} 38.001u {l1-0.05}
++ 42u {l1-0.05} 42.001u {l1+0.02} 46u {l1+0.02} 46.001u {l2-0.02} 50u {l2-0.02} 66u {l2+0.02}
++ 68u {l2+0.02} 84u {l2-0.02} 84.001u {l2-0.05} 88u {l2-0.05} 88.001u {l2+0.02} 92u {l2+0.02}
++ 92.001u {l3-0.02} 96u {l3-0.02} 112u {l3+0.02} 114u {l3+0.02} 130u {l3-0.02} 130.001u {l3-0.05}
++ 134u {l3-0.05} 134.001u {l3+0.02} 138u {l3+0.02})
 rin src in 1k
 cin in 0 2p
 * ---- the discriminator, its output loaded by a sky130_fd_sc_hd-sized input
 xdut vdd 0 in vth hit vbd disc
 * A starting point for its operating point (hit low, in below vth), from the typical run: without it one
 * mismatch sample in 30 went through gmin stepping, where a bias resistor's body printed an error.
-.nodeset v(xdut.s)={lev+0.65} v(xdut.a)=0.62 v(xdut.b)=0.61 v(xdut.c)=0.43 v(xdut.o)={vdd-0.15} v(hit)=0
+.nodeset v(xdut.s)={l1+0.65} v(xdut.a)=0.62 v(xdut.b)=0.61 v(xdut.c)=0.43 v(xdut.o)={vdd-0.15} v(hit)=0
 + v(xdut.hb)={vdd} v(xdut.nb)=0.7 v(xdut.pb)={vdd-0.49} v(xdut.h)=0.62
 chit hit 0 5f
 .control
 set num_threads=1
+tran 1n 138u 0 2n
 * meas output goes to /dev/null: only the figures below are printed, once per level.
-foreach lv 0.35 0.6 0.9
-  alterparam lev = $lv
-  reset
-  tran 1n 46u 0 2n
-  meas tran vsup avg v(vdd) from=1u to=4u > /dev/null
+compose levels values 0.35 0.6 0.9
+let k = 0
+repeat 3
+  let lv = levels[k]
+  let t0 = k*46e-6
+  let tv1 = t0 + 1u
+  let tv4 = t0 + 4u
+  let tv2 = t0 + 2u
+  let tv22 = t0 + 22u
+  let tv38 = t0 + 38u
+  let tv42 = t0 + 42u
+  let tv46 = t0 + 46u
+  meas tran vsup avg v(vdd) from=$&tv1 to=$&tv4 > /dev/null
   let vhalf = vsup/2
-  let v10 = $lv + 0.01
-  meas tran tup when v(hit)=$&vhalf rise=1 from=4u to=22u > /dev/null
-  meas tran vup find v(in) at=tup > /dev/null
-  meas tran thup find v(vth) at=tup > /dev/null
-  meas tran tdn when v(hit)=$&vhalf fall=1 from=22u to=38u > /dev/null
-  meas tran vdn find v(in) at=tdn > /dev/null
-  meas tran thdn find v(vth) at=tdn > /dev/null
-  meas tran tin when v(in)=$&v10 rise=1 from=42u to=46u > /dev/null
-  meas tran thit when v(hit)=$&vhalf rise=1 from=42u to=46u > /dev/null
-  meas tran iidle avg i(vdd) from=2u to=4u > /dev/null
+  let v10 = lv + 0.01
+  meas tran tup when v(hit)=$&vhalf rise=1 from=$&tv4 to=$&tv22 > /dev/null
+  meas tran vup find v(in) at=$&tup > /dev/null
+  meas tran thup find v(vth) at=$&tup > /dev/null
+  meas tran tdn when v(hit)=$&vhalf fall=1 from=$&tv22 to=$&tv38 > /dev/null
+  meas tran vdn find v(in) at=$&tdn > /dev/null
+  meas tran thdn find v(vth) at=$&tdn > /dev/null
+  meas tran tin when v(in)=$&v10 rise=1 from=$&tv42 to=$&tv46 > /dev/null
+  meas tran thit when v(hit)=$&vhalf rise=1 from=$&tv42 to=$&tv46 > /dev/null
+  meas tran iidle avg i(vdd) from=$&tv2 to=$&tv4 > /dev/null
   let tk0 = tup - 50n
   let tk1 = tup + 200n
   meas tran qkick integ i(vkick) from=$&tk0 to=$&tk1 > /dev/null
@@ -70,14 +86,16 @@ foreach lv 0.35 0.6 0.9
   let tpd_ns = (thit-tin)*1e9
   let idd_ua = -iidle*1e6
   let kick_fc = abs(qkick)*1e15
-  let vth_bump_mv = max(abs(vthmax - $lv), abs(vthmin - $lv))*1000
-  echo "level: vth at $lv V"
+  let vth_bump_mv = max(abs(vthmax - lv), abs(vthmin - lv))*1000
+  echo "level: vth at $&lv V"
   print offset_mv
   print hyst_mv
   print tpd_ns
   print idd_ua
   print kick_fc
   print vth_bump_mv
+  unlet offset_mv hyst_mv tpd_ns idd_ua kick_fc vth_bump_mv vup vdn thup thdn tin thit iidle qkick vthmax vthmin tup tdn vsup
+  let k = k + 1
 end
 .endc
 .end

@@ -92,10 +92,10 @@ xmpdc3 vbd vbd pdc2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 * ---------------- vcn: NMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MP3: half an lvt core device, Iref/2 into the branch.
 xmp3 vcn vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-* MN4: 1/40 replica of the CSA's NMOS cascode (w=40 l=0.5 at 20*Iref): same density, same V_GS. Its
-* mismatch (7.1 mV sigma at this size) moves the CSA's gain by 0.23 % per sigma through the input device's
+* MN4: 1/40 replica of the CSA's NMOS cascode (w=80 l=1 at 20*Iref): same L, same density, same V_GS. Its
+* mismatch (7.1 mV sigma at the first cut's w=1 l=0.5, about half that here by the area) moved the CSA's gain by 0.23 % per sigma through the input device's
 * V_DS: the largest term of the gain's spread that is left.
-xmn4 vcn vcn cx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xmn4 vcn vcn cx VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MN5: W/L = 0.2 in triode under the same gate; its V_DS (0.14/0.20/0.26 V at ss_cold/tt/ff_hot) sets
 * the CSA's input device's V_DS (0.16/0.21/0.27 V, .op of the channel): saturated, with the NMOS cascode
 * saturated above it at the output's baseline. l=4 (3.2 um^2, sigma_Vt 2.4 mV): 0.11 % of gain per sigma;
@@ -105,8 +105,8 @@ xmn5 cx vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=
 * ---------------- vcasp: PMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MN6: half an NMOS unit on n1, Iref/2 out of the branch.
 xmn6 cpi n1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
-* MP7: 1/40 replica of the CSA's PMOS cascode (w=40 l=0.5), well at VDD as the CSA's.
-xmp7 cpi cpi cy VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1), well at VDD as the CSA's.
+xmp7 cpi cpi cy VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
 * load's saturation voltage), so the output swings to VDD - 0.445 V at ss_cold with the load and the
 * PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture).
