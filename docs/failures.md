@@ -83,3 +83,141 @@ committed benches, on the schematics.
 - Fix: rtl/tm_cosim.sv declares the 34 input bits as two ports (4 + 30); seen from ngspice it is the same
   one list of 34.
 - Run: a d_cosim test deck with one 34-bit port against one with a 32-bit port.
+
+## Threshold spread across pixels at one vth (R13)
+- What: with one vth for every sample, the threshold spread 712 e- sigma over 30 fixed-seed samples at tt
+  (baseline part 660 e-, discriminator part 288 e-); the project row threshold_spread allows 250 e-.
+- Cause: the baseline (the CSA input's V_GS at the current the load mirror sets from Iref) moved 4.7 mV sigma,
+  and the discriminator's offset 2.4 mV sigma (its 30 um^2 lvt pair: this kit's pfet_01v8_lvt gave 1.69 mV
+  sigma of V_GS at 30 um^2 in a 40-device scratch run, twice the pfet_01v8's 0.84 mV).
+- Fix: the discriminator below; the bias block's Rb and copies for the baseline.
+- Run: `signoff sim signoff/channel.toml dispersion --corner tt` (30 samples), first cut.
+
+## Discriminator hysteresis spread by its cross-coupled load
+- What: in 30 fixed-seed samples of the disc bench at tt (bias from the bias cell), the hysteresis spread
+  2.2..2.5 mV sigma, 30 of its 90 values outside 5..10 mV, and the offset 2.7 mV sigma.
+- Cause: the hysteresis came from the balance of the cross-coupled load against its diodes (width ratio 8/7),
+  so a few per cent of mismatch between four 9 um^2 devices moved it by a quarter of its value.
+- Attempt 2 (scratch): diode loads and a current Ih = 0.154 Iref from vbd steered by the output. Hysteresis
+  11..17 mV over corners and levels, delay 102 ns at ss_cold and vth 0.9 V. Cause: the pair ran in moderate
+  inversion (I/gm ~58 mV, not n kT/q), and at a high vth at ss_cold the tail lost current while Ih did not.
+- Fix: Ih from a third input device on the pair's own source, a fixed share of the tail at the trip point, so
+  hyst = 2 (Ih/I1)(I1/gm1) whatever the tail carries; 150 um^2 lvt pair into 72 um^2 diode loads; 1:1 mirrors
+  in the gain stage and a 96 um^2 PMOS mirror. 30 samples at tt: offset 1.13 mV sigma, hysteresis 0.4 mV
+  sigma; hysteresis 5.3..8.4 mV over the three corners; delay at most 92 ns (ss_cold, vth 0.9 V).
+- Run: `signoff sim signoff/channel.toml disc --corner tt` (30 samples) and `--corner tt,ss_cold,ff_hot
+  --samples 0`, for each cut.
+
+## Disc bench: a second operating point in each level hit the resistor body's sqrt error
+- What: splitting each level into a slow run (20 ns steps) and a fast one (2 ns) made a second operating point
+  per level; at ss_cold it went through gmin stepping and printed "Error: -87706.8 out of range for sqrt".
+  With the one transient per level, one mismatch sample in 30 printed the same error in its operating point.
+- Cause: gmin stepping from a poor starting point passes through points where the kit's behavioural
+  res_xhigh_po body fails (the bias block's filters and start-up resistors).
+- Fix: one transient per level with the ramps cut to +-20 mV around vth (the same figures as the 110 us run
+  to the digit, a third of the time), and .nodeset starting points for the discriminator's own nodes.
+- Run: `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot --samples 0`; the failing sample's
+  deck rerun by hand with the starting points.
+
+## The xhigh_po sheet resistance can't be moved by a corner's parameter
+- What: a crossings corner with params = {sw_sky130_fd_pr__res_xhigh_po_rs = 2718.6} gave the same Rf
+  (23.07 MOhm at ss_cold) as without it.
+- Cause: the kit's parameter file, included first, defines it, and ngspice keeps that definition.
+- Fix: the temperature-coefficient crossings run on copies of the cells and benches with every xhigh_po's
+  effective length scaled (benches/crossings.py), on schematics.
+- Run: `signoff sim benches/crossings.toml rcheck --corner ss_cold,ss_cold_tc` (rdc_mohm in run.log).
+
+## Threshold spread: the bias block's share (R13)
+- What: the baseline moved 4.7 mV sigma over 30 samples at tt (660 e- of the 712 e- threshold spread).
+- Cause: .op runs of the channel at tt with one device shifted by one sigma: Rb (one 0.74 um^2 xhigh_po,
+  5.4 % sigma) 3.2 mV, M1 2.2, MP1 and MP2 1.5 each, MND 1.3, MPD 0.8.
+- Fix: Rb as 16 parallel l = 32 um strings (179 um^2), the NMOS unit w=28 l=4, the lvt core mirror w=8 l=16,
+  MPD a 3 x 3 composite of load units, MN5 w=0.8 l=4 (cells/bias.spice, each device's share beside it).
+  Baseline 1.12 mV sigma, gain 0.40 % (from 1.8 %), baseline part 146 e-.
+- Run: `signoff sim signoff/channel.toml dispersion --corner tt` (30 samples), before and after.
+
+## Filter charge lost in a supply dip (R14)
+- What: after the start-up bench's dip to 0.6 V, vbp sat 0.1 V high and the baseline settled 55.6 us after
+  the dip at tt (scratch run of the new start-up bench on the first cut's switches).
+- Cause: the NMOS bypass switches' n+ junctions on vbp and vcasp clamped the 5 pF filter nodes near -0.6 V
+  while the supply fell; afterwards only the 7.5 MOhm filter restored them.
+- Attempts: PMOS switches (no n+ junction) can't pass 0.11..0.70 V: a minimum lvt switch measured 0.9 MOhm at
+  tt and 190 MOhm at ss_cold with its source at 0.5 V (.op). A re-arm by an lvt PMOS onto byp (w=1 l=0.5)
+  leaked 30 nA at ff_hot and held the bypass on; with l=2, 1 nA, but at ss_cold it needed 0.75 V of lag and
+  got 0.57..0.72 V, so run 3 took 20.0 us. An inverter in the re-arm rested at VDD, whose tt starting point
+  (1.8 V) is above the ss_cold supply, and the loop bench's .op went into gmin stepping and a resistor
+  body's sqrt error.
+- Fix: NMOS switches in their own p-well (deep n-well on VDD) with the body on the filtered node, so the
+  filtered nodes have no junction to the substrate; a copy of VDD lagging by 1 us drives a small node whose
+  mirror (MRN, MRD, MRB) lifts byp when the supply comes back. Runs 3..5 settle in 5.8..10.6 us.
+- Run: `signoff sim signoff/channel.toml startup --corner tt` (and ss_cold, ff_hot), each cut.
+
+## Start-up not settled within 20 us at ss_cold once the baseline counts (R14)
+- What: with settle_us the later of Iref (2 %) and the CSA baseline (2 mV), ss_cold reads 26.6 us on the
+  10 us ramp and 49.5 us on the 1 ms ramp (row startup_time: 20 us); tt and ff_hot are met.
+- Cause: the bias settles in ~2 us; the CSA input then charges through Rf into ~2 pF. On the 1 ms ramp the
+  CSA's load leaves saturation below ~1.55 V at ss_cold, so the baseline follows the supply by 4.8 mV over the
+  ramp's last 10 % (4.7 mV with the first cut's bias too).
+- Attempts: (1) the first cut's bias with the new bench: run 3 55.6 us at tt; (2) the isolated-well switches
+  and the re-arm: runs 3..5 met, runs 1 and 2 at ss_cold as above; (3) scratch only: a minimum NMOS across
+  Rf driven by the start-up for a few us brought run 1 to 9.0 us at ss_cold and 5.5 at tt (not checked for
+  noise, at ff_hot or on run 2; it needs a CSA port, and the CSA is drawn). Listed in signoff/pending.
+- Run: `signoff sim signoff/channel.toml startup --corner ss_cold`.
+
+## Bypass timer stretched by the new NMOS unit
+- What: the bypass stays on 78 / 154 / 40 us after the 10 us ramp at tt / ss_cold / ff_hot (37 / 70 / 22 with
+  the first cut's unit). Left as it is: the filters only start to act later; the dips in the start-up bench
+  come after it.
+- Cause: the larger unit's lower n1 drives the timer's discharge copies MNB1-2 with less V_GS.
+- Run: startup bench, byp read from its waveform.
+
+## Injector: measuring the crowbar (R16)
+- What: a first read-out of the charge from vhi into vlo (the smaller of the two port currents at each
+  instant) gave 0.052 fC at tt before the fix and 0.019 after, and read worse after the fix at ss_cold.
+- Cause: the gates' own switching currents at the same instant; and ngspice's default charge tolerance
+  (1e-14 C) let the time step skip the edges (the figure moved by 2 to 100 x with the maximum step).
+- Fix: the crowbar is the charge through the port of the gate that opens first, less the same charge in a
+  run with both lines at one level; `chgtol=1e-20 reltol=1e-4` in the bench. First cut: 1e-5..5e-5 fC per
+  edge on the schematic; the break-before-make on both halves keeps it there by construction.
+- Run: `signoff sim signoff/channel.toml inject --corner tt` (and ss_cold, ff_hot).
+
+## Injector layout: the far plate beside vhi
+- What: the first drawing moved 0.25 fC per active edge from vhi into vlo (extracted, tt).
+- Cause: the vlo gate's far-plate strip ran 0.21 um from the vhi strip for ~7 um (1.33 fF).
+- Fix: the two gates mirrored so the far plate lies between them and the tester lines outside: 0.44 / 0.48 fF,
+  0.08..0.11 fC per edge over the corners, mostly between the pads inside each 1 um generator device.
+- Run: `signoff sim signoff/channel.toml inject --corner tt` with the layout key.
+
+## Kit generators draw at the origin
+- What: all devices of a script landed at (0, 0) (LVS caught the feedback's eight MIMs on one spot).
+- Cause: the kit's draw procedures reset the box to the cell origin.
+- Fix: each device drawn into its own cell by magic::gencell_makecell and placed as an instance.
+- Run: `signoff extract signoff/channel.toml feedback`.
+
+## Drawn feedback: contact heads load the ladder, and 82 resistor bodies slow every run
+- What: the first drawing (each 340 um section as 10 legs joined in metal) raised the gain at tt from 53.5 to
+  63.3 mV/fC, the peaking time from 178 to 219 ns and the undershoot from 4.6 to 15.8 %, and cut the phase
+  margin from 80 to 73 deg; the channel bench took 18 min at tt instead of 2.6.
+- Cause: each leg's contact heads and joins added ~5 fF to the substrate per section beside the poly's own
+  ~11.6 fF, halving the bridge MIMs' margin over it; and each leg is one behavioural resistor body in ngspice.
+- Fix: each section one generator device bent in poly (snake, 10 legs of 33.44 um; LVS reads l = 340.01 um),
+  contact heads only at its ends: undershoot 8.8 %, gain 51.9 mV/fC, phase margin 77 deg at tt with the
+  drawn CSA; the channel bench 4.2 min.
+- Run: `signoff sim signoff/channel.toml pulse loop channel --corner tt`, extracted against `--schematic`.
+
+## CSA open-loop gain 69.8 dB at ss_cold
+- What: the CSA's own row (open_loop_gain >= 70 dB, the architecture's plan) read 69.77 dB at ss_cold
+  (extracted; 69.67 on the schematic).
+- Cause: the cascodes' l = 0.5 um.
+- Fix: both cascodes w=80 l=1 nf=8 (W/L kept at 80), the bias block's replicas MN4 and MP7 at the same L:
+  75..77 dB at the three corners.
+- Run: `signoff run signoff/csa.toml`.
+
+## The drawn feedback's operating point at ss_cold
+- What: with the drawn CSA and feedback, pulse and noise at ss_cold printed "Error: -6.46212e+06 out of range
+  for sqrt" in a feedback body during gmin stepping, and signoff voided the runs.
+- Cause: with `enable_noisy_r` the body's noise source takes the square root of its resistance expression,
+  which turns negative when Newton's iterates put kilovolts across a 340 um body.
+- Fix: starting points on the feedback's section nodes n1..n7, which the drawn feedback keeps by name
+  (benches/nodeset.py).
+- Run: `signoff sim signoff/channel.toml pulse noise --corner ss_cold` with the layout keys.
