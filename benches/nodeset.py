@@ -5,11 +5,10 @@
 
 Reads the "Initial Transient Solution" table of a channel bench run (typical corner, nominal devices) and
 keeps the nets that survive a block's extraction: the channel's ports, the nets between its blocks (xch.NET),
-the inner nets of the bias block, which is not drawn, and the feedback's section nodes n1..n7, which the drawn
-feedback keeps by name (each section is one device there). Other inner nets of a drawn block, and the nets
-inside its devices, are renamed by the extraction (x1/n becomes x1_n), so none of the CSA's, the injector's
-or the discriminator's inner nets is kept. Branch currents and the internal nodes of the kit's behavioural
-resistor bodies (rbody_*) are left out too. With --blocks the names lose their xch. prefix and
+each block's own nets (xch.BLOCK.NET: signoff's extracted netlist keeps the schematic's names for them, as the
+drawn CSA's n1 and n2 and the feedback's n1..n7) and every node of the bias block, which is not drawn. Nets
+inside a drawn block's devices or subcells are renamed by the extraction (x1/n becomes x1_n) and are left out.
+Branch currents and the internal nodes of the kit's behavioural resistor bodies (rbody_*) are left out too. With --blocks the names lose their xch. prefix and
 only the port `in` is kept, for benches that wire the blocks themselves (loop). The benches include the
 result as a starting point for their operating points: from all nodes at zero, Newton's iterates took a
 res_xhigh_po body's sqrt() out of range at some corners and mismatch samples (docs/failures.md).
@@ -25,18 +24,26 @@ def nodesets(log, blocks=False):
     table = log.split("Initial Transient Solution", 1)
     if len(table) != 2:
         raise SystemExit("nodeset.py: the log has no Initial Transient Solution table")
+    found = dict(re.findall(r"(?m)^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s*$", table[1]))
+    if "vdd" not in found:
+        raise SystemExit("nodeset.py: the table has no supply node vdd")
+    supply = float(found["vdd"])
     lines = []
-    for name, value in re.findall(r"(?m)^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s*$", table[1]):
+    for name, value in found.items():
         if "#" in name or "rbody_" in name or not (name in PORTS or name.startswith("xch.")):
             continue
         inside = name.split(".")[1:-1]
-        if inside and inside[0] != "xbias" and inside != ["xfb"]:
+        if len(inside) > 1 and inside[0] != "xbias":
             continue
         if blocks:
             if name in PORTS - {"in"}:
                 continue
             name = name.removeprefix("xch.")
-        lines.append(f".nodeset v({name})={float(value):.6g}")
+        value = float(value)
+        # A node in the upper half keeps its distance from the supply ({vdd} at the corner), one in the lower
+        # half its voltage: a PMOS-side node started at the typical 1.8 V lay above a 1.62 V supply.
+        start = f"{{vdd-{supply - value:.6g}}}" if value > supply / 2 else f"{value:.6g}"
+        lines.append(f".nodeset v({name})={start}")
     if not lines:
         raise SystemExit("nodeset.py: no channel node found in the table")
     return lines

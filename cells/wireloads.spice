@@ -1,6 +1,9 @@
-* wireloads: estimated wire loads on the blocks' ports (routing over substrate at ~0.05..0.1 fF/um for the
-* lengths the floor plan implies). Kept out of the leaf cells so that a drawn block's extraction replaces
-* them; the channel top level and the loop bench place this one subcircuit.
+* wireloads: estimated wire loads of the routes between the blocks (routing over substrate at ~0.05..0.1 fF/um
+* for the lengths the floor plan implies). Kept out of the leaf cells; the channel top level and the loop
+* bench place this one subcircuit. The CSA, the feedback and the injector are drawn: their own wiring comes
+* from their extraction (on `in` about 21 fF to VSS inside the CSA and the feedback, on `out` ~6.5 fF beside CL's
+* plates; `signoff extract`), and none of it was in these estimates, which stand for the routes that no
+* layout draws yet (no top level is drawn): pad to CSA, CSA to feedback row and discriminator, bias lines.
 * The input node is kept short (bump pad to CSA gate, ~150 um); the output runs to the feedback row and
 * the discriminator (~200 um); bias lines cross the pixel (~300 um).
 .subckt wireloads in out vbp vcasp vcasn vbd hit sel_lo VSS

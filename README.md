@@ -8,8 +8,11 @@ SystemVerilog test-mode sequencer that fires injections and counts hits. The bia
 0.35 um res_xhigh_po as the feedback segments and the CSA's input device is 20 copies of the bias block's
 reference NMOS at its current density, so gm tracks 1/Rb and the rise and decay time constants track.
 
-This is a first cut in transistors, simulated from its hand-written SPICE (schematic): no block is drawn yet,
-and the Python model, the sequencer's flow and the datasheet are still to come (signoff/pending).
+The CSA, the feedback network and the injector are drawn in Magic from the kit's device generators
+(layout/, one script a block), pass DRC (KLayout and Magic) and LVS in their own sign-off configurations
+(signoff/csa.toml, feedback.toml, injector.toml), and every bench simulates their extracted netlists; the bias
+block and the discriminator are simulated from their hand-written SPICE (schematic). The Python model, the
+sequencer's flow and the datasheet are still to come (signoff/pending).
 
 ## Block diagram
 
@@ -27,8 +30,9 @@ and the Python model, the sequencer's flow and the datasheet are still to come (
                                                                          clk, start, n_inj, t_high, t_low -> count, done, err_hit_open
 ```
 
-cells/channel.spice is the top level (the five blocks and estimated wire loads from cells/wireloads.spice);
-the benches include it.
+cells/channel.spice is the top level (the five blocks and, from cells/wireloads.spice, estimated loads of the
+routes between blocks, which no layout draws yet); the benches include it. Layouts: docs/layout_csa.png,
+docs/layout_feedback.png, docs/injector_layout.png (made by layout/png.py and layout/injector_png.py).
 
 ## Results
 
@@ -64,7 +68,7 @@ feedback and injector with their extracted rows, the crossings record and the da
 ## Set-up and use
 
 The project needs the `signoff` command (the project's sign-off, installed on the machine) besides ngspice 45,
-Icarus Verilog and the sky130A kit under $PDK_ROOT. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF
+Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, from the project's root:
@@ -72,20 +76,28 @@ On a fresh machine, from the project's root:
     bash .ci/setup && make channel    # the main job: the whole channel at typical, printing the hit counts
     bash .ci/run                      # the tests: set-up, then `make test`
 
-`make test` is the test command: the unit tests of the benches' measurement code (`python3 -m pytest -q
-tests`), then `signoff run signoff/channel.toml` whole (about 8 minutes on 8 cores). While designing, run one
-bench at one corner: `signoff sim signoff/channel.toml BENCH --corner tt`. `make seqsim` runs the sequencer's
-own bench in Icarus.
+`make test` is the test command: the drawn blocks (`make layout`), the unit tests of the benches' measurement
+code (`python3 -m pytest -q tests`), then `signoff run` whole on every configuration in signoff/: channel.toml
+(every row of the specification on the channel) and csa.toml, feedback.toml, injector.toml (each drawn block's
+DRC, LVS and one row of its own). While designing, run one bench at one corner: `signoff sim
+signoff/channel.toml BENCH --corner tt`. `make seqsim` runs the sequencer's own bench in Icarus; `make
+nodesets` regenerates the benches' operating-point starting points after a circuit change; `make crossings`
+runs the crossings of the ranges that CI leaves out and writes docs/crossings.md.
 
 ## Layout of the repository
 
 - cells/: one block a file (bias, csa, feedback, injector, disc), the top level channel.spice and wireloads.spice.
+- layout/: csa.tcl, feedback.tcl, injector.tcl (Magic, run by `make layout` into build/layout/CELL.gds, never
+  committed) and the scripts of the layout pictures.
 - benches/: plain ngspice decks, one a bench; dut.spice (the channel under test as the whole-channel benches
   place it); detector.spice (1 pF, 1 nA diode with eg = xti = 0) and
   fixture.spice (tester levels and threshold through their source impedances); measure.py turns each deck's
-  data into its figures; nodeset*.spice are generated starting points for operating points (nodeset.py).
+  data into its figures; nodeset*.spice are generated starting points for operating points (nodeset.py);
+  dispersion.spice (the threshold in electrons at one vth, per mismatch sample); csa_gain.spice and
+  injector.spice (the drawn blocks' own rows); crossings.toml and crossings.py (`make crossings`).
 - rtl/: tm_sequencer.sv, the d_cosim wrapper tm_cosim.sv, the self-checking bench tb_tm_sequencer.sv.
-- signoff/: channel.toml (cells, benches, project rows, faults), the locked channel.limits.toml, pending.
+- signoff/: channel.toml (cells, layouts, benches, project rows, faults), the locked channel.limits.toml, the
+  drawn blocks' csa.toml, feedback.toml and injector.toml, and pending.
 - tests/: unit tests of the measurement code; cases/ (a d_cosim smoke deck); faults/ (planted test bugs).
 - docs/: review.md (the design review's findings and the runs that show them), failures.md (design failures
-  met, their causes and fixes). doc/design_review.rst: cases of the second review of the plan.
+  met, their causes and fixes), crossings.md (generated by `make crossings`), the layout pictures. doc/design_review.rst: cases of the second review of the plan.
