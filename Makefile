@@ -3,7 +3,7 @@
 #   make channel    the main job: the whole channel at typical, printing the hit counts
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
-#   make nodesets   regenerate the benches' operating-point starting points from a typical channel run
+#   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
@@ -32,10 +32,13 @@ build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tb_tm_sequencer.sv $(RTL)
 
-nodesets: rtl
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
-	$(PYTHON) benches/nodeset.py build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset.spice
-	$(PYTHON) benches/nodeset.py --blocks build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset_blocks.spice
+NODESET_RUNS := $(foreach c,tt ss_cold ff_hot,build/signoff/channel.sim.channel/spec/channel/$(c)/run.log)
+
+nodesets: rtl layout
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot --samples 0
+	$(PYTHON) benches/nodeset.py $(NODESET_RUNS) > benches/nodeset.spice
+	$(PYTHON) benches/nodeset.py --blocks $(NODESET_RUNS) > benches/nodeset_blocks.spice
+	$(PYTHON) benches/nodeset.py --bias $(NODESET_RUNS) > benches/nodeset_bias.spice
 
 layout: $(LAYOUT)
 

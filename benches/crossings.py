@@ -12,7 +12,8 @@ disc for the discriminator, startup for the bias) and the linearity and threshol
     body scaled by R(T)/R(25 C) from the kit's model (tc1 = -1.47e-3 - 5e-7*rs /K, tc2 = 2.7e-6 /K^2, rs the
     corner's sheet resistance), the benches' read-out copies of Rb included.
 signoff judges every row; this script only runs it and writes its row lines and per-corner values into
-docs/crossings.md, misses included. It exits non-zero when a run can't be made (a signoff error, no values).
+docs/crossings.md, misses and failed runs included (signoff names each failed run in its row lines). It exits
+non-zero when a signoff sim exits non-zero (after writing the record) or leaves no values at all.
 """
 
 import csv
@@ -74,7 +75,8 @@ def tc_config(name, corner, temp, sheet):
 
 
 def simulate(config, corners, out, cores, schematic=False):
-    """One signoff sim of every bench at the given corners: (its row lines, its figure lines, values.csv rows)."""
+    """One signoff sim of every bench at the given corners: (its row lines, its figure lines, values.csv rows,
+    its exit code)."""
     command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
     print("$ " + " ".join(command), flush=True)
@@ -83,16 +85,16 @@ def simulate(config, corners, out, cores, schematic=False):
     with open(out + ".log", "w") as stream:
         stream.write(log)
     values_path = os.path.join(out, "spec", "values.csv")
-    if done.returncode != 0 or not os.path.exists(values_path):
+    if not os.path.exists(values_path):
         print(log[-3000:])
-        raise SystemExit(f"crossings.py: signoff sim failed (exit {done.returncode}); its output is in {out}.log")
+        raise SystemExit(f"crossings.py: signoff sim left no values (exit {done.returncode}); its output is in {out}.log")
     with open(values_path) as stream:
         values = list(csv.DictReader(stream))
     if not values:
         raise SystemExit(f"crossings.py: {values_path} holds no value")
     rows = [line for line in log.splitlines() if line.startswith("row ")]
     figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
-    return rows, figures, values
+    return rows, figures, values, done.returncode
 
 
 def table(values, corners):
@@ -113,14 +115,16 @@ def main(argv):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "layout"],
                            capture_output=True, text=True).stdout.strip()
-    sections = []
-    rows, figures, values = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores)
+    sections, codes = [], []
+    rows, figures, values, code = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores)
+    codes.append(code)
     sections.append(("Crossings of process, supply, temperature and passives",
                      "The views that signoff/channel.toml names (extracted where a block is drawn).",
                      CROSSINGS, rows, figures, values))
     for name, (corner, temp, sheet) in TC_CORNERS.items():
         config, factor = tc_config(name, corner, temp, sheet)
-        rows, figures, values = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True)
+        rows, figures, values, code = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True)
+        codes.append(code)
         sections.append((f"{corner} with the xhigh_po temperature coefficient ({name})",
                          f"Schematics; every xhigh_po body, Rf and Rb and the benches' read-out copies included, scaled "
                          f"by R({temp:g} C)/R(25 C) = {factor:.4f} (rs = {sheet:g} ohm/sq).", [name], rows, figures, values))
@@ -132,11 +136,14 @@ def main(argv):
             f"Benches: {', '.join(BENCHES)}. Corners: benches/crossings.toml; the temperature-coefficient runs are",
             "described in benches/crossings.py.", ""]
     for title, view, corners, rows, figures, values in sections:
-        text += [f"## {title}", "", view, ""] + table(values, corners) + ["", "signoff's row lines:", "", "```"]
+        text += [f"## {title}", "", view, ""] + table(values, corners) + ["", "signoff's row lines (a run that failed is",
+                 "named there and has no value in the table):", "", "```"]
         text += rows + ["```", "", "Every figure the benches printed:", "", "```"] + figures + ["```", ""]
     with open("docs/crossings.md", "w") as stream:
         stream.write("\n".join(text))
     print("wrote docs/crossings.md")
+    if any(codes):
+        raise SystemExit(f"crossings.py: a signoff sim exited non-zero ({codes}); see build/crossings/*.log")
 
 
 if __name__ == "__main__":

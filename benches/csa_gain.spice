@@ -6,9 +6,9 @@ csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL
 * feedback network, discriminator or wire load), so the figure is the amplifier's own.
 * Prints gain_db at 10 Hz (the architecture plans >= 70 dB; meas prints it, and prints nothing if it fails) and
 * the operating point of in, out and the cascodes' sources n1 and n2 (their headroom).
-* Starting points: the bias block's (benches/nodeset.py --blocks), and out at in's, where the closure holds it
+* Starting points: the bias block's (benches/nodeset.py --bias), and out at in's, where the closure holds it
 * (without it the op at ss_cold passes through a gmin step where the bias cell's start-up resistor errs).
-.include nodeset_blocks.spice
+.include nodeset_bias.spice
 .nodeset v(out)=0.636455
 vvdd vdd 0 {vdd}
 xbias vdd 0 vbp vcasp vcasn vbd bias

@@ -22,8 +22,8 @@ vddf vddf 0 {vdd}
 * corner (3.5 uA at ss_cold, 7.1 at ff_hot), as in the channel. Its other outputs are loaded by the CSA
 * (through its own channel instance's nodes, not needed here): they are left open, which vbd does not see.
 xbias vddf 0 vbp vcasp vcasn vbd bias
-* A starting point for the bias block's operating point (benches/nodeset.py --blocks).
-.include nodeset_blocks.spice
+* Starting points for the bias block's operating point (benches/nodeset.py --bias).
+.include nodeset_bias.spice
 * ---- threshold: bench level through 10 kOhm with 1 pF to ground, read through a 0 V source at the pin;
 * l1, l2, l3 for 0..46, 46..92 and 92..138 us, each step in 1 ns
 .param l1=0.35 l2=0.6 l3=0.9

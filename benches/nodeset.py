@@ -1,61 +1,102 @@
-"""Write .nodeset lines for the channel's analog nodes, from an ngspice log (`make nodesets` runs it).
+"""Write .nodeset lines for the channel's analog nodes, from ngspice logs of the channel bench at three corners.
 
-    python3 benches/nodeset.py build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset.spice
-    python3 benches/nodeset.py --blocks build/signoff/channel.sim.channel/spec/channel/tt/run.log > benches/nodeset_blocks.spice
+    python3 benches/nodeset.py TT_LOG SS_COLD_LOG FF_HOT_LOG > benches/nodeset.spice
+    python3 benches/nodeset.py --blocks TT_LOG SS_COLD_LOG FF_HOT_LOG > benches/nodeset_blocks.spice
+    python3 benches/nodeset.py --bias TT_LOG SS_COLD_LOG FF_HOT_LOG > benches/nodeset_bias.spice
+    (`make nodesets` runs the channel bench at tt, ss_cold and ff_hot, nominal devices, and all three)
 
-Reads the "Initial Transient Solution" table of a channel bench run (typical corner, nominal devices) and
-keeps the nets that survive a block's extraction: the channel's ports, the nets between its blocks (xch.NET),
-each block's own nets (xch.BLOCK.NET: signoff's extracted netlist keeps the schematic's names for them, as the
-drawn CSA's n1 and n2 and the feedback's n1..n7) and every node of the bias block, which is not drawn. Nets
-inside a drawn block's devices or subcells are renamed by the extraction (x1/n becomes x1_n) and are left out.
-Branch currents and the internal nodes of the kit's behavioural resistor bodies (rbody_*) are left out too. With --blocks the names lose their xch. prefix and
-only the port `in` is kept, for benches that wire the blocks themselves (loop). The benches include the
-result as a starting point for their operating points: from all nodes at zero, Newton's iterates took a
-res_xhigh_po body's sqrt() out of range at some corners and mismatch samples (docs/failures.md).
+Reads the "Initial Transient Solution" table of each run and keeps the nets that survive a block's extraction:
+the channel's ports, the nets between its blocks (xch.NET), each block's own nets (xch.BLOCK.NET: signoff's
+extracted netlist keeps the schematic's names for them, as the drawn CSA's n1 and n2 and the feedback's
+n1..n7) and every node of the bias block, which is not drawn. Nets inside a drawn block's devices or subcells
+are renamed by the extraction (x1/n becomes x1_n) and are left out, and so are branch currents and the
+internal nodes of the kit's behavioural resistor bodies (rbody_*).
+
+The three CI corners have three supplies (1.8, 1.62, 1.98 V), so each node's start is written as the
+parabola in {vdd} through its three operating points: exact at each CI corner, and in between at a crossing.
+One typical start served every corner until ss_cold's operating points went through gmin stepping, where a
+res_xhigh_po body printed an error that voids the run (docs/failures.md).
+With --blocks the names lose their xch. prefix (benches that wire the blocks themselves: loop); with --bias
+only the bias block's nodes and its outputs are kept (benches that place the bias block alone).
 """
 
 import re
 import sys
 
 PORTS = {"in", "out", "hit", "vth", "vhi", "vlo", "sel_lo"}
+BIAS_OUTPUTS = {"vbp", "vcasp", "vcasn", "vbd"}
 
 
-def nodesets(log, blocks=False):
-    table = log.split("Initial Transient Solution", 1)
-    if len(table) != 2:
-        raise SystemExit("nodeset.py: the log has no Initial Transient Solution table")
-    found = dict(re.findall(r"(?m)^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s*$", table[1]))
+def table(log):
+    """{node: voltage} from a log's Initial Transient Solution table, and the supply vdd."""
+    parts = log.split("Initial Transient Solution", 1)
+    if len(parts) != 2:
+        raise SystemExit("nodeset.py: a log has no Initial Transient Solution table")
+    found = {name: float(value) for name, value in
+             re.findall(r"(?m)^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s*$", parts[1].split("\n\n\n")[0])}
     if "vdd" not in found:
-        raise SystemExit("nodeset.py: the table has no supply node vdd")
-    supply = float(found["vdd"])
+        raise SystemExit("nodeset.py: a table has no supply node vdd")
+    return found
+
+
+def kept(name, mode):
+    """The name a node gets in the output, or None where it is left out."""
+    if "#" in name or "rbody_" in name or not (name in PORTS or name.startswith("xch.")):
+        return None
+    inside = name.split(".")[1:-1]
+    if len(inside) > 1 and inside[0] != "xbias":
+        return None
+    if mode == "channel":
+        return name
+    if name in PORTS:
+        return name if mode == "blocks" and name == "in" else None
+    short = name.removeprefix("xch.")
+    if mode == "bias" and not (short.startswith("xbias.") or short in BIAS_OUTPUTS):
+        return None
+    return short
+
+
+def parabola(points):
+    """Coefficients (c0, c1, c2) of c0 + c1*x + c2*x^2 through three (x, y) points with distinct x."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    d01, d02 = (y1 - y0) / (x1 - x0), (y2 - y0) / (x2 - x0)
+    c2 = (d02 - d01) / (x2 - x1)
+    c1 = d01 - c2 * (x0 + x1)
+    c0 = y0 - c1 * x0 - c2 * x0 * x0
+    return c0, c1, c2
+
+
+def nodesets(logs, mode="channel"):
+    tables = [table(log) for log in logs]
+    supplies = [t["vdd"] for t in tables]
+    if len(set(supplies)) != 3:
+        raise SystemExit(f"nodeset.py: the three runs need three supplies, found {supplies}")
+    typical = supplies[0]
     lines = []
-    for name, value in found.items():
-        if "#" in name or "rbody_" in name or not (name in PORTS or name.startswith("xch.")):
+    for name in tables[0]:
+        short = kept(name, mode)
+        if short is None or any(name not in t for t in tables[1:]):
             continue
-        inside = name.split(".")[1:-1]
-        if len(inside) > 1 and inside[0] != "xbias":
-            continue
-        if blocks:
-            if name in PORTS - {"in"}:
-                continue
-            name = name.removeprefix("xch.")
-        value = float(value)
-        # A node in the upper half keeps its distance from the supply ({vdd} at the corner), one in the lower
-        # half its voltage: a PMOS-side node started at the typical 1.8 V lay above a 1.62 V supply.
-        start = f"{{vdd-{supply - value:.6g}}}" if value > supply / 2 else f"{value:.6g}"
-        lines.append(f".nodeset v({name})={start}")
+        c0, c1, c2 = parabola([(v - typical, t[name]) for v, t in zip(supplies, tables)])
+        x = f"(vdd-{typical:g})"
+        lines.append(f".nodeset v({short})={{{c0:.6g}{c1:+.6g}*{x}{c2:+.6g}*{x}*{x}}}")
     if not lines:
-        raise SystemExit("nodeset.py: no channel node found in the table")
+        raise SystemExit("nodeset.py: no channel node found in the tables")
     return lines
 
 
 if __name__ == "__main__":
-    blocks = sys.argv[1:2] == ["--blocks"]
-    if len(sys.argv) != 2 + blocks:
+    args = sys.argv[1:]
+    mode = {"--blocks": "blocks", "--bias": "bias"}.get(args[0] if args else "", "channel")
+    logs = args[1:] if mode != "channel" else args
+    if len(logs) != 3:
         raise SystemExit(__doc__)
-    with open(sys.argv[-1]) as stream:
-        found = nodesets(stream.read(), blocks)
-    print("* A starting point for the benches' operating points. Generated by benches/nodeset.py"
-          + " --blocks" * blocks + " from the")
-    print("* typical-corner, nominal run of benches/channel.spice; `make nodesets` regenerates it after a circuit change.")
+    texts = []
+    for path in logs:
+        with open(path) as stream:
+            texts.append(stream.read())
+    found = nodesets(texts, mode)
+    print("* Starting points for the benches' operating points. Generated by benches/nodeset.py"
+          + {"channel": "", "blocks": " --blocks", "bias": " --bias"}[mode] + " from the")
+    print("* nominal runs of benches/channel.spice at tt, ss_cold and ff_hot; `make nodesets` regenerates it.")
     print("\n".join(found))

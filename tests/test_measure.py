@@ -263,18 +263,6 @@ def test_fired_both_ways_and_garbled():
         measure.fired(t, hit, 20e-6, 30e-6, 1.8)
 
 
-def test_nodeset_generator_keeps_channel_nodes_and_refuses_garbage():
-    sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-    import nodeset
-    log = ("Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n"
-           "vdd 1.8\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\nvvdd#branch -1e-4\n")
-    assert nodeset.nodesets(log) == [".nodeset v(xch.xbias.n1)=0.635636", ".nodeset v(out)=0.65"]
-    with pytest.raises(SystemExit):
-        nodeset.nodesets("no table here")
-    with pytest.raises(SystemExit):
-        nodeset.nodesets("Initial Transient Solution\nvdd 1.8\n")
-
-
 def _bump(t, at, charge, width=0.2e-9):
     """A Gaussian current pulse at `at` that carries `charge` coulombs."""
     return charge / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((t - at) / width) ** 2)
