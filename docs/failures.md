@@ -221,3 +221,23 @@ committed benches, on the schematics.
 - Fix: starting points on the feedback's section nodes n1..n7, which the drawn feedback keeps by name
   (benches/nodeset.py).
 - Run: `signoff sim signoff/channel.toml pulse noise --corner ss_cold` with the layout keys.
+
+## Operating points at ss_cold from typical starting points
+- What: in a whole run, the channel bench at ss_cold and the inject bench at ss_cold went through gmin stepping,
+  where a bias resistor body printed "out of range for sqrt" (RST, then the vcasn filter's segment), which voids
+  the run; starting points on every block's own nets and relative to the supply moved the error, not removed it.
+- Cause: the starting points were the typical run's operating point; ss_cold's differs enough that Newton's
+  first steps fail, and gmin stepping passes through points where the body's noise expression fails.
+- Fix: each starting point is the parabola in {vdd} through the three CI corners' operating points (three
+  supplies, so exact at each CI corner); `make nodesets` runs the channel bench at all three. The ops of
+  channel, inject, linearity, noise, threshold and loop at ss_cold then converged with no gmin stepping.
+- Run: `bash .ci/run` on a clean clone (the voided runs), then each deck's operating point rerun by hand with
+  signoff's start-up file, each set of starting points.
+
+## A starting-point file with nodes a bench does not have
+- What: every run of the disc bench stopped on ".nodeset syntax error" in a clean-clone run.
+- Cause: the disc bench included the blocks' starting points, which named the CSA's and the feedback's nets;
+  a .nodeset on a missing node with a {vdd} expression is an error in ngspice (a plain number only warns).
+- Fix: benches/nodeset_bias.spice (`nodeset.py --bias`) for the benches that place the bias block alone
+  (disc, csa_gain).
+- Run: `bash .ci/run` on a clean clone, then `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`.
