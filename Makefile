@@ -16,9 +16,10 @@ CONFIG   := signoff/channel.toml
 RTL := rtl/tm_sequencer.sv
 
 # Drawn blocks: one Magic script each, run from the project's root; each writes build/layout/CELL.gds.
+# layout/draw.tcl holds the drawing words that the scripts share.
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 all: rtl layout
 

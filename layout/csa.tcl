@@ -16,19 +16,7 @@
 # of l + 0.29 um. Buses are metal 2 across a device with a via 1 on each column of their net.
 # Coordinates in um.
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc at {x y w h} {             ;# a box of w x h centred on (x, y), for the kit's via procedures
-    box values [expr {$x - $w/2.0}]um [expr {$y - $h/2.0}]um [expr {$x + $w/2.0}]um [expr {$y + $h/2.0}]um
-}
-proc device {cell gen params} {  ;# a kit generator drawn into a cell of its own, origin at its centre
-    load $cell
-    box values 0 0 0 0
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-}
-proc place {cell x y} { getcell $cell child 0 0 parent ${x}um ${y}um }
+source layout/draw.tcl          ;# rect, at, device, place: the drawing words shared with the other blocks
 
 # A placed MOS: fingers, column pitch, origin y, and (read off the generator's output, relative to the
 # origin) the y span of the columns' metal 1, the y span of the gate pads' metal 1 and their half width.

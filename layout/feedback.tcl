@@ -38,19 +38,7 @@ set CBOFF 0.73                  ;# the MIM generator's capacitor sits 0.73 um le
 set RING  [expr {($NLEG - 1)/2.0*$PITCH + $W/2 + 0.48 + 0.17}]  ;# guard ring's outer edge, x (the generator's spacing)
 set RINGY [expr {-$LF/2 - 2.645}]  ;# centre of the guard ring's bottom side, y
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc at {x y w h} {             ;# a box of w x h centred on (x, y), for the kit's via procedures
-    box values [expr {$x - $w/2.0}]um [expr {$y - $h/2.0}]um [expr {$x + $w/2.0}]um [expr {$y + $h/2.0}]um
-}
-proc device {cell gen params} {  ;# a kit generator drawn into a cell of its own, origin at its centre
-    load $cell
-    box values 0 0 0 0
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-}
-proc place {cell x y} { getcell $cell child 0 0 parent ${x}um ${y}um }
+source layout/draw.tcl          ;# rect, at, device, place: the drawing words shared with the other blocks
 proc legx {j} { global NLEG PITCH; expr {($j - ($NLEG - 1)/2.0) * $PITCH} }
 proc secx {k} { global NF; expr {([legx [expr {$NF*$k - $NF + 1}]] + [legx [expr {$NF*$k}]]) / 2.0} }
 

@@ -111,6 +111,31 @@ proc inverter {k pname nname wp wn in out} {
     via1 [expr {$x + 0.415}] $track($out)
 }
 
+# A NOR gate in columns k and k+1: series PMOS (1.68 um) over parallel NMOS (0.42 um); the first column's gate
+# on track `a`, the second's on `b`, the NMOS drains and the second PMOS's drain on track `out`; the first
+# PMOS's drain joins the second's source across the diffusion row.
+proc nor {k p1 n1 p2 n2 a b out} {
+    global yN yP track
+    set x1 [col $k]
+    set x2 [col [expr {$k + 1}]]
+    pmos $p1 $x1 $yP 1.68
+    nmos $n1 $x1 $yN 0.42
+    to_vdd $x1 1.68
+    to_vss $x1 0.42
+    gate_strip $x1 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+    via1 $x1 $track($a)
+    right_strip $x1 [expr {$yN - 0.21}] [expr {$track($out) + 0.18}]
+    via1 [expr {$x1 + 0.415}] $track($out)
+    pmos $p2 $x2 $yP 1.68
+    nmos $n2 $x2 $yN 0.42
+    to_vss $x2 0.42
+    gate_strip $x2 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
+    via1 $x2 $track($b)
+    right_strip $x2 [expr {$yN - 0.21}] [expr {$yP + 0.84}]
+    via1 [expr {$x2 + 0.415}] $track($out)
+    rect metal1 [expr {$x1 + 0.105}] [expr {$yP - 0.3}] [expr {$x2 - 0.105}] [expr {$yP + 0.3}]
+}
+
 # A transmission gate column: PMOS gate on track `pg`, NMOS gate on track `ng`. The drains (far plate) take
 # the strip on side `fp` (right: +1, left: -1), next to the other gate's far-plate strip; the sources (the
 # tester level) take a strip on the other side, 0.74 um out from the device's axis and joined to the two
@@ -176,50 +201,14 @@ track fp [expr {$xm + 1.3}] [expr {[col 1] - 0.2}]
 inverter 3 xi2p xi2n 0.84 0.42 rlo plob
 inverter 2 xi3p xi3n 0.84 0.42 plob plo
 
-# ---- NOR A: rlo = NOR(selb, phi) ----
-set x4 [col 4]
-set x5 [col 5]
-pmos xnap1 $x4 $yP 1.68
-nmos xnan1 $x4 $yN 0.42
-to_vdd $x4 1.68
-to_vss $x4 0.42
-gate_strip $x4 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
-via1 $x4 $track(selb)
-right_strip $x4 [expr {$yN - 0.21}] [expr {$track(rlo) + 0.18}]
-via1 [expr {$x4 + 0.415}] $track(rlo)
-pmos xnap2 $x5 $yP 1.68
-nmos xnan2 $x5 $yN 0.42
-to_vss $x5 0.42
-gate_strip $x5 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
-via1 $x5 $track(phi)
-right_strip $x5 [expr {$yN - 0.21}] [expr {$yP + 0.84}]
-via1 [expr {$x5 + 0.415}] $track(rlo)
-# na1: the first PMOS's drain to the second's source, across the diffusion row.
-rect metal1 [expr {$x4 + 0.105}] [expr {$yP - 0.3}] [expr {$x5 - 0.105}] [expr {$yP + 0.3}]
+# ---- NOR A: rlo = NOR(selb, phi), its series PMOS joined by na1 ----
+nor 4 xnap1 xnan1 xnap2 xnan2 selb phi rlo
 
 # ---- sel_lo -> selb ----
 inverter 6 xi1p xi1n 0.84 0.42 sel_lo selb
 
-# ---- NOR B: rhi = NOR(sel_lo, plo) ----
-set x7 [col 7]
-set x8 [col 8]
-pmos xnbp1 $x7 $yP 1.68
-nmos xnbn1 $x7 $yN 0.42
-to_vdd $x7 1.68
-to_vss $x7 0.42
-gate_strip $x7 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
-via1 $x7 $track(sel_lo)
-right_strip $x7 [expr {$yN - 0.21}] [expr {$track(rhi) + 0.18}]
-via1 [expr {$x7 + 0.415}] $track(rhi)
-pmos xnbp2 $x8 $yP 1.68
-nmos xnbn2 $x8 $yN 0.42
-to_vss $x8 0.42
-gate_strip $x8 [expr {[ngate 0.42] - 0.115}] [expr {[pgate 1.68] + 0.115}]
-via1 $x8 $track(plo)
-right_strip $x8 [expr {$yN - 0.21}] [expr {$yP + 0.84}]
-via1 [expr {$x8 + 0.415}] $track(rhi)
-# nb1
-rect metal1 [expr {$x7 + 0.105}] [expr {$yP - 0.3}] [expr {$x8 - 0.105}] [expr {$yP + 0.3}]
+# ---- NOR B: rhi = NOR(sel_lo, plo), joined by nb1 ----
+nor 7 xnbp1 xnbn1 xnbp2 xnbn2 sel_lo plo rhi
 
 # ---- the vhi gate's phase chain: rhi -> phib -> phi ----
 inverter 9 xi4p xi4n 0.84 0.42 rhi phib
