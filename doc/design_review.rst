@@ -25,9 +25,10 @@ Held for the plan. The threshold range is stated in charge: 0.5 to 3 fC above th
 bench sets vth at both ends from the corner's own baseline and gain, and checks that 0.7x the threshold
 charge stays quiet and 1.3x fires (project row threshold_range, every corner). The discriminator's pair is
 pfet_01v8_lvt with its body at VDD; its own bench (disc) runs at vth 0.35, 0.6 and 0.9 V at every corner.
-In scratch runs of the disc deck at more levels (not committed), at ss_cold it switched within 100 ns up
-to about 0.97 V on the bench's +20 mV step (0.9 V on a plain 10 mV step), which bounds
-the range's top at that corner's ~0.70 V baseline plus ~3.5 fC.
+In scratch runs of the disc deck at more levels (not committed), the first cut's discriminator at ss_cold
+switched within 100 ns up to about 0.97 V on the bench's +20 mV step (0.9 V on a plain 10 mV step). The
+resized discriminator (design review R13) has not been run above 0.9 V; at 0.9 V its delay at ss_cold is
+87 ns, and the threshold bench's 3 fC end holds at every corner and at the five crossings of docs/crossings.md.
 
 3. Linearity is not run where the swing is largest and the headroom smallest
 ------------------------------------------------------------------------------
