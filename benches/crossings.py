@@ -1,6 +1,8 @@
 """The crossings of the specification's ranges that CI leaves out (architecture: corners); writes docs/crossings.md.
 
     python3 benches/crossings.py [-j CORES]        (`make crossings`)
+    python3 benches/crossings.py --report          the record from the runs already in build/crossings, without
+                                                   simulating; a section whose run is not there is written as not run
 
 Runs each block's benches (rcheck for the feedback, pulse, loop and noise for the CSA, inject for the injector,
 disc for the discriminator, startup for the bias) and the linearity and threshold benches, through
@@ -74,27 +76,34 @@ def tc_config(name, corner, temp, sheet):
     return path, factor
 
 
-def simulate(config, corners, out, cores, schematic=False):
+def simulate(config, corners, out, cores, schematic=False, report=False):
     """One signoff sim of every bench at the given corners: (its row lines, its figure lines, values.csv rows,
-    its exit code)."""
-    command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
-    print("$ " + " ".join(command), flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(out + ".log", "w") as stream:
-        stream.write(log)
+    its exit code); with report, the same read from an earlier run's files, or None where there are none."""
     values_path = os.path.join(out, "spec", "values.csv")
+    if report:
+        if not (os.path.exists(out + ".log") and os.path.exists(values_path)):
+            return None
+        with open(out + ".log") as stream:
+            log = stream.read()
+        code = 0
+    else:
+        command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
+                   "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
+        print("$ " + " ".join(command), flush=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        log, code = done.stdout + done.stderr, done.returncode
+        with open(out + ".log", "w") as stream:
+            stream.write(log)
     if not os.path.exists(values_path):
         print(log[-3000:])
-        raise SystemExit(f"crossings.py: signoff sim left no values (exit {done.returncode}); its output is in {out}.log")
+        raise SystemExit(f"crossings.py: signoff sim left no values (exit {code}); its output is in {out}.log")
     with open(values_path) as stream:
         values = list(csv.DictReader(stream))
     if not values:
         raise SystemExit(f"crossings.py: {values_path} holds no value")
     rows = [line for line in log.splitlines() if line.startswith("row ")]
     figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
-    return rows, figures, values, done.returncode
+    return rows, figures, values, code
 
 
 def table(values, corners):
@@ -110,32 +119,36 @@ def table(values, corners):
 
 def main(argv):
     cores = int(argv[argv.index("-j") + 1]) if "-j" in argv else 4
+    report = "--report" in argv
     os.chdir(ROOT)
     os.makedirs("build/crossings", exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "layout"],
                            capture_output=True, text=True).stdout.strip()
     sections, codes = [], []
-    rows, figures, values, code = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores)
-    codes.append(code)
+    run = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores, report=report)
     sections.append(("Crossings of process, supply, temperature and passives",
-                     "The views that signoff/channel.toml names (extracted where a block is drawn).",
-                     CROSSINGS, rows, figures, values))
+                     "The views that signoff/channel.toml names (extracted where a block is drawn).", CROSSINGS, run))
     for name, (corner, temp, sheet) in TC_CORNERS.items():
         config, factor = tc_config(name, corner, temp, sheet)
-        rows, figures, values, code = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True)
-        codes.append(code)
+        run = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True, report=report)
         sections.append((f"{corner} with the xhigh_po temperature coefficient ({name})",
                          f"Schematics; every xhigh_po body, Rf and Rb and the benches' read-out copies included, scaled "
-                         f"by R({temp:g} C)/R(25 C) = {factor:.4f} (rs = {sheet:g} ohm/sq).", [name], rows, figures, values))
+                         f"by R({temp:g} C)/R(25 C) = {factor:.4f} (rs = {sheet:g} ohm/sq).", [name], run))
+    codes = [run[3] for *_, run in sections if run]
     text = ["# Crossings", "",
             "Generated by `make crossings` (benches/crossings.py), which runs `signoff sim` on the benches below and",
-            "copies signoff's own row lines and values here; nothing in this file is judged by the script.",
+            "copies signoff's own row lines and values here; nothing in this file is judged by the script."
+            + (" Written with `--report` from the runs in build/crossings." if report else ""),
             f"Run on {datetime.date.today().isoformat()} from commit {commit}"
             + (" with uncommitted changes in cells, benches, signoff or layout." if dirty else "."),
             f"Benches: {', '.join(BENCHES)}. Corners: benches/crossings.toml; the temperature-coefficient runs are",
             "described in benches/crossings.py.", ""]
-    for title, view, corners, rows, figures, values in sections:
+    for title, view, corners, run in sections:
+        if run is None:
+            text += [f"## {title}", "", view, "", "Not run: this record was written with `--report` before these runs were made.", ""]
+            continue
+        rows, figures, values, _ = run
         text += [f"## {title}", "", view, ""] + table(values, corners) + ["", "signoff's row lines (a run that failed is",
                  "named there and has no value in the table):", "", "```"]
         text += rows + ["```", "", "Every figure the benches printed:", "", "```"] + figures + ["```", ""]
