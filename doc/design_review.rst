@@ -35,8 +35,9 @@ resized discriminator (design review R13) has not been run above 0.9 V; at 0.9 V
 With slow transistors at -40 C and 1.62 V but MIMs and resistors low, the gain and so the 8 fC peak are
 highest while the PMOS side has the least room; the CI corners pair slow transistors with high passives.
 
-Not built yet. The rule is in the description of `make crossings` on the pending list (signoff/pending,
-key crossings): the linearity bench at ss, -40 C, 1.62 V, res and cap low, with its result committed.
+Run. `make crossings` (benches/crossings.py) runs the linearity bench at ss, -40 C, 1.62 V with res and cap
+low (corner ss_cold_rclow of benches/crossings.toml): inl_pct 0.13 % (docs/crossings.md, drawn blocks
+extracted), against 0.84 % at ss, 85 C, 1.62 V, the largest of the five crossings; the row allows 2 %.
 
 4. A short t_high cuts the pulse before its peak on slow parts
 ----------------------------------------------------------------
