@@ -57,7 +57,7 @@ no layout extracted"). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res an
 | start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..19.3 | 10.4..50.2 (missed) | 0..13.2 | extracted |
 | reference current after start-up (startup.ibias_ua) | >= 1 uA | 5.16 | 3.54 | 7.32 | extracted |
 | sequencer bench failures / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
-| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 198 | | | extracted |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 198 (194 in a second run) | | | extracted |
 | feedback noise against 4kT Re Z (rcheck, project row) | within 2 % | -0.0003 | -0.0004 | -0.0003 | schematic (2) |
 | start-up current once alive (startup.isu_na, project row) | < 1 nA | 0.007 | 0.006 | 0.017 | extracted |
 | rebound under the next injection (channel.peak_spread_pct, project row) | <= 1 % | 0.001 | 0.038 | 0.001 | extracted |
@@ -81,8 +81,10 @@ layout fault (the first bridge MIM's bottom plate left off `in`) is caught by LV
 that CI leaves out are in docs/crossings.md (`make crossings`).
 
 Not met or not built (the whole list is signoff/pending, which CI prints): start-up settling at ss_cold once
-the CSA baseline counts (R14), the stretch ENC of 150 e- (missed at every corner), the model's agreement row,
-the sequencer's routed flow and its four slacks, and the datasheet.
+the CSA baseline counts (R14); one of the discriminator's 30 mismatch samples, voided by an operating point's
+resistor-body error (the other samples hold 5.6..7.9 mV of hysteresis and at most 60 ns of delay); the stretch
+ENC of 150 e- (missed at every corner); the crossings' second run and the temperature-coefficient runs; the
+model's agreement row, the sequencer's routed flow and its four slacks, and the datasheet.
 
 ## Set-up and use
 
