@@ -57,7 +57,7 @@ no layout extracted"). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res an
 | start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..19.3 | 10.4..50.2 (missed) | 0..13.2 | extracted |
 | reference current after start-up (startup.ibias_ua) | >= 1 uA | 5.16 | 3.54 | 7.32 | extracted |
 | sequencer bench failures / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
-| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 198 (194 in a second run) | | | extracted |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 198 | | | extracted |
 | feedback noise against 4kT Re Z (rcheck, project row) | within 2 % | -0.0003 | -0.0004 | -0.0003 | schematic (2) |
 | start-up current once alive (startup.isu_na, project row) | < 1 nA | 0.007 | 0.006 | 0.017 | extracted |
 | rebound under the next injection (channel.peak_spread_pct, project row) | <= 1 % | 0.001 | 0.038 | 0.001 | extracted |
