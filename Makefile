@@ -64,11 +64,9 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 test: rtl layout unit
 	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-.PHONY: all rtl nodesets layout seqsim unit channel test
-
-# The crossings of the ranges that CI leaves out, outside CI (about 15 minutes on 6 cores); writes
-# docs/crossings.md, misses included.
+# The crossings of the ranges that CI leaves out, outside CI; writes docs/crossings.md, misses and failed
+# runs included.
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: crossings
+.PHONY: all rtl nodesets layout seqsim unit channel test crossings
