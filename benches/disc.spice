@@ -43,10 +43,17 @@ rin src in 1k
 cin in 0 2p
 * ---- the discriminator, its output loaded by a sky130_fd_sc_hd-sized input
 xdut vdd 0 in vth hit vbd disc
-* A starting point for its operating point (hit low, in below vth), from the typical run: without it one
-* mismatch sample in 30 went through gmin stepping, where a bias resistor's body printed an error.
-.nodeset v(xdut.s)={l1+0.65} v(xdut.a)=0.62 v(xdut.b)=0.61 v(xdut.c)=0.43 v(xdut.o)={vdd-0.15} v(hit)=0
-+ v(xdut.hb)={vdd} v(xdut.nb)=0.7 v(xdut.pb)={vdd-0.49} v(xdut.h)=0.62
+* A starting point for its operating point (hit low, in 20 mV below vth): each node is the parabola in the
+* supply through this discriminator's operating points at ss_cold, tt and ff_hot (dv = vdd - 1.8 V), s and h
+* relative to the first level, o, hb and pb to the supply. With h typed at 0.62 V from the first
+* discriminator (it sits 0.51 V above the level in this one), 7 of 30 mismatch samples went through gmin
+* stepping and in one a bias resistor's body printed an error (docs/failures.md).
+.param dv={vdd-1.8}
+.nodeset v(xdut.s)={l1+0.6554-0.6242*dv+0.2793*dv*dv} v(xdut.h)={l1+0.5134-0.7294*dv+0.5926*dv*dv}
+.nodeset v(xdut.a)={0.6397-0.1094*dv+0.2006*dv*dv} v(xdut.b)={0.6182-0.1222*dv+0.1728*dv*dv}
+.nodeset v(xdut.c)={0.4103+0.9164*dv-0.3318*dv*dv} v(xdut.o)={vdd-0.1643-0.3272*dv-0.0123*dv*dv}
+.nodeset v(xdut.nb)={0.7042-0.0853*dv+0.2330*dv*dv} v(xdut.pb)={vdd-0.4928+0.9414*dv-0.4090*dv*dv}
+.nodeset v(hit)=0 v(xdut.hb)={vdd}
 chit hit 0 5f
 .control
 set num_threads=1

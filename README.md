@@ -65,6 +65,8 @@ no layout extracted"). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res an
 | discriminator hysteresis (disc.hyst_mv, 3 levels, project row) | 5..10 mV | 6.2..7.3 | 5.2..5.9 | 6.7..8.5 | schematic (3) |
 | discriminator delay (disc.tpd_ns, 3 levels, project row) | <= 100 ns | 45..50 | 56..87 | 39..42 | schematic (3) |
 | charge one decision moves through the vth pin (disc.kick_fc, project row) | <= 0.5 fC | 0.05 | 0.03 | 0.10 | schematic (3) |
+| discriminator hysteresis in each of 30 fixed-seed samples, 3 levels (project row) | 5..10 mV | 5.6..7.9 | | | schematic (3) |
+| discriminator delay in each of 30 fixed-seed samples, 3 levels (project row) | <= 100 ns | 40.6..59.6 | | | schematic (3) |
 | CSA open-loop gain (csa_gain.gain_db, signoff/csa.toml) | >= 70 dB | 77.4 | 76.4 | 75.4 | extracted CSA |
 | injected charge against Cinj x step (injector.spice, signoff/injector.toml) | within 1 % | 0.03 | 0.09 | 0.03 | extracted injector |
 
@@ -73,7 +75,8 @@ resistor body's sqrt during gmin stepping); the starting points were then fitted
 (benches/nodeset.py, docs/failures.md), and `signoff sim signoff/channel.toml inject --corner ss_cold` gave this
 figure. (2) The rcheck bench places the feedback block alone, extracted: the row holds on the drawn block
 too (signoff/feedback.toml). (3) The discriminator is not drawn; the figures are from `signoff sim
-signoff/channel.toml disc --corner tt,ss_cold,ff_hot --samples 0` after the same change.
+signoff/channel.toml disc --corner tt --samples 30` and `--corner ss_cold,ff_hot --samples 0` after its
+bench's starting points were refitted (docs/failures.md).
 
 Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; `signoff run`, each SIGNOFF PASS): DRC clean in
 KLayout and Magic, LVS matched; areas 2791 um^2 (CSA), 3848 um^2 (feedback), 196 um^2 (injector); the planted
@@ -81,8 +84,7 @@ layout fault (the first bridge MIM's bottom plate left off `in`) is caught by LV
 that CI leaves out are in docs/crossings.md (`make crossings`).
 
 Not met or not built (the whole list is signoff/pending, which CI prints): start-up settling at ss_cold once
-the CSA baseline counts (R14); one of the discriminator's 30 mismatch samples, voided by an operating point's
-resistor-body error (the other samples hold 5.6..7.9 mV of hysteresis and at most 60 ns of delay); the stretch
+the CSA baseline counts (R14); the stretch
 ENC of 150 e- (missed at every corner); the crossings' second run and the temperature-coefficient runs; the
 model's agreement row, the sequencer's routed flow and its four slacks, and the datasheet.
 

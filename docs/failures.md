@@ -241,3 +241,16 @@ committed benches, on the schematics.
 - Fix: benches/nodeset_bias.spice (`nodeset.py --bias`) for the benches that place the bias block alone
   (disc, csa_gain).
 - Run: `bash .ci/run` on a clean clone, then `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`.
+
+## A discriminator starting point left from the first discriminator
+- What: disc mismatch sample 27 at tt was voided: its operating point went through gmin stepping and a bias
+  resistor body (RST) printed "out of range for sqrt"; 7 of the 30 samples went through gmin stepping.
+- Cause: the disc bench's own starting points were typed from the first discriminator; in the rebuilt one the
+  node h sits 0.51 V above the input level (0.86 V at vth 0.35 V), not at 0.62 V, and Newton's first steps
+  from there failed in some samples.
+- Fix: starting points from the rebuilt discriminator's operating points, each the parabola in the supply
+  through ss_cold, tt and ff_hot, s and h relative to the level (benches/disc.spice). With the typical values
+  alone all 30 samples converged directly and ss_cold still went through gmin stepping (without an error);
+  with the parabolas the typical run, all 30 samples, ss_cold and ff_hot converged with no gmin stepping.
+- Run: `signoff sim signoff/channel.toml disc --corner tt --samples 30` before and after, and
+  `--corner ss_cold,ff_hot --samples 0` after.

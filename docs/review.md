@@ -21,7 +21,7 @@ doc/design_review.rst.
 | R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the leakage term of the dispersion waits for the model | channel at 1 nA | channel met; model's dispersion not built yet |
 | R11 the stock flow times only typical | CORNERS = slow fast with the kit's ss and ff Liberty, 5 % derate | seqflow | not built yet (pending: seqflow and the logic_* rows) |
 | R12 a start-up that stays on passes | current-sensing start-up: a copy of the reference NMOS against a weak PMOS that is on only while the reference is dead (cells/bias.spice) | startup (isu_na, project row startup_off), 10 us and 1 ms ramps and two dips; planted fault startup_sense_open | met: isu_na at most 0.017 nA (now 5 runs: two ramps, two dips, a kill); the planted fault fails startup_off |
-| R13 the threshold spreads ~610 e- at one vth | bias: Rb as 16 strings of l = 32 um (179 um^2), the NMOS unit w=28 l=4, strong-inversion core mirror, MPD a 3 x 3 composite (cells/bias.spice); discriminator: 150 um^2 lvt pair into diode loads, hysteresis from a third input device steered by the output (cells/disc.spice) | dispersion (thr_e over 30 samples at one vth, project row threshold_spread); disc (hysteresis and delay in 30 samples, project rows disc_hysteresis_mismatch, disc_delay_mismatch) | met: 198 e- sigma (712 e- on the first cut; baseline 1.1 mV, gain 0.4 % sigma); over the 30 disc samples: hysteresis 5.6..7.9 mV and delay at most 59.6 ns in the 29 that ran, sample 27 voided by an operating point's resistor-body error (pending) |
+| R13 the threshold spreads ~610 e- at one vth | bias: Rb as 16 strings of l = 32 um (179 um^2), the NMOS unit w=28 l=4, strong-inversion core mirror, MPD a 3 x 3 composite (cells/bias.spice); discriminator: 150 um^2 lvt pair into diode loads, hysteresis from a third input device steered by the output (cells/disc.spice) | dispersion (thr_e over 30 samples at one vth, project row threshold_spread); disc (hysteresis and delay in 30 samples, project rows disc_hysteresis_mismatch, disc_delay_mismatch) | met: 198 e- sigma (712 e- on the first cut; baseline 1.1 mV, gain 0.4 % sigma); over the 30 disc samples: hysteresis 5.6..7.9 mV, delay at most 59.6 ns (`signoff sim signoff/channel.toml disc --corner tt --samples 30`, after the disc bench's starting points were refitted; docs/failures.md) |
 | R14 the CSA stays mis-biased after a dip | bypass switches in their own p-wells (no junction on the filtered nodes to the substrate) and a re-arm on the supply's return (cells/bias.spice); settled means Iref within 2 % and the baseline within 2 mV | startup, runs 1..5 (settle_us, drift_mv) | dips and kill: 6.7..11.9 us at every corner (55.6 us with the first cut's switches, scratch); ramps at ss_cold 28.7 / 50.2 us against 20 (pending: startup_time) |
 | R15 the disc bench runs on an ideal 5 uA | the disc bench places the bias block and takes vbd from it | disc at every corner | met: hysteresis 5.2..8.5 mV, delay at most 87 ns (ss_cold, vth 0.9 V) (3) |
 | R16 the injector's break-before-make covers only the NMOS halves | each gate's chain NOR, PMOS phase, NMOS phase; each NOR waits for the other gate's NMOS phase (cells/injector.spice) | inject (crowbar_active_fc, crowbar_return_fc) | schematic: at most 5e-5 fC per edge; drawn: 0.08..0.11 fC per edge, moved through the far plate's wiring capacitance to the lines, not by both gates on |
