@@ -3,6 +3,7 @@
 #   make channel    the main job: the whole channel at typical, printing the hit counts
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
+#   make seqflow    the sequencer through the stock OpenROAD flow on sky130hd (flow/seqflow.sh), slacks at slow and fast
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
@@ -29,7 +30,7 @@ build/rtl/tm_cosim.vvp: rtl/tm_cosim.sv $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tm_cosim.sv $(RTL)
 
-build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv $(RTL)
+build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv rtl/tb_scurve.svh $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tb_tm_sequencer.sv $(RTL)
 
@@ -51,6 +52,9 @@ build/layout/%.gds: layout/%.tcl
 seqsim: build/rtl/tb_tm_sequencer.vvp
 	$(VVP) -n $<
 
+seqflow:
+	flow/seqflow.sh build/seqflow
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -69,4 +73,4 @@ test: rtl layout unit
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: all rtl nodesets layout seqsim unit channel test crossings
+.PHONY: all rtl nodesets layout seqsim seqflow unit channel test crossings

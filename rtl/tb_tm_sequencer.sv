@@ -1,11 +1,15 @@
 // tb_tm_sequencer: self-checking bench of tm_sequencer (Icarus: iverilog -g2012).
 //
-// Around a behavioural channel: after each rising edge of sel_lo (the active edge) a charge above
-// threshold gives a hit that rises 100..400 ns later and stays high 100..500 ns (seeded draws); a
-// charge below threshold gives nothing. Which injections are above threshold is a mask. A level-step or
-// return-edge tail is a hit forced high by the case itself, and the edge cases drive the hit at exact
-// offsets from sel_lo. The tester side drives its inputs on the falling clock edge (synchronously);
-// the hit moves at arbitrary times.
+// Around a behavioural channel: each rising edge of sel_lo (the active edge) injects a charge q, in
+// electrons, and the channel fires with the probability of the channel's S-curve at tt,
+//   P(hit | q) = 0.5 * (1 + erf((q - SCURVE_MID_E) / (sqrt(2) * SCURVE_WIDTH_E))),
+// drawn from a fixed seed (mid and width from rtl/tb_scurve.svh). A hit rises 100..400 ns after the
+// active edge and stays high 100..500 ns (seeded draws). Even and odd injections may carry different
+// charges; a charge of 10 widths above mid always fires and a charge of 0 never does, for the cases
+// that need a known count. The S-curve case steps q over mid +- 3 widths and checks the count of every
+// run against the hits the channel drew, exactly. A level-step or return-edge tail is a hit forced
+// high by the case itself, and the edge cases drive the hit at exact offsets from sel_lo. The tester
+// side drives its inputs on the falling clock edge (synchronously); the hit moves at arbitrary times.
 //
 // Prints, at the end, exactly:
 //   failures = N          number of failed checks
@@ -19,7 +23,8 @@ module tb_tm_sequencer;
     localparam real    TCLK            = 20.0;      // 50 MHz
     localparam int     T_HIGH_MIN      = 50;
     localparam int     T_LOW_MIN       = 200;
-    localparam int     WATCHDOG_CYCLES = 1_000_000;   // the whole bench takes ~281k
+    localparam int     WATCHDOG_CYCLES = 2_000_000;   // the whole bench takes ~610k
+    localparam int     N_SCURVE        = 100;         // injections per charge step of the S-curve case
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -73,10 +78,18 @@ module tb_tm_sequencer;
     endtask
 
     // ---------------------------------------------------------------- channel model
-    bit          ch_en   = 1'b0;        // model active
-    logic [31:0] ch_mask = '1;          // bit k: injection k (mod 32) is above threshold
-    int          ch_idx  = 0;           // injections seen since the last clear
-    int          seed    = 20240611;    // fixed seed
+`include "rtl/tb_scurve.svh"
+
+    localparam real Q_SURE = SCURVE_MID_E + 10.0 * SCURVE_WIDTH_E;   // P(hit) = 1.0 in double precision
+    localparam real Q_NONE = 0.0;                                     // P(hit) = 0.0
+
+    bit          ch_en     = 1'b0;      // model active
+    real         ch_q_even = Q_SURE;    // charge of injections 0, 2, 4, ... of a run, electrons
+    real         ch_q_odd  = Q_SURE;    // charge of injections 1, 3, 5, ...
+    int          ch_idx    = 0;         // injections seen since the last clear
+    int          ch_drawn  = 0;         // hits the channel drew since the last clear
+    int          seed      = 20240611;  // fixed seed: hit delay and width
+    int          hit_seed  = 6240175;   // fixed seed: hit or no hit
     logic        ch_hit  = 1'b0;        // the model's discriminator output
     logic        tail_hit = 1'b0;       // forced tails (level step, return edge)
     logic        man_hit = 1'b0;        // hits placed by a case at exact offsets
@@ -88,10 +101,36 @@ module tb_tm_sequencer;
         #(w_ns) ch_hit = 1'b0;
     endtask
 
+    // erf by Abramowitz and Stegun 7.1.26 (|error| < 1.5e-7): the curve's shape only; the checks
+    // compare the count with the draws themselves.
+    function automatic real erf(input real x);
+        real t, y, ax;
+        ax = (x < 0.0) ? -x : x;
+        t  = 1.0 / (1.0 + 0.3275911 * ax);
+        y  = 1.0 - t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 +
+             t * 1.061405429)))) * $exp(-ax * ax);
+        return (x < 0.0) ? -y : y;
+    endfunction
+
+    // The channel's S-curve at tt: probability of a hit for an injected charge q (electrons).
+    function automatic real p_hit(input real q);
+        return 0.5 * (1.0 + erf((q - SCURVE_MID_E) / ($sqrt(2.0) * SCURVE_WIDTH_E)));
+    endfunction
+
+    // Charges of the even and odd injections of the next runs.
+    task automatic set_charge(input real q_even, input real q_odd);
+        ch_q_even = q_even;
+        ch_q_odd  = q_odd;
+    endtask
+
     always @(posedge sel_lo) begin
         if (ch_en) begin
-            if (ch_mask[ch_idx % 32]) begin
+            real q, u;
+            q = (ch_idx % 2 == 0) ? ch_q_even : ch_q_odd;
+            u = ($unsigned($random(hit_seed)) + 0.5) / 4294967296.0;          // uniform in (0, 1)
+            if (u < p_hit(q)) begin
                 real d, w;
+                ch_drawn++;
                 d = 100.0 + ($unsigned($random(seed)) % 300001) / 1000.0;  // 100..400 ns
                 w = 100.0 + ($unsigned($random(seed)) % 400001) / 1000.0;  // 100..500 ns
                 fork
@@ -161,7 +200,7 @@ module tb_tm_sequencer;
     task automatic run(input int n, input int th, input int tl, input string name);
         int j, busy_low, limit;
         mon_clear();
-        ch_idx = 0;
+        ch_idx = 0; ch_drawn = 0;
         pulse_start(n, th, tl);
         j = 0; busy_low = 0;
         limit = run_cycles(n, th, tl) + 100;
@@ -227,7 +266,7 @@ module tb_tm_sequencer;
 
         // ---- n_inj = 4, every injection above threshold, minimum times
         f0 = failures;
-        ch_en = 1; ch_mask = '1;
+        ch_en = 1; set_charge(Q_SURE, Q_SURE);
         run(4, 0, 0, "all hits");
         check_eq(count, 4, "all hits: count");
         check_eq(err_hit_open, 0, "all hits: err_hit_open");
@@ -244,7 +283,7 @@ module tb_tm_sequencer;
 
         // ---- no hits
         f0 = failures;
-        ch_mask = '0;
+        set_charge(Q_NONE, Q_NONE);
         run(4, 0, 0, "no hits");
         check_eq(count, 0, "no hits: count");
         check_eq(err_hit_open, 0, "no hits: err_hit_open");
@@ -252,18 +291,41 @@ module tb_tm_sequencer;
 
         // ---- hits on alternate windows
         f0 = failures;
-        ch_mask = 32'h5555_5555;        // injections 0 and 2 of 4
+        set_charge(Q_SURE, Q_NONE);     // injections 0 and 2 of 4
         run(4, 0, 0, "alternate");
         check_eq(count, 2, "alternate: count");
         check_eq(err_hit_open, 0, "alternate: err_hit_open");
-        ch_mask = 32'haaaa_aaaa;        // injections 1, 3, 5 of 6
+        set_charge(Q_NONE, Q_SURE);     // injections 1, 3, 5 of 6
         run(6, 0, 0, "alternate odd");
         check_eq(count, 3, "alternate odd: count");
         $display("case alternate hits: %0s", (failures == f0) ? "pass" : "FAIL");
 
+        // ---- the S-curve: charge stepped from mid - 3 to mid + 3 widths in half widths, N_SCURVE
+        // injections a step at the minimum times, each hit drawn from P(hit | q). The count must equal
+        // the hits drawn, exactly, at every step. The draws must also follow the curve (within 4 sigma
+        // of the binomial plus one), so that the case does exercise both hits and misses.
+        f0 = failures;
+        for (int k = -6; k <= 6; k++) begin
+            real q, p, sd, dev;
+            string name;
+            q = SCURVE_MID_E + 0.5 * k * SCURVE_WIDTH_E;
+            p = p_hit(q);
+            name = $sformatf("S-curve q %0.0f e-", q);
+            set_charge(q, q);
+            run(N_SCURVE, 0, 0, name);
+            check_eq(count, ch_drawn, {name, ": count against the hits drawn"});
+            check_eq(err_hit_open, 0, {name, ": err_hit_open"});
+            sd  = $sqrt(N_SCURVE * p * (1.0 - p));
+            dev = ch_drawn - N_SCURVE * p;
+            check((dev < 0.0 ? -dev : dev) <= 4.0 * sd + 1.0, {name, ": hits drawn against the S-curve"});
+            $display("  S-curve q %0.0f e- (mid %0.1f widths): P %0.4f, expected %0.1f, drawn %0d, counted %0d",
+                     q, 0.5 * k, p, N_SCURVE * p, ch_drawn, count);
+        end
+        $display("case S-curve (13 steps of %0d injections): %0s", N_SCURVE, (failures == f0) ? "pass" : "FAIL");
+
         // ---- programmed times: just below, at and above the minimums
         f0 = failures;
-        ch_mask = '1;
+        set_charge(Q_SURE, Q_SURE);
         run(3, 49, 199, "times 49/199");
         check_eq(hi_max, T_HIGH_MIN, "t_high 49: sel_lo high, cycles");
         check_eq(lo_max, T_LOW_MIN, "t_low 199: sel_lo low, cycles");
@@ -330,7 +392,7 @@ module tb_tm_sequencer;
 
         // ---- hit high at a window opening: err_hit_open, that window not counted
         f0 = failures;
-        ch_en = 1; ch_mask = '1;
+        ch_en = 1; set_charge(Q_SURE, Q_SURE);
         fork
             run(4, 0, 0, "hit open");
             begin
@@ -457,7 +519,7 @@ module tb_tm_sequencer;
 
         // ---- n_inj = 1023 (full scale of the counters), every injection above threshold
         f0 = failures;
-        ch_mask = '1;
+        set_charge(Q_SURE, Q_SURE);
         run(1023, 0, 0, "n_inj 1023");
         check_eq(count, 1023, "n_inj 1023: count");
         check_eq(err_hit_open, 0, "n_inj 1023: err_hit_open");
