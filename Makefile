@@ -4,6 +4,9 @@
 #   make test       the measurement code's unit tests, then the whole sign-off (last line: SIGNOFF ...)
 #   make seqsim     the sequencer's own self-checking bench in Icarus
 #   make seqflow    the sequencer through the stock OpenROAD flow on sky130hd (flow/seqflow.sh), slacks at slow and fast
+#   make model      the model bench at the three CI corners (model/: .noise -> S-curve, width against ENC)
+#   make scurve     rtl/tb_scurve.svh, the sequencer bench's S-curve, from the model bench at tt
+#   make dispersion docs/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
@@ -52,6 +55,22 @@ build/layout/%.gds: layout/%.tcl
 seqsim: build/rtl/tb_tm_sequencer.vvp
 	$(VVP) -n $<
 
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
+
+MODEL_TT := build/signoff/channel.sim.model/spec/model/tt/command.log
+
+scurve:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) -m model.svh $(MODEL_TT) $$(git rev-parse --short HEAD) > build/tb_scurve.svh
+	mv build/tb_scurve.svh rtl/tb_scurve.svh
+
+# From the dispersion bench's 30 mismatch samples and the model at tt of a whole sign-off run (make test).
+RUN ?= build/signoff/channel
+dispersion:
+	$(PYTHON) -m model.dispersion $(RUN) $$(git rev-parse --short HEAD) > build/dispersion.md
+	mv build/dispersion.md docs/dispersion.md
+
 seqflow:
 	flow/seqflow.sh build/seqflow
 
@@ -73,4 +92,4 @@ test: rtl layout unit
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: all rtl nodesets layout seqsim seqflow unit channel test crossings
+.PHONY: all rtl nodesets layout seqsim seqflow model scurve dispersion unit channel test crossings
