@@ -5,7 +5,7 @@ cut, with the bench or test that shows its fix and that run's result. Results ar
 signoff/channel.toml` in `bash .ci/run` on a clean clone on 2026-12-25, with the CSA, the feedback and the
 injector simulated from their extracted layouts and the bias block and the discriminator from their
 schematics, at tt / ss_cold / ff_hot unless a row names another run. The second review's cases are in
-doc/design_review.rst.
+docs/design_review.rst.
 
 | finding | fix in the design | shown by | result |
 |---|---|---|---|
