@@ -178,7 +178,9 @@ def contributors(table, total_name="onoise_spectrum"):
             found[key] = found.get(key, 0.0) + power / total
     if not devices:
         raise Unmeasurable("noise: the table has no per-device spectra (run .noise with a summary count)")
-    ranked = lambda found: dict(sorted(found.items(), key=lambda item: -item[1]))
+    # Largest share first; equal shares (the input device's identical copies) by name, so that the list is
+    # the same from run to run.
+    ranked = lambda found: dict(sorted(found.items(), key=lambda item: (-item[1], item[0])))
     return ranked(devices), ranked(blocks)
 
 

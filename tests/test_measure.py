@@ -359,3 +359,13 @@ def test_edge_charge_repeated_time_and_falling_axis():
     assert measure.edge_charge(t, 2 * current, 100e-9) * 1e15 == pytest.approx(2.0, rel=1e-5)
     with pytest.raises(Unmeasurable):
         measure.edge_charge(t[::-1], current[::-1], 100e-9)
+
+
+def test_contributors_rank_equal_shares_by_name_in_any_order():
+    f = np.array([1e2, 1e3, 1e4])
+    spectra = {"onoise.m.xch.xcsa.xmin2.m": 0.25, "onoise.m.xch.xcsa.xmin1.m": 0.25, "onoise.m.xch.xcsa.xmld.m": 0.5}
+    for order in (list(spectra), list(reversed(spectra))):
+        table = {"frequency": f, "onoise_spectrum": np.full(3, 1.0)}
+        table.update({name: np.full(3, math.sqrt(spectra[name])) for name in order})
+        devices, _ = measure.contributors(table)
+        assert list(devices) == ["xcsa.xmld", "xcsa.xmin1", "xcsa.xmin2"]
