@@ -7,6 +7,7 @@
 #   make model      the model bench at the three CI corners (model/: .noise -> S-curve, width against ENC)
 #   make scurve     rtl/tb_scurve.svh, the sequencer bench's S-curve, from the model bench at tt
 #   make dispersion docs/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
+#   make plots      the datasheet's plots (docs/plots.py -> docs/plot_*.png, docs/plots.txt) from pulse, noise and model runs
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
@@ -74,6 +75,11 @@ dispersion:
 seqflow:
 	flow/seqflow.sh build/seqflow
 
+plots: layout
+	$(SIGNOFF) sim $(CONFIG) pulse noise --corner tt,ss_cold,ff_hot --samples 0
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
+	$(PYTHON) docs/plots.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -92,4 +98,4 @@ test: rtl layout unit
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: all rtl nodesets layout seqsim seqflow model scurve dispersion unit channel test crossings
+.PHONY: all rtl nodesets layout seqsim seqflow model scurve dispersion plots unit channel test crossings
