@@ -254,3 +254,23 @@ committed benches, on the schematics.
   with the parabolas the typical run, all 30 samples, ss_cold and ff_hot converged with no gmin stepping.
 - Run: `signoff sim signoff/channel.toml disc --corner tt --samples 30` before and after, and
   `--corner ss_cold,ff_hot --samples 0` after.
+
+## The model's loop figures read from the feedback network alone
+- What: the model's first r = tau_r / tau_f came out 0.78..0.93 over the CI corners, which would give a
+  phase margin near 55 deg, against the loop bench's 80 deg.
+- Cause: Cf was read from the feedback network's two-port alone (9.4 fF at 1 MHz); the drawn CSA adds about
+  3 fF of coupling from `out` to `in`, so the loop's Cf is 12.0 fF.
+- Fix: the textbook figures (gm, Ct, CL, Rf, Cf, r) are read from the total two-port, amplifier and feedback
+  together (model/loop.py): r = 0.49..0.51. The model's pulse never used them: it comes from the two-ports'
+  closed loop, whose own loop gain gives 78 deg at ff_hot, as the loop bench does.
+- Run: `signoff sim signoff/channel.toml model --corner tt`, then ss_cold and ff_hot.
+
+## A slow discriminator as the model's planted fault
+- What: a discriminator bias copy drawn ten times too long (xb1 l = 20) moved width_error_pct only to 9.7 %,
+  so the model's row could not catch it; the vbp filter's bypass held on (ENC 490 e-) gave 2.7 %, and Rb
+  four times its value 5.7 %.
+- Cause: a slower discriminator averages the pulse's peak along with the fast noise, and the S-curve's width
+  is their ratio; a sweep of the model's discriminator time constant tops out near 10 %.
+- Fix: the planted fault is CL drawn a tenth of its width (tests/faults/csa_cl_width_typo.patch), which moves
+  the row to 16.8 / 16.0 / 15.8 % while the model bench's gain, peaking and ENC stay inside their limits.
+- Run: `signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot` on patched copies of the tree.

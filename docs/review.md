@@ -12,14 +12,14 @@ docs/design_review.rst.
 | R1 Rf's poly line makes the loop ring | feedback as 8 sections, each a 2.5 MOhm res_xhigh_po_0p35 segment bridged by its own 160 fF MIM (cells/feedback.spice) | loop (pm_deg), pulse (undershoot_pct) | met: phase margin 79.8 / 79.6 / 82.2 deg; undershoot 7.8 / 7.8 / 7.3 % (the drawn sections' node capacitance; 4.6 % on the first cut's schematic) |
 | R2 bias noise through the load mirror | vbp and vcasp through 7.5 MOhm into a 52 x 52 um MIM (pole ~4 kHz), bypassed while the start-up acts; vcasn through 2.5 MOhm into 0.53 pF | noise (contributors by block, in the bench's post.log) | met: bias 2.3 / 2.5 / 2.1 % of the output noise power (< 5 %) |
 | R3 xhigh_po is noiseless in ngspice | `set enable_noisy_r` in signoff's [spice] init | rcheck (rnoise_err_pct, project row rnoise) | met: -0.0003 / -0.0004 / -0.0003 % (on the drawn block too, signoff/feedback.toml) |
-| R4 the loop is second order | r = tau_r / tau_f kept low by CL = 1 pF (peaking 163..258 ns, phase margin 80 deg); the model's known-answer test waits for the model | loop, pulse; model test | loop and pulse met; model not built yet (pending: model) |
+| R4 the loop is second order | r = tau_r / tau_f kept near 0.5 by CL = 1 pF (peaking 163..258 ns, phase margin 80 deg); the model closes the loop from the amplifier's and the segmented feedback's two-ports measured in AC (model/loop.py), not a CR-RC formula | loop, pulse; model (gain_error_pct, width_error_pct, row model_width); tests/test_model.py (r = 1: 0.546 Q/Cf at 1.21 tau_f; r = 1/4: 2Q/(e Cf) at tau_f/2) | met: the model's peak gain within 0.26 / 0.08 / 1.02 % of the transistors'; width_error_pct 8.4 / 8.6 / 8.3 % (4) |
 | R5 the 1/f budget was too small | input device 20 x (7 / 1 um) = 140 um^2 in moderate inversion (cells/csa.spice) | noise (enc_e, contributors) | met 250: 174 / 160 / 188 e-, the CSA 65..73 % of the noise power; stretch 150 missed at every corner (pending: enc_stretch) |
 | R6 the leakage diode follows temperature | detector diode with n = 1, eg = 0, xti = 0, cjo = 0 (benches/detector.spice) | every channel bench prints ileak_na | met: 1.0006 / 1.0006 / 1.0005 nA |
 | R7 ngspice drops xhigh_po's TC | peaking 205 ns at tt; every xhigh_po scaled by the kit's body tc1 and tc2 in the crossings (benches/crossings.py) | `make crossings` (docs/crossings.md) | see docs/crossings.md (ss_cold_tc and ff_hot_tc) |
 | R8 a 10 fF MIM does not track a 2 pF one | Cf from the 160 fF bridge MIMs, CL one 22 x 22 um MIM | loop, pulse at ss_cold and ff_hot | met: peaking 258 / 163 ns, phase margin 79.6 / 82.2 deg |
 | R9 test-mode changes leave tails in the window | SETTLE before the first injection, T_LOW_MIN 4 us, T_HIGH_MIN 1 us, window extended by the synchroniser's 2 cycles, err_hit_open, reset to IDLE (rtl/tm_sequencer.sv) | channel cases "level step then start" and "reset mid-window then start"; seqsim | met: miscounts 0 at every corner and in 10 mismatch samples; seqsim 0 failures |
-| R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the leakage term of the dispersion waits for the model | channel at 1 nA | channel met; model's dispersion not built yet |
-| R11 the stock flow times only typical | CORNERS = slow fast with the kit's ss and ff Liberty, 5 % derate | seqflow | not built yet (pending: seqflow and the logic_* rows) |
+| R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the model prints the leakage term (leak_e_per_na: Rf over the gain), docs/dispersion.md puts it beside the mismatch term | channel at 1 nA; model (leak_e_per_na); `make dispersion` | channel met; 2394 / 3024 / 1936 e- a nA of leakage spread (4), against 198 e- of mismatch at tt |
+| R11 the stock flow times only typical | CORNERS = slow fast with the kit's ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V) Liberty, HOLD_SLACK_MARGIN 0.1 ns, the 5 % derate in the SDC that every step reads (flow/) | seqflow (violations and four slacks, rows logic_*) | met: 0 routed violations; setup / hold slack 1.01 / 0.91 ns slow, 5.29 / 0.09 ns fast (5) |
 | R12 a start-up that stays on passes | current-sensing start-up: a copy of the reference NMOS against a weak PMOS that is on only while the reference is dead (cells/bias.spice) | startup (isu_na, project row startup_off), 10 us and 1 ms ramps and two dips; planted fault startup_sense_open | met: isu_na at most 0.017 nA (now 5 runs: two ramps, two dips, a kill); the planted fault fails startup_off |
 | R13 the threshold spreads ~610 e- at one vth | bias: Rb as 16 strings of l = 32 um (179 um^2), the NMOS unit w=28 l=4, strong-inversion core mirror, MPD a 3 x 3 composite (cells/bias.spice); discriminator: 150 um^2 lvt pair into diode loads, hysteresis from a third input device steered by the output (cells/disc.spice) | dispersion (thr_e over 30 samples at one vth, project row threshold_spread); disc (hysteresis and delay in 30 samples, project rows disc_hysteresis_mismatch, disc_delay_mismatch) | met: 198 e- sigma (712 e- on the first cut; baseline 1.1 mV, gain 0.4 % sigma); over the 30 disc samples: hysteresis 5.6..7.9 mV, delay at most 59.6 ns (`signoff sim signoff/channel.toml disc --corner tt --samples 30`, after the disc bench's starting points were refitted; docs/failures.md) |
 | R14 the CSA stays mis-biased after a dip | bypass switches in their own p-wells (no junction on the filtered nodes to the substrate) and a re-arm on the supply's return (cells/bias.spice); settled means Iref within 2 % and the baseline within 2 mV | startup, runs 1..5 (settle_us, drift_mv) | dips and kill: 6.7..11.9 us at every corner (55.6 us with the first cut's switches, scratch); ramps at ss_cold 28.7 / 50.2 us against 20 (pending: startup_time) |
@@ -31,3 +31,12 @@ docs/design_review.rst.
 (3) The discriminator's figures are from `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot
 --samples 0` on the final netlist; the clean-clone run voided the disc bench on a starting-point file that
 named nodes it does not have (since fixed: benches/nodeset_bias.spice).
+
+(4) `make plots` at commit 83f338e (the model bench at the three corners, extracted core); the whole run of
+the rows table in docs/datasheet.md gives the same rows. (5) `signoff sim signoff/channel.toml seqflow`,
+twice with the same figures.
+
+On the plan itself (architecture, "The technique"): the closed-loop transfer written there as
+-(1/Cf) / (tau_r tau_f s^2 + tau_f s + 1) lacks a factor tau_f: over the detector current the transfer is
+Rf / (...) = (tau_f / Cf) / (...) (model/loop.py). Its peak values (0.546 Q/Cf at r = 1, 2Q/(e Cf) at r = 1/4) are right, and the model's tests
+reproduce them.
