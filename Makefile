@@ -7,6 +7,8 @@
 #   make model      the model bench at the three CI corners (model/: .noise -> S-curve, width against ENC)
 #   make scurve     rtl/tb_scurve.svh, the sequencer bench's S-curve, from the model bench at tt
 #   make dispersion docs/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
+#   make scurves    docs/scurves.md: the model's S-curves at tt, ss_cold, ff_hot over the threshold range (0.5..3 fC)
+#   make linearity  docs/linearity.md: the linearity measurement on a dense grid of charges, 0.25..16 fC
 #   make plots      the datasheet's plots (docs/plots.py -> docs/plot_*.png, docs/plots.txt) from pulse, noise and model runs
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
@@ -75,6 +77,27 @@ dispersion:
 seqflow:
 	flow/seqflow.sh build/seqflow
 
+# The model's S-curves over the threshold range, 0.5..3 fC over the baseline (project row threshold_range):
+# the model bench at each corner and threshold into docs/scurves.md (model/scurves.py). The thresholds are
+# fixed mV over the baseline, from 0.5 fC at ss_cold's gain (47.6 mV/fC) to 3 fC at ff_hot's (55.3 mV/fC),
+# with CI's 60 mV. Runs that fail are recorded; the target exits non-zero after the record if signoff sim did.
+SCURVE_CORNERS := tt,ss_cold,ff_hot
+SCURVE_VTH_MV  := 24,60,95,130,166
+
+scurves: layout
+	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(SCURVE_CORNERS) --samples 0 --at vth_mv=$(SCURVE_VTH_MV) -j 2 || status=$$?; \
+	$(PYTHON) -m model.scurves build/signoff/channel.sim.model $$(git describe --always --dirty) $(SCURVE_CORNERS) $(SCURVE_VTH_MV) docs/scurves.md && exit $$status
+
+# The linearity bench's measurement on a dense grid of charges, 0.25 to 16 fC (benches/linearity_full.spice),
+# outside CI (benches/records.toml), at the CI corners and the crossing ss_cold_rclow of benches/crossings.toml;
+# writes docs/linearity.md (benches/linearity_record.py), a failed corner recorded as failed.
+LINEARITY_CORNERS := tt,ss_cold,ff_hot,ss_cold_rclow
+
+linearity: layout
+	mkdir -p build
+	-$(SIGNOFF) sim benches/records.toml linearity_full --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity > build/linearity.log 2>&1
+	$(PYTHON) benches/linearity_record.py build/linearity.log build/linearity $(LINEARITY_CORNERS) $$(git rev-parse --short HEAD)
+
 plots: layout
 	$(SIGNOFF) sim $(CONFIG) pulse noise --corner tt,ss_cold,ff_hot --samples 0
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
@@ -98,4 +121,4 @@ test: rtl layout unit
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: all rtl nodesets layout seqsim seqflow model scurve dispersion plots unit channel test crossings
+.PHONY: all rtl nodesets layout seqsim seqflow model scurve scurves linearity dispersion plots unit channel test crossings

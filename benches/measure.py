@@ -7,6 +7,7 @@ printing a stale or made-up value.
 
     pulse      gain_mv_fc, peaking_ns, undershoot_pct    from pulse.dat (time, v(out)) and pulse.txt
     linearity  inl_pct                                    from linearity.txt (t0, charges in fC) and lin_Q.dat
+    linearity_full  inl_pct, inl_grid_pct, reach_fc and each point  from linearity_full.txt and lin_Q.dat
     noise      enc_e and the top contributors             from noise.dat (per-device output spectra)
     power      p_mw, idd_ua                               from power.dat (time, v(vdd), supply current)
     inject     gain_error_pct, crowbar and far-plate charge  from inject.dat, inject_ports.dat and inject.txt
@@ -135,6 +136,36 @@ def inl(charges, heights):
     if slope <= 0 or full <= 0:
         raise Unmeasurable("inl: the peak heights do not grow with the charge")
     return float(np.max(np.abs(heights - (slope * charges + offset))) / full * 100)
+
+
+def line_deviations(charges, heights, low=0.5, high=8.0):
+    """Each point's deviation from the least-squares line (with offset) through the points from `low` to
+    `high`, in % of that line's value at `high`: the figure that inl() takes the largest of, kept signed (above
+    the line positive) and carried to the points outside the range. `low` and `high` must be charges of the grid."""
+    charges, heights = np.asarray(charges, float), np.asarray(heights, float)
+    if charges.size != heights.size:
+        raise Unmeasurable("line deviations: each charge needs one peak height")
+    inside = (charges >= low) & (charges <= high)
+    if not (np.any(charges == low) and np.any(charges == high)):
+        raise Unmeasurable(f"line deviations: the grid has no point at {low:g} or at {high:g}")
+    inl(charges[inside], heights[inside])           # the same checks: three distinct charges, a rising line
+    slope, offset = np.polyfit(charges[inside], heights[inside], 1)
+    return (heights - (slope * charges + offset)) / (slope * high + offset) * 100
+
+
+def linear_reach(charges, deviations, limit):
+    """The highest charge up to which every point, from the lowest charge up, lies within `limit` % of the line."""
+    charges, deviations = np.asarray(charges, float), np.asarray(deviations, float)
+    if charges.size == 0 or charges.size != deviations.size or len(set(charges)) != charges.size:
+        raise Unmeasurable("linear reach: needs distinct charges, each with one deviation")
+    reach = None
+    for k in np.argsort(charges):
+        if not abs(deviations[k]) <= limit:
+            break
+        reach = float(charges[k])
+    if reach is None:
+        raise Unmeasurable(f"linear reach: the lowest charge already lies {deviations.min():g}..{deviations.max():g} % off the line")
+    return reach
 
 
 def integrate(freq, density):
@@ -339,7 +370,7 @@ def _say(name, value):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py pulse|linearity|noise|power|inject|injector|channel|threshold|loop")
+        raise SystemExit("usage: measure.py pulse|linearity|linearity_full|noise|power|inject|injector|channel|threshold|loop")
     kind, folder = argv[1], os.environ.get("SIGNOFF_DIR", ".")
     where = lambda name: os.path.join(folder, name)
     if kind == "pulse":
@@ -358,6 +389,25 @@ def main(argv):
             gain, _, _ = pulse(column(waveform, "time"), column(waveform, "v(out)"), one(values, "t0"), charge * 1e-15)
             heights.append(gain * charge)
         _say("inl_pct", inl(charges, heights))
+    elif kind == "linearity_full":
+        # Peak heights as the linearity kind takes them; inl_pct over 0.5..8 fC (the row's range) from the grid's
+        # points there, inl_grid_pct the same figure over the whole grid (its own line, % of its value at the top).
+        values = read_pairs(where("linearity_full.txt"))
+        charges, heights = values.get("charge_fc", []), []
+        for charge in charges:
+            waveform = read_table(where(f"lin_{charge:g}.dat"))
+            gain, _, _ = pulse(column(waveform, "time"), column(waveform, "v(out)"), one(values, "t0"), charge * 1e-15)
+            heights.append(gain * charge)                  # mV/fC times fC
+        deviations = line_deviations(charges, heights, 0.5, 8.0)
+        inside = [k for k, charge in enumerate(charges) if 0.5 <= charge <= 8.0]
+        for charge, height, deviation in zip(charges, heights, deviations):
+            _say("charge_fc", charge)
+            _say("height_mv", height)
+            _say("dev_pct", deviation)
+        _say("inl_pct", inl([charges[k] for k in inside], [heights[k] for k in inside]))
+        _say("inl_grid_pct", inl(charges, heights))
+        _say("reach_fc", linear_reach(charges, deviations, 2.0))
+        _say("grid_top_fc", max(charges))
     elif kind == "noise":
         values = read_pairs(where("noise.txt"))
         table = read_table(where("noise.dat"))

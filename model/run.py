@@ -9,7 +9,9 @@ SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set (signoff sets them); prints 
    feedback.spice); the closed loop (model/loop.py) gives the model's 1 fC pulse: gain_model_mv_fc against
    the transistors' gain_tran_mv_fc.
 3. The discriminator on the transistors (disc.spice): vth 60 mV over the baseline (about 1 fC, as the
-   channel bench sets it), pulses around the threshold; model/disc.py fits its low-pass, trip point and delay.
+   channel bench sets it), or the parameter vth_mv when signoff sets one (`signoff sim signoff/channel.toml
+   model --at vth_mv=26,60,105,157`: SIGNOFF_VTH_MV, mV over the baseline), printed as vth_over_mv; pulses
+   around the threshold; model/disc.py fits its low-pass, trip point and delay.
 4. S-curve: STEPS charges over +-3 sigma around the noise-free firing charge, INJECTIONS injections each,
    the model's pulse plus a fresh seeded noise record through the disc; the erf fit gives mid_e and width_e,
    and width_error_pct = |width_e / enc_e - 1| * 100.
@@ -31,8 +33,9 @@ Q_E = 1.602176634e-19
 DT = 1e-9                  # the model's time step (the transistor transients' 1 ns)
 RECORD = 16384             # samples a record: 16.4 us, noise bins 61 kHz apart
 T_INJECT = 1e-6            # the injection's time in a model record
-VTH_OVER = 0.060           # V: the threshold over the baseline, about 1 fC (as the channel bench sets it)
-FRACTIONS = (0.9, 0.96, 1.0, 1.04, 1.08, 1.12, 1.16, 1.22, 1.35, 1.6, 2.0)   # disc pulses, of VTH_OVER / gain
+VTH_OVER = 0.060           # V: the threshold over the baseline, about 1 fC (as the channel bench sets it),
+                           # unless signoff sets the parameter vth_mv (threshold())
+FRACTIONS = (0.9, 0.96, 1.0, 1.04, 1.08, 1.12, 1.16, 1.22, 1.35, 1.6, 2.0)   # disc pulses, of the threshold / gain
 SPACING = 3e-6             # s between the disc pulses (the response and its undershoot settle in ~1.5 us)
 FIRST = 2e-6               # s, the first disc pulse; the baseline is taken over the 0.5 us before it
 WINDOW = 1.04e-6           # s: the sequencer's shortest HIGH (1 us) and its synchroniser's two 20 ns cycles
@@ -47,6 +50,21 @@ def need(name):
     if not value:
         raise Unmeasurable(f"{name} is not set: run through signoff (signoff sim signoff/channel.toml model)")
     return value
+
+
+def threshold():
+    """The threshold over the baseline in V: the parameter vth_mv (mV) where signoff sets it (`--at vth_mv=...`
+    gives SIGNOFF_VTH_MV), else VTH_OVER."""
+    value = os.environ.get("SIGNOFF_VTH_MV")
+    if not value:
+        return VTH_OVER
+    try:
+        millivolts = float(value)
+    except ValueError:
+        raise Unmeasurable(f"SIGNOFF_VTH_MV = {value!r} is not a number of mV") from None
+    if not (math.isfinite(millivolts) and millivolts > 0):
+        raise Unmeasurable(f"SIGNOFF_VTH_MV = {value!r}: the threshold must lie above the baseline")
+    return millivolts * 1e-3
 
 
 def say(name, value, digits=6):
@@ -71,9 +89,11 @@ def main():
     os.makedirs(folder, exist_ok=True)
     where = lambda name: os.path.join(folder, name)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vth_over = threshold()
     print(f"model at {corner}: figures named _tran, enc_e and the operating point from the transistors "
           f"({decks.views(netlist)}); the loop's figures from AC runs of its blocks; gain_model, the disc's fit, "
           "mid_e and width_e from the Python model (model/)")
+    say("vth_over_mv", vth_over * 1e3)
 
     # 1. The whole channel: operating point, .noise spectrum, 1 fC pulse on the transistors.
     spice.run(decks.write("channel", folder, header, netlist), ["op.txt", "noise.dat", "pulse.dat", "pulse.txt"])
@@ -126,7 +146,7 @@ def main():
     say("leak_e_per_na", figures["rf"] * 1e-9 / (gain_tran * 1e12 * Q_E))
 
     # 3. The discriminator, fitted to the transistors' own firing.
-    q_nom = VTH_OVER / (gain_tran * 1e12)
+    q_nom = vth_over / (gain_tran * 1e12)
     starts = [FIRST + k * SPACING for k in range(len(FRACTIONS))]
     sources = "\n".join(f"ip{k} in 0 dc 0 pulse(0 {fraction * q_nom / 5e-9:.6g} {start:.6g} 0.5n 0.5n 4.5n 1)"
                         for k, (fraction, start) in enumerate(zip(FRACTIONS, starts)))
@@ -134,7 +154,7 @@ def main():
         for fraction, start in zip(FRACTIONS, starts):
             stream.write(f"t = {start:.6g}\ncharge = {fraction * q_nom:.6g}\n")
     stop = starts[-1] + SPACING
-    spice.run(decks.write("disc", folder, header, netlist, VTH=f"{vout + VTH_OVER:.9g}", VTH_MV=f"{VTH_OVER * 1e3:g}",
+    spice.run(decks.write("disc", folder, header, netlist, VTH=f"{vout + vth_over:.9g}", VTH_MV=f"{vth_over * 1e3:g}",
                           SPACING_US=f"{SPACING * 1e6:g}", TSTOP_US=f"{stop * 1e6:g}", PULSES=sources), ["disc.dat"])
     table = read_table(where("disc.dat"))
     fitted = disc.fit(column(table, "time"), column(table, "v(out)"), column(table, "v(hit)"), starts, SPACING, vdd,

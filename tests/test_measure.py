@@ -369,3 +369,97 @@ def test_contributors_rank_equal_shares_by_name_in_any_order():
         table.update({name: np.full(3, math.sqrt(spectra[name])) for name in order})
         devices, _ = measure.contributors(table)
         assert list(devices) == ["xcsa.xmld", "xcsa.xmin1", "xcsa.xmin2"]
+
+
+# ---- linearity_full: deviations from the 0.5..8 fC line over a grid that runs past it, and the reach
+
+GRID = [0.25, 0.5, 1, 2, 4, 6, 8, 10, 12, 14]
+
+
+def compressed(q, gain=0.05, knee=9.0, depth=0.04):
+    """gain * q in V up to the knee, then falling short of the line by depth * gain * (q - knee)**2."""
+    q = np.asarray(q, float)
+    return gain * q - depth * gain * np.clip(q - knee, 0, None) ** 2
+
+
+def test_line_deviations_known_line_and_compression():
+    dev = measure.line_deviations(GRID, compressed(GRID), 0.5, 8)
+    # 0.5..8 is a straight line through zero, 0.4 V at 8 fC: beyond the knee the shortfall over 0.4 V
+    expected = [-0.04 * 0.05 * max(q - 9, 0) ** 2 / 0.4 * 100 for q in GRID]
+    assert dev == pytest.approx(expected, abs=1e-9)
+    assert dev[-3:] == pytest.approx([-0.5, -4.5, -12.5], abs=1e-9)   # 10, 12, 14 fC: below the line, not above
+    assert measure.line_deviations(GRID, 2 * compressed(GRID), 0.5, 8) == pytest.approx(expected, abs=1e-9)
+
+
+def test_line_deviations_max_inside_is_inl_and_sign_follows_the_point():
+    heights = list(0.06 * np.array(GRID))
+    heights[3] += 0.0024                                  # 2 fC, above the line
+    dev = measure.line_deviations(GRID, heights, 0.5, 8)
+    inside = [k for k, q in enumerate(GRID) if 0.5 <= q <= 8]
+    assert max(abs(dev[k]) for k in inside) == pytest.approx(measure.inl([GRID[k] for k in inside],
+                                                                          [heights[k] for k in inside]), rel=1e-12)
+    assert dev[3] > 0.3 and all(dev[k] < dev[3] for k in range(len(GRID)) if k != 3)
+
+
+def test_line_deviations_needs_its_range_on_the_grid():
+    with pytest.raises(Unmeasurable):
+        measure.line_deviations([0.25, 1, 2, 4, 6, 8], compressed([0.25, 1, 2, 4, 6, 8]), 0.5, 8)   # no 0.5
+    with pytest.raises(Unmeasurable):
+        measure.line_deviations(GRID, compressed(GRID)[:-1], 0.5, 8)
+    with pytest.raises(Unmeasurable):
+        measure.line_deviations(GRID, -compressed(GRID), 0.5, 8)                  # falls with the charge
+
+
+def test_linear_reach_known_in_either_order():
+    dev = [0.1, -0.2, 0.0, 1.5, -2.5, -8.0]
+    q = [0.5, 1, 4, 8, 10, 12]
+    assert measure.linear_reach(q, dev, 2.0) == 8
+    assert measure.linear_reach(q[::-1], dev[::-1], 2.0) == 8
+    assert measure.linear_reach(q, dev, 3.0) == 10
+    assert measure.linear_reach(q, [0.1, -2.5, 0.0, 0.1, 0.1, 0.1], 2.0) == 0.5   # the first miss ends it
+    assert measure.linear_reach(q, [0.0] * 6, 2.0) == 12
+
+
+def test_linear_reach_garbled_fails():
+    with pytest.raises(Unmeasurable):
+        measure.linear_reach([0.5, 1], [3.0, 0.0], 2.0)          # the lowest point is already off
+    with pytest.raises(Unmeasurable):
+        measure.linear_reach([0.5, 1, 2], [0.0, 0.0], 2.0)
+    with pytest.raises(Unmeasurable):
+        measure.linear_reach([], [], 2.0)
+    assert measure.linear_reach([0.5, 1, 2], [0.0, float("nan"), 0.0], 2.0) == 0.5   # a point that is not a number ends it
+
+
+def write_grid(folder, grid, heights, t0=2e-6):
+    t = np.linspace(0, 6e-6, 3001)
+    lines = [f"t0 = {t0:g}"]
+    for q, h in zip(grid, heights):
+        with open(folder / f"lin_{q:g}.dat", "w") as stream:
+            stream.write(" time v(out)\n")
+            for x, y in zip(t, crrc(t, t0, 180e-9, h)):
+                stream.write(f" {x:.8e} {y:.8e}\n")
+        lines.append(f"charge_fc = {q:g}")
+    (folder / "linearity_full.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_command_linearity_full_end_to_end(tmp_path):
+    write_grid(tmp_path, GRID, compressed(GRID))
+    done = subprocess.run([sys.executable, MEASURE, "linearity_full"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True, check=True)
+    pairs = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
+    named = lambda name: [float(value) for key, value in pairs if key == name]
+    assert named("charge_fc") == GRID
+    assert named("height_mv") == pytest.approx(list(compressed(GRID) * 1e3), rel=1e-3)   # mV, not V or uV
+    assert named("dev_pct")[-3:] == pytest.approx([-0.5, -4.5, -12.5], abs=0.02)
+    assert named("inl_pct")[0] == pytest.approx(0, abs=0.02)
+    assert named("reach_fc") == [10.0]                    # 12 fC is 4.5 % below the line
+    assert named("grid_top_fc") == [14.0]
+    assert named("inl_grid_pct")[0] > 2
+
+
+def test_command_linearity_full_missing_waveform_fails(tmp_path):
+    write_grid(tmp_path, GRID, compressed(GRID))
+    os.remove(tmp_path / "lin_12.dat")
+    done = subprocess.run([sys.executable, MEASURE, "linearity_full"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "Error:" in done.stdout and "reach_fc" not in done.stdout
