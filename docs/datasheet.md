@@ -92,6 +92,12 @@ correlation of low-frequency noise between injections.
 
 ![S-curves](plot_scurve.png)
 
+Over the whole threshold range (docs/scurves.md, `make scurves`: the model bench at 24, 60, 95, 130 and 166
+mV over the baseline at each CI corner, 15 runs, commit aaf1bf9 with the record's script not yet committed):
+the width stays within 157.6..160.8 e- at tt, 146.1..147.9 at ss_cold and 171.8..174.9 at ff_hot, and
+width_error_pct within 7.0..9.6 %; the 50 % point lies 3..15 % above vth over the gain (the discriminator's
+fitted low-pass and trip offset).
+
 ## Threshold dispersion (untrimmed)
 
 One vth serves every pixel and there is no trim. The dispersion bench holds vth fixed in each of 30
@@ -101,7 +107,13 @@ parts (baseline and discriminator offset); the model prints the leakage term, th
 (`make dispersion`, generated from the rows table's run) has both terms and their sum for leakage spreads of
 0.1..1 nA.
 
-## Pulse and noise
+## Pulse, linearity and noise
+
+Linearity on a dense grid of charges (docs/linearity.md, `make linearity`: 20 charges from 0.25 to 16 fC on
+transistors at tt, ss_cold, ff_hot and the crossing ss_cold_rclow, commit aaf1bf9 with the record's files not
+yet committed): INL over 0.5..8 fC at most 0.19 %; the output stays within 2 % of that line up to 12 fC at tt
+and ss_cold, 13 fC at ff_hot and 9 fC at ss_cold_rclow (ss at -40 C and 1.62 V with resistors and capacitors
+low, the largest swing at the lowest supply).
 
 ![pulse](plot_pulse.png)
 
