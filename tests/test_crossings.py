@@ -25,3 +25,11 @@ def test_scale_lengths_scales_effective_length_of_xhigh_only():
     assert scaled[0].endswith(f"l={(340 - 0.0592) * 2 + 0.0592:.4f} mult=1")
     assert scaled[1:] == text.splitlines()[1:]
     assert crossings.scale_lengths(text, 1.0).splitlines()[0].endswith("l=340.0000 mult=1")
+
+
+def test_table_gives_least_and_greatest_of_several_values_at_one_corner_in_either_order():
+    rows = [{"row": "startup_time", "unit": "us", "where": "ss_hot_low", "value": v} for v in ("7.9", "57.5", "11")]
+    rows.append({"row": "startup_time", "unit": "us", "where": "ff_rchigh", "value": "11"})
+    for order in (rows, rows[::-1]):
+        lines = crossings.table(order, ["ss_hot_low", "ff_cold_high", "ff_rchigh"])
+        assert lines[2] == "| startup_time | us | 7.9..57.5 |  | 11 |"
