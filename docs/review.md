@@ -15,7 +15,7 @@ docs/design_review.rst.
 | R4 the loop is second order | r = tau_r / tau_f kept near 0.5 by CL = 1 pF (peaking 163..258 ns, phase margin 80 deg); the model closes the loop from the amplifier's and the segmented feedback's two-ports measured in AC (model/loop.py), not a CR-RC formula | loop, pulse; model (gain_error_pct, width_error_pct, row model_width); tests/test_model.py (r = 1: 0.546 Q/Cf at 1.21 tau_f; r = 1/4: 2Q/(e Cf) at tau_f/2) | met: the model's peak gain within 0.26 / 0.08 / 1.02 % of the transistors'; width_error_pct 8.4 / 8.6 / 8.3 % (4) |
 | R5 the 1/f budget was too small | input device 20 x (7 / 1 um) = 140 um^2 in moderate inversion (cells/csa.spice) | noise (enc_e, contributors) | met 250: 174 / 160 / 188 e-, the CSA 65..73 % of the noise power; stretch 150 missed at every corner (pending: enc_stretch) |
 | R6 the leakage diode follows temperature | detector diode with n = 1, eg = 0, xti = 0, cjo = 0 (benches/detector.spice) | every channel bench prints ileak_na | met: 1.0006 / 1.0006 / 1.0005 nA |
-| R7 ngspice drops xhigh_po's TC | peaking 205 ns at tt; every xhigh_po scaled by the kit's body tc1 and tc2 in the crossings (benches/crossings.py) | `make crossings` (docs/crossings.md) | see docs/crossings.md (ss_cold_tc and ff_hot_tc) |
+| R7 ngspice drops xhigh_po's TC | peaking 205 ns at tt; every xhigh_po scaled by the kit's body tc1 and tc2 in the crossings (benches/crossings.py) | `make crossings` (docs/crossings.md: ss_cold_tc, ff_hot_tc, on schematics) | peaking 293 ns at ss_cold_tc and 129 ns at ff_hot_tc (80..400); every row met there but startup_time at ss_cold_tc (44.5 us, as at ss_cold); disc delay 94.4 ns at ss_cold_tc |
 | R8 a 10 fF MIM does not track a 2 pF one | Cf from the 160 fF bridge MIMs, CL one 22 x 22 um MIM | loop, pulse at ss_cold and ff_hot | met: peaking 258 / 163 ns, phase margin 79.6 / 82.2 deg |
 | R9 test-mode changes leave tails in the window | SETTLE before the first injection, T_LOW_MIN 4 us, T_HIGH_MIN 1 us, window extended by the synchroniser's 2 cycles, err_hit_open, reset to IDLE (rtl/tm_sequencer.sv) | channel cases "level step then start" and "reset mid-window then start"; seqsim | met: miscounts 0 at every corner and in 10 mismatch samples; seqsim 0 failures |
 | R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the model prints the leakage term (leak_e_per_na: Rf over the gain), docs/dispersion.md puts it beside the mismatch term | channel at 1 nA; model (leak_e_per_na); `make dispersion` | channel met; 2394 / 3024 / 1936 e- a nA of leakage spread (4), against 198 e- of mismatch at tt |
