@@ -39,12 +39,14 @@ docs/layout_feedback.png, docs/injector_layout.png (made by layout/png.py and la
 
 ## Results
 
-From `bash .ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/channel.toml`), unless a row names
-another run. View: "extracted" means the CSA, the feedback and the injector simulated from their extracted
-layouts (Magic, capacitance) with the bias block and the discriminator from their schematics, which is what
+From `bash .ci/run` on a clean clone of commit d7c5319 on 2026-12-25 (`signoff run signoff/channel.toml`:
+SIGNOFF OPEN, every failure on the pending list; csa.toml, feedback.toml and injector.toml each SIGNOFF PASS).
+docs/datasheet.md has every row at every corner (its table written from that run by docs/datasheet.py).
+View: "extracted" means the CSA, the feedback and the injector simulated from their extracted layouts (Magic,
+capacitance) with the bias block and the discriminator from their schematics, which is what
 signoff/channel.toml simulates; signoff's report says so ("bias, disc: simulated from the SPICE netlist, with
-no layout extracted"). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V,
-85 C, res and cap low).
+no layout extracted"), and its row lines read "on the schematic" for that reason. Corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -52,44 +54,31 @@ no layout extracted"). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res an
 | peak charge gain (pulse.gain_mv_fc) | >= 30 mV/fC | 52.4 | 47.6 | 55.3 | extracted |
 | peaking time (pulse.peaking_ns) | 80..400 ns | 205 | 258 | 163 | extracted |
 | linearity 0.5..8 fC (linearity.inl_pct) | <= 2 % | 0.05 | 0.02 | 0.17 | extracted |
-| injector against current pulse at 2 fC (inject.gain_error_pct) | <= 5 % | 0.03 | 0.30 (1) | 0.02 | extracted |
+| injector against current pulse at 2 fC (inject.gain_error_pct) | <= 5 % | 0.03 | 0.30 | 0.02 | extracted |
 | loop phase margin, 1 pF detector (loop.pm_deg) | >= 55 deg | 79.8 | 79.6 | 82.2 | extracted |
 | idle power (power.p_mw) | <= 0.6 mW at tt | 0.314 | | | extracted |
+| model's S-curve width against the ENC (model.width_error_pct) | <= 15 % | 8.4 | 8.6 | 8.3 | model |
 | whole channel with the sequencer, miscounts (channel.miscounts) | 0 | 0 | 0 | 0 | extracted |
 | the same with mismatch, 10 fixed-seed samples | 0 at tt | 0 (all 10) | | | extracted |
 | start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..19.3 | 10.4..50.2 (missed) | 0..13.2 | extracted |
-| reference current after start-up (startup.ibias_ua) | >= 1 uA | 5.16 | 3.54 | 7.32 | extracted |
-| sequencer bench failures / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
-| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 198 | | | extracted |
-| feedback noise against 4kT Re Z (rcheck, project row) | within 2 % | -0.0003 | -0.0004 | -0.0003 | schematic (2) |
-| start-up current once alive (startup.isu_na, project row) | < 1 nA | 0.007 | 0.006 | 0.017 | extracted |
-| rebound under the next injection (channel.peak_spread_pct, project row) | <= 1 % | 0.001 | 0.038 | 0.001 | extracted |
-| threshold range 0.5 and 3 fC, wrong decisions (threshold.range_miss, project row) | 0 | 0 | 0 | 0 | extracted |
-| discriminator hysteresis (disc.hyst_mv, 3 levels, project row) | 5..10 mV | 6.2..7.3 | 5.2..5.9 | 6.7..8.5 | schematic (3) |
-| discriminator delay (disc.tpd_ns, 3 levels, project row) | <= 100 ns | 45..50 | 56..87 | 39..42 | schematic (3) |
-| charge one decision moves through the vth pin (disc.kick_fc, project row) | <= 0.5 fC | 0.05 | 0.03 | 0.10 | schematic (3) |
-| discriminator hysteresis in each of 30 fixed-seed samples, 3 levels (project row) | 5..10 mV | 5.6..7.9 | | | schematic (3) |
-| discriminator delay in each of 30 fixed-seed samples, 3 levels (project row) | <= 100 ns | 40.6..59.6 | | | schematic (3) |
-| CSA open-loop gain (csa_gain.gain_db, signoff/csa.toml) | >= 70 dB | 77.4 | 76.4 | 75.4 | extracted CSA |
-| injected charge against Cinj x step (injector.spice, signoff/injector.toml) | within 1 % | 0.03 | 0.09 | 0.03 | extracted injector |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 197 | | | extracted |
+| sequencer bench / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
+| routed violations; setup / hold slack slow, fast (seqflow) | 0; >= 0 ns | 0; 1.01 / 0.91, 5.29 / 0.09 | | | routed, sky130hd |
 
-(1) The clean-clone run voided the injector's ss_cold run on an ngspice error in an operating point (a
-resistor body's sqrt during gmin stepping); the starting points were then fitted through the three corners
-(benches/nodeset.py, docs/failures.md), and `signoff sim signoff/channel.toml inject --corner ss_cold` gave this
-figure. (2) The rcheck bench places the feedback block alone, extracted: the row holds on the drawn block
-too (signoff/feedback.toml). (3) The discriminator is not drawn; the figures are from `signoff sim
-signoff/channel.toml disc --corner tt --samples 30` and `--corner ss_cold,ff_hot --samples 0` after its
-bench's starting points were refitted (docs/failures.md).
+The model's figures: S-curve width 159.6 / 146.1 / 172.4 e- against the ENC of 174 / 160 / 188 e-; its pulse
+gain within 0.3 / 0.1 / 1.0 % of the transistors'; the leakage term of the threshold dispersion 2394 / 3024 /
+1936 e- per nA of leakage spread (docs/dispersion.md). The planted faults are caught: a logic slip
+(logic_bench), a start-up sense left open (startup_off), CL drawn a tenth of its width (model_width, 16.8 %),
+and a bridge MIM's plate left off `in` in the feedback's layout (LVS of signoff/feedback.toml).
 
-Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; `signoff run`, each SIGNOFF PASS): DRC clean in
-KLayout and Magic, LVS matched; areas 2791 um^2 (CSA), 3848 um^2 (feedback), 196 um^2 (injector); the planted
-layout fault (the first bridge MIM's bottom plate left off `in`) is caught by LVS. The crossings of the ranges
-that CI leaves out are in docs/crossings.md (`make crossings`).
+Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
+Magic, LVS matched; areas 2791 um^2 (CSA), 3848 um^2 (feedback), 196 um^2 (injector). The crossings of the
+ranges that CI leaves out are in docs/crossings.md (`make crossings`), the records too long for CI in
+docs/scurves.md and docs/linearity.md.
 
-Not met or not built (the whole list is signoff/pending, which CI prints): start-up settling at ss_cold once
-the CSA baseline counts (R14); the stretch
-ENC of 150 e- (missed at every corner); the crossings' second run and the temperature-coefficient runs; the
-model's agreement row, the sequencer's routed flow and its four slacks, and the datasheet.
+Not met (the whole list is signoff/pending, which CI prints): start-up settling at ss_cold once the CSA
+baseline counts (R14); the stretch ENC of 150 e- (missed at every corner); at the crossing ff_cold_high the
+channel benches are voided by an operating point's resistor-body error (docs/crossings.md).
 
 ## Set-up and use
 
