@@ -108,8 +108,8 @@ def verdicts(report):
 
 def span(numbers):
     """'a' or 'least..greatest' in 4 significant figures."""
-    low, high = min(numbers), max(numbers)
-    return f"{low:.4g}" if low == high else f"{low:.4g}..{high:.4g}"
+    low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+    return low if low == high else f"{low}..{high}"
 
 
 def table(config_path, run_folder, commit, date):

@@ -115,3 +115,7 @@ def test_missing_markers_fail(tmp_path):
     with pytest.raises(datasheet.Unread):
         datasheet.write("new table", str(sheet))
     assert sheet.read_text() == "no markers here\n"
+
+
+def test_values_equal_in_four_figures_are_written_once():
+    assert datasheet.span([0.0069181, 0.0069184]) == "0.006918"

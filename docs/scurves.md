@@ -5,7 +5,7 @@ Runs, one of the model bench (model/run.py) for each corner and threshold:
 
     signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 --at vth_mv=24,60,95,130,166
 
-at commit aaf1bf9-dirty, finished 2026-12-25 14:39 UTC, in build/signoff/channel.sim.model.
+at commit 7fc10fb-dirty, finished 2026-12-25 15:12 UTC, in build/signoff/channel.sim.model.
 0 of 15 runs failed. Corners: tt, ss_cold, ff_hot.
 View: extracted: csa, feedback, injector; schematic: bias, disc (as each run's command.log names it).
 
