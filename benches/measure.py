@@ -368,6 +368,18 @@ def _say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def peak_heights(where, listing):
+    """(charges in fC, peak heights in mV) of a linearity deck's runs: the charges and t0 from `listing`, each
+    run's v(out) from lin_Q.dat, its height as pulse() takes it (gain in mV/fC times the charge in fC)."""
+    values = read_pairs(where(listing))
+    charges, heights = values.get("charge_fc", []), []
+    for charge in charges:
+        waveform = read_table(where(f"lin_{charge:g}.dat"))
+        gain, _, _ = pulse(column(waveform, "time"), column(waveform, "v(out)"), one(values, "t0"), charge * 1e-15)
+        heights.append(gain * charge)
+    return charges, heights
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: measure.py pulse|linearity|linearity_full|noise|power|inject|injector|channel|threshold|loop")
@@ -381,23 +393,12 @@ def main(argv):
         _say("peaking_ns", peaking)
         _say("undershoot_pct", undershoot)
     elif kind == "linearity":
-        values = read_pairs(where("linearity.txt"))
-        heights = []
-        charges = values.get("charge_fc", [])
-        for charge in charges:
-            waveform = read_table(where(f"lin_{charge:g}.dat"))
-            gain, _, _ = pulse(column(waveform, "time"), column(waveform, "v(out)"), one(values, "t0"), charge * 1e-15)
-            heights.append(gain * charge)
+        charges, heights = peak_heights(where, "linearity.txt")
         _say("inl_pct", inl(charges, heights))
     elif kind == "linearity_full":
         # Peak heights as the linearity kind takes them; inl_pct over 0.5..8 fC (the row's range) from the grid's
         # points there, inl_grid_pct the same figure over the whole grid (its own line, % of its value at the top).
-        values = read_pairs(where("linearity_full.txt"))
-        charges, heights = values.get("charge_fc", []), []
-        for charge in charges:
-            waveform = read_table(where(f"lin_{charge:g}.dat"))
-            gain, _, _ = pulse(column(waveform, "time"), column(waveform, "v(out)"), one(values, "t0"), charge * 1e-15)
-            heights.append(gain * charge)                  # mV/fC times fC
+        charges, heights = peak_heights(where, "linearity_full.txt")
         deviations = line_deviations(charges, heights, 0.5, 8.0)
         inside = [k for k, charge in enumerate(charges) if 0.5 <= charge <= 8.0]
         for charge, height, deviation in zip(charges, heights, deviations):

@@ -112,26 +112,12 @@ def noise_spectra(folder, count=BLOCKS):
     return freq, total, {block: (shares[block], spectra[block]) for block in spectra}, enc_e
 
 
-LINE = re.compile(r"^\s*(\d+(?:\.\d*)?) e-: (\d+) of (\d+)\s*$")
-
-
 def scurve_points(folder):
     """(charges in e-, hits, injections, erf fit in e-, ENC in e-) of the model bench's run in one corner folder:
     scurve.txt (lines 'CHARGE e-: HITS of INJECTIONS', model/run.py) refitted by model/scurve.py."""
-    path = os.path.join(folder, "scurve.txt")
-    if not os.path.exists(path):
-        raise Unmeasurable(f"{path} is missing: the model wrote no S-curve")
-    rows = []
-    with open(path) as stream:
-        for line in stream:
-            if line.strip():
-                match = LINE.match(line)
-                if not match:
-                    raise Unmeasurable(f"{path}: '{line.strip()}' is not 'CHARGE e-: HITS of INJECTIONS'")
-                rows.append([float(match[1]), int(match[2]), int(match[3])])
-    if not rows:
-        raise Unmeasurable(f"{path} holds no S-curve")
-    charges, hits, trials = np.array(rows).T
+    found, injections = scurve.read_points(os.path.join(folder, "scurve.txt"))
+    charges, hits = np.array(found, float).T
+    trials = np.full(charges.shape, float(injections))
     fit = scurve.erf_fit(charges, hits, trials)
     logged = read_pairs(os.path.join(folder, "command.log"))
     # scurve.txt gives the charges to 0.1 e-: the refit agrees with the run's own fit to well within 1 %.

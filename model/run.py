@@ -192,9 +192,7 @@ def main():
         counted, high = disc.count(charge * unit[first:last] + records, fitted, DT, AHEAD / DT, (AHEAD + WINDOW) / DT)
         hits.append(int(counted.sum()))
         opened += int(high.sum())
-    with open(where("scurve.txt"), "w") as stream:
-        for charge, count in zip(charges, hits):
-            stream.write(f"{charge / Q_E:.1f} e-: {count} of {INJECTIONS}\n")
+    scurve.write_points(where("scurve.txt"), charges / Q_E, hits, INJECTIONS)
     fit = scurve.erf_fit(charges, hits, INJECTIONS)
     print(f"S-curve: {STEPS} steps of {INJECTIONS} injections, {charges[0] / Q_E:.0f}..{charges[-1] / Q_E:.0f} e-, "
           f"seed {SEED}; hits {hits[0]} .. {hits[-1]} (scurve.txt)")

@@ -11,9 +11,13 @@ the inverse of the Fisher information; sigma is the S-curve's noise width.
 """
 
 import math
+import os
+import re
 from typing import NamedTuple
 
 import numpy as np
+
+from benches.measure import Unmeasurable
 
 _erf = np.frompyfunc(math.erf, 1, 1)
 
@@ -27,6 +31,43 @@ class Fit(NamedTuple):
     sigma: float
     mid_error: float      # standard errors, in the unit of the charges
     sigma_error: float
+
+
+# scurve.txt, the model bench's counts: a line a charge step, "CHARGE e-: HITS of INJECTIONS", charge rising.
+POINT = re.compile(r"^(-?\d+(?:\.\d*)?) e-: (\d+) of (\d+)$")
+
+
+def write_points(path, charges_e, hits, trials):
+    """scurve.txt: each charge (in e-, to 0.1 e-) with its hits out of `trials` injections."""
+    with open(path, "w") as stream:
+        for charge, count in zip(charges_e, hits):
+            stream.write(f"{charge:.1f} e-: {count} of {trials}\n")
+
+
+def read_points(path):
+    """scurve.txt: [(charge in e-, hits)] in charge order and the injections a step. A missing file, a line not
+    "Q e-: HITS of N", more hits than injections, fewer than four steps, two injection counts or charges that
+    do not rise step by step raise Unmeasurable."""
+    if not os.path.exists(path):
+        raise Unmeasurable(f"{path} is missing")
+    found, trials = [], set()
+    with open(path) as stream:
+        for line in stream:
+            match = POINT.match(line.strip())
+            if not match:
+                raise Unmeasurable(f"{path}: '{line.strip()}' is not 'Q e-: HITS of N'")
+            charge, hits, n = float(match.group(1)), int(match.group(2)), int(match.group(3))
+            if n <= 0 or hits > n:
+                raise Unmeasurable(f"{path}: '{line.strip()}' counts more hits than injections")
+            found.append((charge, hits))
+            trials.add(n)
+    if len(found) < 4 or len(trials) != 1:
+        raise Unmeasurable(f"{path}: {len(found)} steps with {len(trials)} injection counts; four or more steps "
+                           "of one count expected")
+    charges = [charge for charge, _ in found]
+    if any(b <= a for a, b in zip(charges, charges[1:])):
+        raise Unmeasurable(f"{path}: the charges do not rise step by step")
+    return found, trials.pop()
 
 
 def phi(z):

@@ -22,11 +22,11 @@ import re
 import sys
 
 from benches.measure import Unmeasurable
+from model.scurve import read_points
 
 CONFIG = "signoff/channel.toml"
 FIGURES = ("vth_over_mv", "gain_tran_mv_fc", "mid_e", "width_e", "enc_e", "width_stat_pct", "width_error_pct")
 PAIR = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-POINT = re.compile(r"^(-?\d+(?:\.\d*)?) e-: (\d+) of (\d+)$")
 STEPS = re.compile(r"^S-curve: (\d+) steps of (\d+) injections")
 FIRST = re.compile(r"^model at (\S+): .*? from the transistors \((.+?)\);")
 Q_E = 1.602176634e-19
@@ -95,30 +95,6 @@ def log_figures(path):
     return (first.group(1), first.group(2)) if first else (None, None), figures, steps, error
 
 
-def points(path):
-    """scurve.txt: [(charge in e-, hits)] in charge order and the injections a step."""
-    if not os.path.exists(path):
-        raise Unmeasurable(f"{path} is missing")
-    found, trials = [], set()
-    with open(path) as stream:
-        for line in stream:
-            match = POINT.match(line.strip())
-            if not match:
-                raise Unmeasurable(f"{path}: '{line.strip()}' is not 'Q e-: HITS of N'")
-            charge, hits, n = float(match.group(1)), int(match.group(2)), int(match.group(3))
-            if n <= 0 or hits > n:
-                raise Unmeasurable(f"{path}: '{line.strip()}' counts more hits than injections")
-            found.append((charge, hits))
-            trials.add(n)
-    if len(found) < 4 or len(trials) != 1:
-        raise Unmeasurable(f"{path}: {len(found)} steps with {len(trials)} injection counts; four or more steps "
-                           "of one count expected")
-    charges = [charge for charge, _ in found]
-    if any(b <= a for a, b in zip(charges, charges[1:])):
-        raise Unmeasurable(f"{path}: the charges do not rise step by step")
-    return found, trials.pop()
-
-
 def run(folder, corner, vth_mv):
     """One run's entry: {'vth_mv', 'view', 'error' (None if it finished), the figures, 'points', 'trials'}."""
     log = os.path.join(folder, "command.log")
@@ -139,12 +115,12 @@ def run(folder, corner, vth_mv):
             raise Unmeasurable(f"{log}: gain_tran_mv_fc, mid_e, width_e and enc_e are no S-curve's")
         if abs(abs(figures["width_e"] / figures["enc_e"] - 1) * 100 - figures["width_error_pct"]) > 0.01:
             raise Unmeasurable(f"{log}: width_error_pct is not |width_e / enc_e - 1| * 100")
-        entry["points"], entry["trials"] = points(scurve)
+        entry["points"], entry["trials"] = read_points(scurve)
         if (len(entry["points"]), entry["trials"]) != steps:
             raise Unmeasurable(f"{scurve}: {len(entry['points'])} steps of {entry['trials']}, where command.log "
                                f"has {steps[0]} of {steps[1]}")
     elif os.path.exists(scurve):          # the counts were made and the fit failed: they are part of the result
-        entry["points"], entry["trials"] = points(scurve)
+        entry["points"], entry["trials"] = read_points(scurve)
     entry.update(figures)
     return entry
 
