@@ -85,11 +85,6 @@ def simulate(config, corners, out, cores, schematic=False, report=False):
             return None
         with open(out + ".log") as stream:
             log = stream.read()
-        if not os.path.exists(values_path):          # the log outlived its run folder: its lines alone
-            rows = [line for line in log.splitlines() if line.startswith("row ")]
-            figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
-            stamp = datetime.datetime.fromtimestamp(os.path.getmtime(out + ".log")).strftime("%Y-%m-%d %H:%M")
-            return rows, figures, None, 0, stamp
         code = 0
     else:
         command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
@@ -99,15 +94,18 @@ def simulate(config, corners, out, cores, schematic=False, report=False):
         log, code = done.stdout + done.stderr, done.returncode
         with open(out + ".log", "w") as stream:
             stream.write(log)
+    rows = [line for line in log.splitlines() if line.startswith("row ")]
+    figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
     if not os.path.exists(values_path):
+        if report:                                   # the log outlived its run folder: its lines alone
+            stamp = datetime.datetime.fromtimestamp(os.path.getmtime(out + ".log")).strftime("%Y-%m-%d %H:%M")
+            return rows, figures, None, 0, stamp
         print(log[-3000:])
         raise SystemExit(f"crossings.py: signoff sim left no values (exit {code}); its output is in {out}.log")
     with open(values_path) as stream:
         values = list(csv.DictReader(stream))
     if not values:
         raise SystemExit(f"crossings.py: {values_path} holds no value")
-    rows = [line for line in log.splitlines() if line.startswith("row ")]
-    figures = [line for line in log.splitlines() if re.match(r"^\w+ [\w,]+: ", line)]
     return rows, figures, values, code, None
 
 
@@ -144,12 +142,13 @@ def main(argv):
         made = commit + (" with uncommitted changes in cells, benches, signoff or layout" if dirty else "")
         with open(stamp_path, "w") as stream:
             stream.write(made + "\n")
-    sections, codes = [], []
+    sections = []
     run = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores, report=report)
     sections.append(("Crossings of process, supply, temperature and passives",
                      "The views that signoff/channel.toml names (extracted where a block is drawn).", CROSSINGS, run))
     for name, (corner, temp, sheet) in TC_CORNERS.items():
-        config, factor = tc_config(name, corner, temp, sheet)
+        # --report simulates nothing, so it writes no scaled copies: the factor alone names the section.
+        config, factor = (None, tc_factor(temp, sheet)) if report else tc_config(name, corner, temp, sheet)
         run = simulate(config, [name], f"build/crossings/{name}.run", cores, schematic=True, report=report)
         sections.append((f"{corner} with the xhigh_po temperature coefficient ({name})",
                          f"Schematics; every xhigh_po body, Rf and Rb and the benches' read-out copies included, scaled "
