@@ -274,3 +274,17 @@ committed benches, on the schematics.
 - Fix: the planted fault is CL drawn a tenth of its width (tests/faults/csa_cl_width_typo.patch), which moves
   the row to 16.8 / 16.0 / 15.8 % while the model bench's gain, peaking and ENC stay inside their limits.
 - Run: `signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot` on patched copies of the tree.
+
+## Starting points that cannot follow temperature (crossing ff_cold_high)
+- What: at ff, -40 C, 1.98 V the noise, pulse, linearity, inject and threshold benches were voided: their
+  operating points went through gmin stepping and a resistor body printed "out of range for sqrt".
+- Cause: each starting point is a parabola in the supply through the three CI corners, whose temperatures
+  follow their supplies; at 1.98 V and -40 C it gives ff_hot's values, up to 0.26 V off (bias rq and cy, CSA
+  n2), and Newton's first steps from there drive a body's voltage far enough that its voltage coefficient
+  makes the resistance negative. The operating point reached in the end is the same; starting from that
+  corner's own operating point it converges directly. Dropping the nets that each bench sets (vth, the tester
+  levels, the discriminator) did not help, nor did source stepping or more iterations.
+- Fix: not built. signoff's header gives a deck no temperature parameter, so a .nodeset cannot follow it;
+  listed under `crossings` in signoff/pending.
+- Run: `make crossings` at 2e85a1d (docs/crossings.md); the pulse deck's operating point rerun by hand with
+  each set of starting points.

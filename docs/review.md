@@ -28,9 +28,9 @@ docs/design_review.rst.
 | R17 the disc kicks charge into vth | diode loads on the pair's drains (no positive feedback there), the hysteresis device's gate on `in` | disc (kick_fc, project row disc_kick <= 0.5 fC) | met: 0.05 / 0.03 / 0.10 fC per decision (3) |
 | R18 the start-up bench starts a private CSA | benches/startup.spice places cells/channel.spice with the detector and the fixture; a kill run holds the core's PMOS gate at the supply for 1 us | startup, run 5 | back, baseline included, in 7.3 / 11.9 / 10.0 us |
 
-(3) The discriminator's figures are from `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot
---samples 0` on the final netlist; the clean-clone run voided the disc bench on a starting-point file that
-named nodes it does not have (since fixed: benches/nodeset_bias.spice).
+(3) The discriminator's figures are from the clean-clone run at d7c5319 (the disc bench at every corner and in
+30 samples, schematic bias and disc); an earlier clean-clone run had voided the disc bench on a starting-point
+file that named nodes it does not have (fixed: benches/nodeset_bias.spice).
 
 (4) `make plots` at commit 83f338e (the model bench at the three corners, extracted core); the whole run of
 the rows table in docs/datasheet.md gives the same rows. (5) `signoff sim signoff/channel.toml seqflow`,
