@@ -6,12 +6,12 @@
 #   make seqflow    the sequencer through the stock OpenROAD flow on sky130hd (flow/seqflow.sh), slacks at slow and fast
 #   make model      the model bench at the three CI corners (model/: .noise -> S-curve, width against ENC)
 #   make scurve     rtl/tb_scurve.svh, the sequencer bench's S-curve, from the model bench at tt
-#   make dispersion docs/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
-#   make scurves    docs/scurves.md: the model's S-curves at tt, ss_cold, ff_hot over the threshold range (0.5..3 fC)
-#   make linearity  docs/linearity.md: the linearity measurement on a dense grid of charges, 0.25..16 fC
-#   make plots      the datasheet's plots (docs/plots.py -> docs/plot_*.png, docs/plots.txt) from pulse, noise and model runs
+#   make dispersion doc/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
+#   make scurves    doc/scurves.md: the model's S-curves at tt, ss_cold, ff_hot over the threshold range (0.5..3 fC)
+#   make linearity  doc/linearity.md: the linearity measurement on a dense grid of charges, 0.25..16 fC
+#   make plots      the datasheet's plots (doc/plots.py -> doc/plot_*.png, doc/plots.txt) from pulse, noise and model runs
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
-#   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> docs/crossings.md)
+#   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> doc/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
 IVERILOG ?= iverilog
@@ -72,13 +72,13 @@ scurve:
 RUN ?= build/signoff/channel
 dispersion:
 	$(PYTHON) -m model.dispersion $(RUN) $$(git rev-parse --short HEAD) > build/dispersion.md
-	mv build/dispersion.md docs/dispersion.md
+	mv build/dispersion.md doc/dispersion.md
 
 seqflow:
 	flow/seqflow.sh build/seqflow
 
 # The model's S-curves over the threshold range, 0.5..3 fC over the baseline (project row threshold_range):
-# the model bench at each corner and threshold into docs/scurves.md (model/scurves.py). The thresholds are
+# the model bench at each corner and threshold into doc/scurves.md (model/scurves.py). The thresholds are
 # fixed mV over the baseline, from 0.5 fC at ss_cold's gain (47.6 mV/fC) to 3 fC at ff_hot's (55.3 mV/fC),
 # with CI's 60 mV. Runs that fail are recorded; the target exits non-zero after the record if signoff sim did.
 SCURVE_CORNERS := tt,ss_cold,ff_hot
@@ -86,11 +86,11 @@ SCURVE_VTH_MV  := 24,60,95,130,166
 
 scurves: layout
 	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(SCURVE_CORNERS) --samples 0 --at vth_mv=$(SCURVE_VTH_MV) -j 2 || status=$$?; \
-	$(PYTHON) -m model.scurves build/signoff/channel.sim.model $$(git describe --always --dirty) $(SCURVE_CORNERS) $(SCURVE_VTH_MV) docs/scurves.md && exit $$status
+	$(PYTHON) -m model.scurves build/signoff/channel.sim.model $$(git describe --always --dirty) $(SCURVE_CORNERS) $(SCURVE_VTH_MV) doc/scurves.md && exit $$status
 
 # The linearity bench's measurement on a dense grid of charges, 0.25 to 16 fC (benches/linearity_full.spice),
 # outside CI (benches/records.toml), at the CI corners and the crossing ss_cold_rclow of benches/crossings.toml;
-# writes docs/linearity.md (benches/linearity_record.py), a failed corner recorded as failed.
+# writes doc/linearity.md (benches/linearity_record.py), a failed corner recorded as failed.
 LINEARITY_CORNERS := tt,ss_cold,ff_hot,ss_cold_rclow
 
 linearity: layout
@@ -101,7 +101,7 @@ linearity: layout
 plots: layout
 	$(SIGNOFF) sim $(CONFIG) pulse noise --corner tt,ss_cold,ff_hot --samples 0
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -116,7 +116,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 test: rtl layout unit
 	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-# The crossings of the ranges that CI leaves out, outside CI; writes docs/crossings.md, misses and failed
+# The crossings of the ranges that CI leaves out, outside CI; writes doc/crossings.md, misses and failed
 # runs included.
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6

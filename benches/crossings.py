@@ -1,4 +1,4 @@
-"""The crossings of the specification's ranges that CI leaves out (architecture: corners); writes docs/crossings.md.
+"""The crossings of the specification's ranges that CI leaves out (architecture: corners); writes doc/crossings.md.
 
     python3 benches/crossings.py [-j CORES]        (`make crossings`)
     python3 benches/crossings.py --report          the record from the runs already in build/crossings, without
@@ -14,7 +14,7 @@ disc for the discriminator, startup for the bias) and the linearity and threshol
     body scaled by R(T)/R(25 C) from the kit's model (tc1 = -1.47e-3 - 5e-7*rs /K, tc2 = 2.7e-6 /K^2, rs the
     corner's sheet resistance), the benches' read-out copies of Rb included.
 signoff judges every row; this script only runs it and writes its row lines and per-corner values into
-docs/crossings.md, misses and failed runs included (signoff names each failed run in its row lines). It exits
+doc/crossings.md, misses and failed runs included (signoff names each failed run in its row lines). It exits
 non-zero when a signoff sim exits non-zero (after writing the record) or leaves no values at all.
 """
 
@@ -177,9 +177,9 @@ def main(argv):
             text += table(values, corners)
         text += ["", "signoff's row lines (a run that failed is named there and has no value in the table):", "", "```"]
         text += rows + ["```", "", "Every figure the benches printed:", "", "```"] + figures + ["```", ""]
-    with open("docs/crossings.md", "w") as stream:
+    with open("doc/crossings.md", "w") as stream:
         stream.write("\n".join(text))
-    print("wrote docs/crossings.md")
+    print("wrote doc/crossings.md")
     if any(codes):
         raise SystemExit(f"crossings.py: a signoff sim exited non-zero ({codes}); see build/crossings/*.log")
 

@@ -47,7 +47,7 @@ xdut vdd 0 in vth hit vbd disc
 * supply through this discriminator's operating points at ss_cold, tt and ff_hot (dv = vdd - 1.8 V), s and h
 * relative to the first level, o, hb and pb to the supply. With h typed at 0.62 V from the first
 * discriminator (it sits 0.51 V above the level in this one), 7 of 30 mismatch samples went through gmin
-* stepping and in one a bias resistor's body printed an error (docs/failures.md).
+* stepping and in one a bias resistor's body printed an error (doc/failures.md).
 .param dv={vdd-1.8}
 .nodeset v(xdut.s)={l1+0.6554-0.6242*dv+0.2793*dv*dv} v(xdut.h)={l1+0.5134-0.7294*dv+0.5926*dv*dv}
 .nodeset v(xdut.a)={0.6397-0.1094*dv+0.2006*dv*dv} v(xdut.b)={0.6182-0.1222*dv+0.1728*dv*dv}

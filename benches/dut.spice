@@ -5,7 +5,7 @@
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
-* A starting point for the operating point (benches/nodeset.py; docs/failures.md).
+* A starting point for the operating point (benches/nodeset.py; doc/failures.md).
 .include nodeset.spice
 vvdd vdd 0 {vdd}
 xch vdd 0 in out hit vth vhi vlo sel_lo channel

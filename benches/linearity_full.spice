@@ -7,7 +7,7 @@ linearity_full: peak output against charge from 0.25 to 16 fC, against the least
 * points in that range), inl_grid_pct over the whole grid, each point's deviation from the 0.5..8 fC line and
 * the highest charge up to which every point stays within 2 % of it.
 * Outside CI: benches/records.toml holds this bench, `make linearity` runs it and benches/linearity_record.py
-* writes docs/linearity.md.
+* writes doc/linearity.md.
 * The channel under test, its detector and supply (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}

@@ -1,9 +1,9 @@
-"""docs/linearity.md from the runs of the linearity_full bench (benches/records.toml); the last step of `make linearity`.
+"""doc/linearity.md from the runs of the linearity_full bench (benches/records.toml); the last step of `make linearity`.
 
     python3 benches/linearity_record.py LOG RUN CORNERS COMMIT [OUT]
 
 LOG is what `signoff sim benches/records.toml linearity_full ... --out RUN` printed, CORNERS the corners it was
-asked for (commas between them), COMMIT the short commit it ran from; OUT defaults to docs/linearity.md.
+asked for (commas between them), COMMIT the short commit it ran from; OUT defaults to doc/linearity.md.
 
 For each corner, signoff's line in LOG says whether the run gave figures or failed (and why). A corner that
 failed is written as failed, with signoff's reason. A corner that ran is read from its folder,
@@ -229,7 +229,7 @@ def main(argv):
     if len(argv) not in (5, 6):
         raise SystemExit(__doc__.split("\n\n")[1])
     log_path, run, corners, commit = argv[1], argv[2], [c for c in argv[3].split(",") if c], argv[4]
-    out = argv[5] if len(argv) == 6 else os.path.normpath(os.path.join(HERE, "..", "docs", "linearity.md"))
+    out = argv[5] if len(argv) == 6 else os.path.normpath(os.path.join(HERE, "..", "doc", "linearity.md"))
     try:
         if not corners or not re.match(r"^[0-9a-f]{7,40}$", commit):
             raise Unmeasurable(f"corners {argv[3]!r} or commit {commit!r} is not usable")

@@ -13,7 +13,7 @@ loop: phase margin of the CSA's feedback loop with the 1 pF detector, broken at 
 .include ../cells/wireloads.spice
 .include detector.spice
 .include fixture.spice
-* A starting point for the operating point (benches/nodeset.py --blocks; docs/failures.md).
+* A starting point for the operating point (benches/nodeset.py --blocks; doc/failures.md).
 .include nodeset_blocks.spice
 vvdd vdd 0 {vdd}
 xbias vdd 0 vbp vcasp vcasn vbd bias

@@ -15,7 +15,7 @@ internal nodes of the kit's behavioural resistor bodies (rbody_*).
 The three CI corners have three supplies (1.8, 1.62, 1.98 V), so each node's start is written as the
 parabola in {vdd} through its three operating points: exact at each CI corner, and in between at a crossing.
 One typical start served every corner until ss_cold's operating points went through gmin stepping, where a
-res_xhigh_po body printed an error that voids the run (docs/failures.md).
+res_xhigh_po body printed an error that voids the run (doc/failures.md).
 With --blocks the names lose their xch. prefix (benches that wire the blocks themselves: loop); with --bias
 only the bias block's nodes and its outputs are kept (benches that place the bias block alone).
 """

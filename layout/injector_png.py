@@ -1,4 +1,4 @@
-"""A picture of the drawn injector for docs/: build/layout/injector.gds -> docs/injector_layout.png.
+"""A picture of the drawn injector for doc/: build/layout/injector.gds -> doc/injector_layout.png.
 
 Run with KLayout's Python from the project's root after `make layout`:
     $PYTHON_EXE layout/injector_png.py
@@ -9,7 +9,7 @@ import os
 import klayout.lay as lay
 
 GDS = "build/layout/injector.gds"
-PNG = "docs/injector_layout.png"
+PNG = "doc/injector_layout.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1200   # pixels; the height follows the cell's shape
 

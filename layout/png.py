@@ -1,4 +1,4 @@
-"""Pictures of the drawn blocks for docs/: build/layout/CELL.gds -> docs/layout_CELL.png.
+"""Pictures of the drawn blocks for doc/: build/layout/CELL.gds -> doc/layout_CELL.png.
 
 Run with KLayout's Python after `make layout`, from the project's root:
     $PYTHON_EXE layout/png.py feedback csa
@@ -23,7 +23,7 @@ def picture(cell):
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     height = max(200, int(WIDTH * box.height() / box.width()))
-    out = f"docs/layout_{cell}.png"
+    out = f"doc/layout_{cell}.png"
     view.save_image(out, WIDTH, height)
     print("wrote", out)
 

@@ -1,6 +1,6 @@
 """The untrimmed threshold dispersion in electrons, from one signoff run's mismatch samples and the model.
 
-    python3 -m model.dispersion RUN_FOLDER COMMIT > docs/dispersion.md      (`make dispersion`)
+    python3 -m model.dispersion RUN_FOLDER COMMIT > doc/dispersion.md      (`make dispersion`)
 
 RUN_FOLDER is a signoff run's build folder (build/signoff/channel of `signoff run`, or that of `signoff sim
 signoff/channel.toml dispersion model`) holding spec/dispersion/tt_sample_N/run.log (the dispersion bench's

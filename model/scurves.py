@@ -1,4 +1,4 @@
-"""The model's S-curves over the threshold range (docs/scurves.md), from a sweep of the model bench.
+"""The model's S-curves over the threshold range (doc/scurves.md), from a sweep of the model bench.
 
     python3 -m model.scurves RUN_FOLDER COMMIT CORNERS VTH_MV OUT      (`make scurves`)
 

@@ -1,4 +1,4 @@
-"""Tests of docs/datasheet.py, the datasheet's rows table from a signoff run (cases written here)."""
+"""Tests of doc/datasheet.py, the datasheet's rows table from a signoff run (cases written here)."""
 
 import json
 import os
@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "docs"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import datasheet  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"

@@ -1,4 +1,4 @@
-"""Tests of docs/plots.py on small synthetic runs with known answers; a missing or garbled run must fail.
+"""Tests of doc/plots.py on small synthetic runs with known answers; a missing or garbled run must fail.
 Nothing is drawn here (matplotlib is imported only to draw)."""
 
 import math
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "docs"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 import plots  # noqa: E402
 from plots import Unmeasurable, scurve  # noqa: E402
 
@@ -180,7 +180,7 @@ def test_view_from_the_runs_netlists(tmp_path):
 
 
 def test_script_fails_on_a_missing_run(tmp_path):
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "docs", "plots.py"), "--sim", str(tmp_path / "none"),
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "plots.py"), "--sim", str(tmp_path / "none"),
                            "--out", str(tmp_path), "pulse"], capture_output=True, text=True)
     assert done.returncode == 1
     assert "missing" in done.stderr

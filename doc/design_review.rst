@@ -28,7 +28,7 @@ pfet_01v8_lvt with its body at VDD; its own bench (disc) runs at vth 0.35, 0.6 a
 In scratch runs of the disc deck at more levels (not committed), the first cut's discriminator at ss_cold
 switched within 100 ns up to about 0.97 V on the bench's +20 mV step (0.9 V on a plain 10 mV step). The
 resized discriminator (design review R13) has not been run above 0.9 V; at 0.9 V its delay at ss_cold is
-87 ns, and the threshold bench's 3 fC end holds at every corner and at the five crossings of docs/crossings.md.
+87 ns, and the threshold bench's 3 fC end holds at every corner and at the five crossings of doc/crossings.md.
 
 3. Linearity is not run where the swing is largest and the headroom smallest
 ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ With slow transistors at -40 C and 1.62 V but MIMs and resistors low, the gain a
 highest while the PMOS side has the least room; the CI corners pair slow transistors with high passives.
 
 Run. `make crossings` (benches/crossings.py) runs the linearity bench at ss, -40 C, 1.62 V with res and cap
-low (corner ss_cold_rclow of benches/crossings.toml): inl_pct 0.13 % (docs/crossings.md, drawn blocks
+low (corner ss_cold_rclow of benches/crossings.toml): inl_pct 0.13 % (doc/crossings.md, drawn blocks
 extracted), against 0.84 % at ss, 85 C, 1.62 V, the largest of the five crossings; the row allows 2 %.
 
 4. A short t_high cuts the pulse before its peak on slow parts

@@ -15,7 +15,7 @@ block and the discriminator are simulated from their hand-written SPICE (schemat
 turns the channel's .noise spectrum into the tester's S-curve through the loop's own two-ports and a
 discriminator fitted to transistor transients, and its width is held to the ENC (row model_width). The
 sequencer goes through the stock OpenROAD flow on sky130hd at the kit's slow and fast Liberty with a 5 %
-derate (flow/). docs/datasheet.md is the datasheet.
+derate (flow/). doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -34,14 +34,14 @@ derate (flow/). docs/datasheet.md is the datasheet.
 ```
 
 cells/channel.spice is the top level (the five blocks and, from cells/wireloads.spice, estimated loads of the
-routes between blocks, which no layout draws yet); the benches include it. Layouts: docs/layout_csa.png,
-docs/layout_feedback.png, docs/injector_layout.png (made by layout/png.py and layout/injector_png.py).
+routes between blocks, which no layout draws yet); the benches include it. Layouts: doc/layout_csa.png,
+doc/layout_feedback.png, doc/injector_layout.png (made by layout/png.py and layout/injector_png.py).
 
 ## Results
 
 From `bash .ci/run` on a clean clone of commit d7c5319 on 2026-12-25 (`signoff run signoff/channel.toml`:
 SIGNOFF OPEN, every failure on the pending list; csa.toml, feedback.toml and injector.toml each SIGNOFF PASS).
-docs/datasheet.md has every row at every corner (its table written from that run by docs/datasheet.py).
+doc/datasheet.md has every row at every corner (its table written from that run by doc/datasheet.py).
 View: "extracted" means the CSA, the feedback and the injector simulated from their extracted layouts (Magic,
 capacitance) with the bias block and the discriminator from their schematics, which is what
 signoff/channel.toml simulates; signoff's report says so ("bias, disc: simulated from the SPICE netlist, with
@@ -67,18 +67,18 @@ ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low
 
 The model's figures: S-curve width 159.6 / 146.1 / 172.4 e- against the ENC of 174 / 160 / 188 e-; its pulse
 gain within 0.3 / 0.1 / 1.0 % of the transistors'; the leakage term of the threshold dispersion 2394 / 3024 /
-1936 e- per nA of leakage spread (docs/dispersion.md). The planted faults are caught: a logic slip
+1936 e- per nA of leakage spread (doc/dispersion.md). The planted faults are caught: a logic slip
 (logic_bench), a start-up sense left open (startup_off), CL drawn a tenth of its width (model_width, 16.8 %),
 and a bridge MIM's plate left off `in` in the feedback's layout (LVS of signoff/feedback.toml).
 
 Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
 Magic, LVS matched; areas 2791 um^2 (CSA), 3848 um^2 (feedback), 196 um^2 (injector). The crossings of the
-ranges that CI leaves out are in docs/crossings.md (`make crossings`), the records too long for CI in
-docs/scurves.md and docs/linearity.md.
+ranges that CI leaves out are in doc/crossings.md (`make crossings`), the records too long for CI in
+doc/scurves.md and doc/linearity.md.
 
 Not met (the whole list is signoff/pending, which CI prints): start-up settling at ss_cold once the CSA
 baseline counts (R14); the stretch ENC of 150 e- (missed at every corner); at the crossing ff_cold_high the
-channel benches are voided by an operating point's resistor-body error (docs/crossings.md).
+channel benches are voided by an operating point's resistor-body error (doc/crossings.md).
 
 ## Set-up and use
 
@@ -100,12 +100,12 @@ DRC, LVS and one row of its own). While designing, run one bench at one corner: 
 signoff/channel.toml BENCH --corner tt`. `make seqsim` runs the sequencer's own bench in Icarus and `make
 seqflow` its stock OpenROAD flow; `make model` the model bench at the three CI corners; `make scurve` writes
 the sequencer bench's S-curve (rtl/tb_scurve.svh) from the model at tt; `make dispersion` writes
-docs/dispersion.md and `python3 docs/datasheet.py build/signoff/channel COMMIT DATE` the datasheet's rows
-table, both from a `make test` run; `make plots` the datasheet's plots; `make scurves` (docs/scurves.md: the
-model's S-curves over the threshold range) and `make linearity` (docs/linearity.md: linearity on a dense
+doc/dispersion.md and `python3 doc/datasheet.py build/signoff/channel COMMIT DATE` the datasheet's rows
+table, both from a `make test` run; `make plots` the datasheet's plots; `make scurves` (doc/scurves.md: the
+model's S-curves over the threshold range) and `make linearity` (doc/linearity.md: linearity on a dense
 charge grid) write the records too long for CI; `make nodesets` regenerates the
 benches' operating-point starting points after a circuit change; `make crossings` runs the crossings of the
-ranges that CI leaves out and writes docs/crossings.md.
+ranges that CI leaves out and writes doc/crossings.md.
 
 ## Layout of the repository
 
@@ -122,14 +122,14 @@ ranges that CI leaves out and writes docs/crossings.md.
   S-curve tb_scurve.svh (generated by `make scurve`).
 - model/: the channel's model (loop.py the closed loop from two-ports, noise.py the seeded series with the
   .noise spectrum, disc.py the fitted discriminator, scurve.py the erf fit, run.py the `model` bench with its
-  decks in model/decks/; dispersion.py and svh.py write docs/dispersion.md and rtl/tb_scurve.svh).
+  decks in model/decks/; dispersion.py and svh.py write doc/dispersion.md and rtl/tb_scurve.svh).
 - flow/: seqflow.sh with config.mk, constraint.sdc and corner_slack.tcl (the sequencer through the stock
   flow) and reports.py (its figures).
 - signoff/: channel.toml (cells, layouts, benches, project rows, faults), the locked channel.limits.toml, the
   drawn blocks' csa.toml, feedback.toml and injector.toml, and pending.
 - tests/: unit tests of the measurement code, the model, the flow's report reader and the docs' generators;
   cases/ (a d_cosim smoke deck, flow report excerpts); faults/ (planted test bugs).
-- docs/: datasheet.md (its rows table by datasheet.py, its plots by plots.py); generated records:
+- doc/: datasheet.md (its rows table by datasheet.py, its plots by plots.py); generated records:
   dispersion.md, scurves.md, linearity.md;
   review.md (the design review's findings and the runs that show them), failures.md (design failures met,
   their causes and fixes), crossings.md (generated by `make crossings`), design_review.rst (cases of the

@@ -286,5 +286,5 @@ committed benches, on the schematics.
   levels, the discriminator) did not help, nor did source stepping or more iterations.
 - Fix: not built. signoff's header gives a deck no temperature parameter, so a .nodeset cannot follow it;
   listed under `crossings` in signoff/pending.
-- Run: `make crossings` at 2e85a1d (docs/crossings.md); the pulse deck's operating point rerun by hand with
+- Run: `make crossings` at 2e85a1d (doc/crossings.md); the pulse deck's operating point rerun by hand with
   each set of starting points.

@@ -5,7 +5,7 @@ cut, with the bench or test that shows its fix and that run's result. Results ar
 signoff/channel.toml` in `bash .ci/run` on a clean clone on 2026-12-25, with the CSA, the feedback and the
 injector simulated from their extracted layouts and the bias block and the discriminator from their
 schematics, at tt / ss_cold / ff_hot unless a row names another run. The second review's cases are in
-docs/design_review.rst.
+doc/design_review.rst.
 
 | finding | fix in the design | shown by | result |
 |---|---|---|---|
@@ -15,13 +15,13 @@ docs/design_review.rst.
 | R4 the loop is second order | r = tau_r / tau_f kept near 0.5 by CL = 1 pF (peaking 163..258 ns, phase margin 80 deg); the model closes the loop from the amplifier's and the segmented feedback's two-ports measured in AC (model/loop.py), not a CR-RC formula | loop, pulse; model (gain_error_pct, width_error_pct, row model_width); tests/test_model.py (r = 1: 0.546 Q/Cf at 1.21 tau_f; r = 1/4: 2Q/(e Cf) at tau_f/2) | met: the model's peak gain within 0.26 / 0.08 / 1.02 % of the transistors'; width_error_pct 8.4 / 8.6 / 8.3 % (4) |
 | R5 the 1/f budget was too small | input device 20 x (7 / 1 um) = 140 um^2 in moderate inversion (cells/csa.spice) | noise (enc_e, contributors) | met 250: 174 / 160 / 188 e-, the CSA 65..73 % of the noise power; stretch 150 missed at every corner (pending: enc_stretch) |
 | R6 the leakage diode follows temperature | detector diode with n = 1, eg = 0, xti = 0, cjo = 0 (benches/detector.spice) | every channel bench prints ileak_na | met: 1.0006 / 1.0006 / 1.0005 nA |
-| R7 ngspice drops xhigh_po's TC | peaking 205 ns at tt; every xhigh_po scaled by the kit's body tc1 and tc2 in the crossings (benches/crossings.py) | `make crossings` (docs/crossings.md: ss_cold_tc, ff_hot_tc, on schematics) | peaking 293 ns at ss_cold_tc and 129 ns at ff_hot_tc (80..400); every row met there but startup_time at ss_cold_tc (44.5 us, as at ss_cold); disc delay 94.4 ns at ss_cold_tc |
+| R7 ngspice drops xhigh_po's TC | peaking 205 ns at tt; every xhigh_po scaled by the kit's body tc1 and tc2 in the crossings (benches/crossings.py) | `make crossings` (doc/crossings.md: ss_cold_tc, ff_hot_tc, on schematics) | peaking 293 ns at ss_cold_tc and 129 ns at ff_hot_tc (80..400); every row met there but startup_time at ss_cold_tc (44.5 us, as at ss_cold); disc delay 94.4 ns at ss_cold_tc |
 | R8 a 10 fF MIM does not track a 2 pF one | Cf from the 160 fF bridge MIMs, CL one 22 x 22 um MIM | loop, pulse at ss_cold and ff_hot | met: peaking 258 / 163 ns, phase margin 79.6 / 82.2 deg |
 | R9 test-mode changes leave tails in the window | SETTLE before the first injection, T_LOW_MIN 4 us, T_HIGH_MIN 1 us, window extended by the synchroniser's 2 cycles, err_hit_open, reset to IDLE (rtl/tm_sequencer.sv) | channel cases "level step then start" and "reset mid-window then start"; seqsim | met: miscounts 0 at every corner and in 10 mismatch samples; seqsim 0 failures |
-| R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the model prints the leakage term (leak_e_per_na: Rf over the gain), docs/dispersion.md puts it beside the mismatch term | channel at 1 nA; model (leak_e_per_na); `make dispersion` | channel met; 2394 / 3024 / 1936 e- a nA of leakage spread (4), against 198 e- of mismatch at tt |
+| R10 leakage moves the baseline | vth set 60 mV over the baseline held from the run's own operating point with 1 nA on; the model prints the leakage term (leak_e_per_na: Rf over the gain), doc/dispersion.md puts it beside the mismatch term | channel at 1 nA; model (leak_e_per_na); `make dispersion` | channel met; 2394 / 3024 / 1936 e- a nA of leakage spread (4), against 198 e- of mismatch at tt |
 | R11 the stock flow times only typical | CORNERS = slow fast with the kit's ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V) Liberty, HOLD_SLACK_MARGIN 0.1 ns, the 5 % derate in the SDC that every step reads (flow/) | seqflow (violations and four slacks, rows logic_*) | met: 0 routed violations; setup / hold slack 1.01 / 0.91 ns slow, 5.29 / 0.09 ns fast (5) |
 | R12 a start-up that stays on passes | current-sensing start-up: a copy of the reference NMOS against a weak PMOS that is on only while the reference is dead (cells/bias.spice) | startup (isu_na, project row startup_off), 10 us and 1 ms ramps and two dips; planted fault startup_sense_open | met: isu_na at most 0.017 nA (now 5 runs: two ramps, two dips, a kill); the planted fault fails startup_off |
-| R13 the threshold spreads ~610 e- at one vth | bias: Rb as 16 strings of l = 32 um (179 um^2), the NMOS unit w=28 l=4, strong-inversion core mirror, MPD a 3 x 3 composite (cells/bias.spice); discriminator: 150 um^2 lvt pair into diode loads, hysteresis from a third input device steered by the output (cells/disc.spice) | dispersion (thr_e over 30 samples at one vth, project row threshold_spread); disc (hysteresis and delay in 30 samples, project rows disc_hysteresis_mismatch, disc_delay_mismatch) | met: 198 e- sigma (712 e- on the first cut; baseline 1.1 mV, gain 0.4 % sigma); over the 30 disc samples: hysteresis 5.6..7.9 mV, delay at most 59.6 ns (`signoff sim signoff/channel.toml disc --corner tt --samples 30`, after the disc bench's starting points were refitted; docs/failures.md) |
+| R13 the threshold spreads ~610 e- at one vth | bias: Rb as 16 strings of l = 32 um (179 um^2), the NMOS unit w=28 l=4, strong-inversion core mirror, MPD a 3 x 3 composite (cells/bias.spice); discriminator: 150 um^2 lvt pair into diode loads, hysteresis from a third input device steered by the output (cells/disc.spice) | dispersion (thr_e over 30 samples at one vth, project row threshold_spread); disc (hysteresis and delay in 30 samples, project rows disc_hysteresis_mismatch, disc_delay_mismatch) | met: 198 e- sigma (712 e- on the first cut; baseline 1.1 mV, gain 0.4 % sigma); over the 30 disc samples: hysteresis 5.6..7.9 mV, delay at most 59.6 ns (`signoff sim signoff/channel.toml disc --corner tt --samples 30`, after the disc bench's starting points were refitted; doc/failures.md) |
 | R14 the CSA stays mis-biased after a dip | bypass switches in their own p-wells (no junction on the filtered nodes to the substrate) and a re-arm on the supply's return (cells/bias.spice); settled means Iref within 2 % and the baseline within 2 mV | startup, runs 1..5 (settle_us, drift_mv) | dips and kill: 6.7..11.9 us at every corner (55.6 us with the first cut's switches, scratch); ramps at ss_cold 28.7 / 50.2 us against 20 (pending: startup_time) |
 | R15 the disc bench runs on an ideal 5 uA | the disc bench places the bias block and takes vbd from it | disc at every corner | met: hysteresis 5.2..8.5 mV, delay at most 87 ns (ss_cold, vth 0.9 V) (3) |
 | R16 the injector's break-before-make covers only the NMOS halves | each gate's chain NOR, PMOS phase, NMOS phase; each NOR waits for the other gate's NMOS phase (cells/injector.spice) | inject (crowbar_active_fc, crowbar_return_fc) | schematic: at most 5e-5 fC per edge; drawn: 0.08..0.11 fC per edge, moved through the far plate's wiring capacitance to the lines, not by both gates on |
@@ -33,7 +33,7 @@ docs/design_review.rst.
 file that named nodes it does not have (fixed: benches/nodeset_bias.spice).
 
 (4) `make plots` at commit 83f338e (the model bench at the three corners, extracted core); the whole run of
-the rows table in docs/datasheet.md gives the same rows. (5) `signoff sim signoff/channel.toml seqflow`,
+the rows table in doc/datasheet.md gives the same rows. (5) `signoff sim signoff/channel.toml seqflow`,
 twice with the same figures.
 
 On the plan itself (architecture, "The technique"): the closed-loop transfer written there as
