@@ -3,7 +3,7 @@ channel: the whole channel with the sequencer in d_cosim (Icarus), counting hits
 * levels through their source impedances, and rtl/tm_sequencer.sv running in Icarus through d_cosim
 * (build/rtl/tm_cosim.vvp, made by `make rtl`). The sequencer's sel_lo reaches the injector through a
 * dac_bridge with 1 ns edges and 100 Ohm; the discriminator's hit reaches the sequencer through an
-* adc_bridge at vdd/2. Clock 50 MHz; n_inj = 4; t_high = t_low = 0 (the sequencer's minimums, 1 us and 4 us).
+* adc_bridge at vddd/2. Clock 50 MHz; n_inj = 4; t_high = t_low = 0 (the sequencer's minimums, 1 us and 4 us).
 * vth is set 60 mV (about 1 fC) above the baseline of v(out) with the leakage on (design review R10): a bench
 * track-and-hold follows v(out) from the operating point until 0.8 us and then holds it; vth = hold + 60 mV
 * through 10 kOhm and 1 pF. (d_cosim's Icarus run can't be reused after an .op, so the one transient holds
@@ -17,7 +17,7 @@ channel: the whole channel with the sequencer in d_cosim (Icarus), counting hits
 * and prints miscounts (the sum of |count - expected|, plus n_inj for a case that never finished), and
 * peak_spread_pct: how far the 2nd..4th peaks of case B lie from the 1st (a return edge's rebound under the
 * next injection at the minimum t_low).
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo nc_vth nc_sel 0 levels vhi_v=1.0 vlo_v=0.96 vhi_step=0.21 vhi_t=25.5u
 
@@ -50,11 +50,11 @@ vd1 d1_a 0 1
 .model a2d_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p
 ain [clk_a rst_a start_a d0_a d1_a] [clk rst_n start d0 d1] a2d_logic
 
-* Into and out of the transistors: sel_lo with 1 ns edges through 100 Ohm; hit sampled at vdd/2.
-.model d2a_sel dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+* Into and out of the transistors: sel_lo (VDDD levels) with 1 ns edges through 100 Ohm; hit sampled at vddd/2.
+.model d2a_sel dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
 asel [dsel] [sel_d] d2a_sel
 rsel sel_d sel_lo 100
-.model a2d_hit adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model a2d_hit adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 ahit [hit] [dhit] a2d_hit
 
 * The outputs as 0/1 levels, and count as the weighted sum of its bits.

@@ -10,9 +10,9 @@ csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL
 * (without it the op at ss_cold passes through a gmin step where the bias cell's start-up resistor errs).
 .include nodeset_bias.spice
 .nodeset v(out)=0.636455
-vvdd vdd 0 {vdd}
-xbias vdd 0 vbp vcasp vcasn vbd bias
-xcsa vdd 0 in out vbp vcasp vcasn csa
+vvdda vdda 0 {vdd}
+xbias vdda 0 vbp vcasp vcasn vbd bias
+xcsa vdda 0 in out vbp vcasp vcasn csa
 lfb out in 1g
 cin src in 1
 vsrc src 0 dc 0 ac 1

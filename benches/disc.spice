@@ -3,20 +3,22 @@ disc bench: switching points, hysteresis, delay, idle current and kick into vth 
 * runs the threshold levels 0.35, 0.6 and 0.9 V one after another, 46 us each (one operating point a level
 * made one mismatch sample in 15 go through gmin stepping, where a bias resistor's body printed an error).
 * In each level's 46 us: `in` rests 20 mV below vth (idle current taken there), ramps up to
-* vth + 20 mV and back at 2.5 mV/us (switching points where hit crosses vdd/2; with mismatch they lie
+* vth + 20 mV and back at 2.5 mV/us (switching points where hit crosses vddd/2; with mismatch they lie
 * within +-10 mV of vth), drops to vth - 50 mV, then steps in 1 ns to vth + 20 mV for the delay, which runs
-* from `in` crossing vth + 10 mV to hit at vdd/2 (the step ends ~16 mV beyond the rising trip point, which
+* from `in` crossing vth + 10 mV to hit at vddd/2 (the step ends ~16 mV beyond the rising trip point, which
 * sits near vth + hyst/2).
 * Figures per level: offset_mv = (rising + falling point)/2 - vth, hyst_mv = rising - falling,
-* tpd_ns, idd_ua (the disc's own supply), and the kick into the shared threshold line (design review R17):
+* tpd_ns, idd_ua (the disc's front end, VDDA), and the kick into the shared threshold line (design review R17):
 * kick_fc, the magnitude of the net charge that flows through the disc's vth pin from 50 ns before to
 * 200 ns after the rising decision on the ramp, where the input moves by only 0.6 mV, so it is the
 * decision's own kick (the line's 10 kOhm and 1 pF settle in 10 ns); and vth_bump_mv, the largest
 * excursion of the pin's voltage from the level then. Each level's measures are destroyed after its figures
 * are printed, so a failed measure in the next level leaves no old value behind: the figures built on it
 * are not computed and not printed.
-* ---- supplies: the disc alone on vdd (its idle current), the bias block on its own source
-vdd vdd 0 {vdd}
+* ---- supplies: the disc's front end alone on vdda (its idle current), its output stage on vddd, the bias
+* block on its own source
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vddf vddf 0 {vdd}
 * ---- the bias block gives vbd (design review R15): the discriminator runs on the unit current Iref of the
 * corner (3.5 uA at ss_cold, 7.1 at ff_hot), as in the channel. Its other outputs are loaded by the CSA
@@ -42,7 +44,7 @@ vsrc src 0 pwl(0u {l1-0.02} 4u {l1-0.02} 20u {l1+0.02} 22u {l1+0.02} 38u {l1-0.0
 rin src in 1k
 cin in 0 2p
 * ---- the discriminator, its output loaded by a sky130_fd_sc_hd-sized input
-xdut vdd 0 in vth hit vbd disc
+xdut vdda 0 vddd 0 in vth hit vbd disc
 * A starting point for its operating point (hit low, in 20 mV below vth): each node is the parabola in the
 * supply through this discriminator's operating points at ss_cold, tt and ff_hot (dv = vdd - 1.8 V), s and h
 * relative to the first level, o, hb and pb to the supply. With h typed at 0.62 V from the first
@@ -53,7 +55,7 @@ xdut vdd 0 in vth hit vbd disc
 .nodeset v(xdut.a)={0.6397-0.1094*dv+0.2006*dv*dv} v(xdut.b)={0.6182-0.1222*dv+0.1728*dv*dv}
 .nodeset v(xdut.c)={0.4103+0.9164*dv-0.3318*dv*dv} v(xdut.o)={vdd-0.1643-0.3272*dv-0.0123*dv*dv}
 .nodeset v(xdut.nb)={0.7042-0.0853*dv+0.2330*dv*dv} v(xdut.pb)={vdd-0.4928+0.9414*dv-0.4090*dv*dv}
-.nodeset v(hit)=0 v(xdut.hb)={vdd}
+.nodeset v(hit)=0 v(xdut.hb)={vddd}
 chit hit 0 5f
 .control
 set num_threads=1
@@ -71,7 +73,7 @@ repeat 3
   let tv38 = t0 + 38u
   let tv42 = t0 + 42u
   let tv46 = t0 + 46u
-  meas tran vsup avg v(vdd) from=$&tv1 to=$&tv4 > /dev/null
+  meas tran vsup avg v(vddd) from=$&tv1 to=$&tv4 > /dev/null
   let vhalf = vsup/2
   let v10 = lv + 0.01
   meas tran tup when v(hit)=$&vhalf rise=1 from=$&tv4 to=$&tv22 > /dev/null
@@ -82,7 +84,7 @@ repeat 3
   meas tran thdn find v(vth) at=$&tdn > /dev/null
   meas tran tin when v(in)=$&v10 rise=1 from=$&tv42 to=$&tv46 > /dev/null
   meas tran thit when v(hit)=$&vhalf rise=1 from=$&tv42 to=$&tv46 > /dev/null
-  meas tran iidle avg i(vdd) from=$&tv2 to=$&tv4 > /dev/null
+  meas tran iidle avg i(vdda) from=$&tv2 to=$&tv4 > /dev/null
   let tk0 = tup - 50n
   let tk1 = tup + 200n
   meas tran qkick integ i(vkick) from=$&tk0 to=$&tk1 > /dev/null

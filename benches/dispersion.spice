@@ -9,25 +9,25 @@ dispersion: the threshold in electrons at one vth, with its parts, for one misma
 *               (0.5 fC stays below the threshold of ~1.1 fC in every sample, so the discriminator is quiet);
 *   6..30 us    an extra current drawn out of `in` ramps from 0 to 6 nA: the CSA output rises through Rf by
 *               ~5 mV/us, slow beside the loop (tau_f ~ 0.2 us) and the discriminator (tens of ns); the trip
-*               point is v(out) where hit first rises through vdd/2.
+*               point is v(out) where hit first rises through vddd/2.
 * Figures (each from measures that fail the run if they fail):
 *   thr_e        = (trip - baseline) / gain, in electrons: this sample's threshold at the CSA input;
 *   base_part_e  = (vth - baseline) / gain: the baseline's part;  disc_part_e = (trip - vth) / gain: the
 *                  discriminator's part (its offset plus half its hysteresis);
 *   baseline_mv, disc_offset_mv = trip - vth (at the trip), gain_mv_fc.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v=0.717
 ipulse in 0 dc 0 pulse(0 0.1u 2u 0.5n 0.5n 4.5n 1)
 iramp in 0 dc 0 pwl(0 0 6u 0 30u 6n)
 .control
 set num_threads=1
-save v(out) v(hit) v(vth) v(vdd) i(v.xdet.vleak)
+save v(out) v(hit) v(vth) v(vddd) i(v.xdet.vleak)
 tran 5n 31u 0 10n
 meas tran ileak avg i(v.xdet.vleak) from=1u to=2u
 meas tran base avg v(out) from=1.5u to=2u
 meas tran top max v(out) from=2u to=4u
-meas tran vsup avg v(vdd) from=1u to=2u
+meas tran vsup avg v(vddd) from=1u to=2u
 let vhalf = vsup/2
 meas tran ttrip when v(hit)=$&vhalf rise=1 from=6u to=30.5u
 meas tran trip find v(out) at=ttrip

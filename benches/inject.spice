@@ -20,18 +20,18 @@ inject: gain through the test-charge injector at 2 fC against gain from a 2 fC c
 *    about (Cinj + the far plate's parasitics) times the step). The injector's fast nodes hold less than
 *    ngspice's default charge tolerance (1e-14 C), so its time step would skip over the edges: the
 *    transients run with chgtol 1e-20 and reltol 1e-4.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
-xlev vhif vlof vth sel_lo 0 levels vth_v={vdd} sel_v={vdd} sel_t=8u sel_w=5u
+xlev vhif vlof vth sel_lo 0 levels vth_v={vdd} sel_v={vddd} sel_t=8u sel_w=5u
 vihi vhif vhi dc 0
 vilo vlo vlof dc 0
 ipulse in 0 dc 0 pulse(0 0.4u 2u 0.5n 0.5n 4.5n 1)
 * The injector whose capacitance is measured: same cell, its cin on a source, its far plate on vlo.
-xinjm vdd 0 cm vhim vlom selm injector
+xinjm vddd 0 0 cm vhim vlom selm injector
 vcm cm 0 dc 0.65
 vhim vhim 0 dc 1.0
 vlom vlom 0 dc 0.8 ac 1
-vselm selm 0 dc {vdd}
+vselm selm 0 dc {vddd}
 .control
 set wr_singlescale
 set wr_vecnames

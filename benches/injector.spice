@@ -15,18 +15,18 @@ injector: charge into a held input per level step, against Cinj times the step (
 * The transients run with chgtol 1e-20 and reltol 1e-4: the block's nodes hold less than ngspice's default
 * charge tolerance, so its time step would skip over the edges.
 .include fixture.spice
-vvdd vdd 0 {vdd}
-xlev vhif vlof vth sel_lo 0 levels vth_v=0 sel_v={vdd} sel_t=1u sel_w=1u
+vvddd vddd 0 {vddd}
+xlev vhif vlof vth sel_lo 0 levels vth_v=0 sel_v={vddd} sel_t=1u sel_w=1u
 vihi vhif vhi dc 0
 vilo vlo vlof dc 0
-xinj vdd 0 cin vhi vlo sel_lo injector
+xinj vddd 0 0 cin vhi vlo sel_lo injector
 vcin cin 0 dc 0.65
 * The injector whose capacitance is measured: same cell, its cin on a source, its far plate on vlo.
-xinjm vdd 0 cm vhim vlom selm injector
+xinjm vddd 0 0 cm vhim vlom selm injector
 vcm cm 0 dc 0.65
 vhim vhim 0 dc 1.0
 vlom vlom 0 dc 0.8 ac 1
-vselm selm 0 dc {vdd}
+vselm selm 0 dc {vddd}
 .control
 set wr_singlescale
 set wr_vecnames

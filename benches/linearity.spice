@@ -3,7 +3,7 @@ linearity: peak output against charge from 0.5 to 8 fC, against the least-square
 * and 8 fC, each from the operating point. The deck writes each waveform; benches/measure.py takes each peak
 * height above its baseline and prints inl_pct: the largest deviation from the least-squares line (with
 * offset) over the line's value at 8 fC.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ipulse in 0 dc 0 pulse(0 0.1u 2u 0.5n 0.5n 4.5n 1)

@@ -8,7 +8,7 @@ linearity_full: peak output against charge from 0.25 to 16 fC, against the least
 * the highest charge up to which every point stays within 2 % of it.
 * Outside CI: benches/records.toml holds this bench, `make linearity` runs it and benches/linearity_record.py
 * writes doc/linearity.md.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ipulse in 0 dc 0 pulse(0 0.1u 2u 0.5n 0.5n 4.5n 1)

@@ -15,16 +15,18 @@ loop: phase margin of the CSA's feedback loop with the 1 pF detector, broken at 
 .include fixture.spice
 * A starting point for the operating point (benches/nodeset.py --blocks; doc/failures.md).
 .include nodeset_blocks.spice
-vvdd vdd 0 {vdd}
-xbias vdd 0 vbp vcasp vcasn vbd bias
-xcsa vdd 0 in a vbp vcasp vcasn csa
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xbias vdda 0 vbp vcasp vcasn vbd bias
+xcsa vdda 0 in a vbp vcasp vcasn csa
 vt b a dc 0 ac 1
 it 0 b dc 0 ac 0
 xfb in b 0 feedback
-xinj vdd 0 in vhi vlo sel_lo injector
-xdisc vdd 0 b vth hit vbd disc
+xinj vddd 0 0 in vhi vlo sel_lo injector
+xdisc vdda 0 vddd 0 b vth hit vbd disc
 xwire in b vbp vcasp vcasn vbd hit sel_lo 0 wireloads
-xdet in 0 detector
+xdet in det detector
+vdet det 0 dc 0
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 chit hit 0 2f
 .control

@@ -9,7 +9,7 @@ printing a stale or made-up value.
     linearity  inl_pct                                    from linearity.txt (t0, charges in fC) and lin_Q.dat
     linearity_full  inl_pct, inl_grid_pct, reach_fc and each point  from linearity_full.txt and lin_Q.dat
     noise      enc_e and the top contributors             from noise.dat (per-device output spectra)
-    power      p_mw, idd_ua                               from power.dat (time, v(vdd), supply current)
+    power      p_mw, idd_ua, iddd_ua                      from power.dat (time, each supply and its current)
     inject     gain_error_pct, crowbar and far-plate charge  from inject.dat, inject_ports.dat and inject.txt
     injector   charge_error_pct, crowbar and far-plate charge from injector.dat and injector.txt (the block alone)
     channel    miscounts, peak_spread_pct                 from channel.dat (count, done) and channel.txt (cases)
@@ -423,9 +423,12 @@ def main(argv):
         print("by block: " + ", ".join(f"{block} {share * 100:.1f} %" for block, share in blocks.items()))
     elif kind == "power":
         table = read_table(where("power.dat"))
-        watts, amperes = mean_power(column(table, "time"), column(table, "v(vdd)"), column(table, "isupply"), 5e-6, 10e-6)
+        time = column(table, "time")
+        watts, amperes = mean_power(time, column(table, "v(vdda)"), column(table, "isupply"), 5e-6, 10e-6)
+        watts_d, amperes_d = mean_power(time, column(table, "v(vddd)"), column(table, "isupply_d"), 5e-6, 10e-6)
         _say("idd_ua", amperes * 1e6)
-        _say("p_mw", watts * 1e3)
+        _say("iddd_ua", amperes_d * 1e6)
+        _say("p_mw", (watts + watts_d) * 1e3)
     elif kind == "channel":
         values = read_pairs(where("channel.txt"))
         table = read_table(where("channel.dat"))
@@ -439,7 +442,7 @@ def main(argv):
                                             one(values, "spread_from"), one(values, "spread_to")))
     elif kind == "threshold":
         values = read_pairs(where("threshold.txt"))
-        high, misses = one(values, "vdd"), 0
+        high, misses = one(values, "vddd"), 0
         if not values.get("qt_fc") or len(values["qt_fc"]) != len(values.get("vth", [])):
             raise Unmeasurable("threshold: each end of the range needs its threshold")
         for qt, vth in zip(values["qt_fc"], values["vth"]):

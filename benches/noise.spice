@@ -4,7 +4,7 @@ noise: equivalent noise charge at 1 pF and 1 nA from .noise at the CSA output
 * noise (enable_noisy_r in signoff's start-up file; shown by rcheck). Then a 1 fC pulse (0.2 uA for 4.5 ns
 * plus two 0.5 ns edges) gives the peak charge gain. benches/measure.py integrates the output spectrum, divides
 * by the gain (enc_e) and lists the largest contributors by block and device.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ipulse in 0 dc 0 ac 1 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)

@@ -3,7 +3,7 @@ pulse: the CSA's response to a 2 fC current pulse from the 1 pF detector with 1 
 * The deck writes v(out) and the pulse's time and charge; benches/measure.py gives gain_mv_fc (peak height
 * over charge), peaking_ns (pulse start to peak) and undershoot_pct (deepest fall below the baseline after
 * the peak, over the peak height). The threshold sits above the 2 fC peak so the discriminator stays idle.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ipulse in 0 dc 0 pulse(0 0.4u 2u 0.5n 0.5n 4.5n 1)

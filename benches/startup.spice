@@ -2,7 +2,7 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 * The channel top level (cells/channel.spice) with its five blocks and wire loads, the detector (1 pF, 1 nA)
 * and the tester's levels, as benches/dut.spice places them, but fed from a supply waveform instead of a
 * DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
-*   run 1: supply ramp 0 -> {vdd} in 10 us;   run 2: ramp in 1 ms;
+*   run 1: supplies ramp from 0 to {vdd} (VDDA) and {vddd} (VDDD) in 10 us;   run 2: ramp in 1 ms;
 *   run 3: 10 us ramp, then at 250 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
 *   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
@@ -32,21 +32,25 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 .include detector.spice
 .include fixture.spice
 .param tramp=10u tdip=1 tedge=0.5u vdip=0.6 tkill=1
-vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tdip+tedge+2u} {vdip} {tdip+2*tedge+2u} {vdd})
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+* VDDA and VDDD ramp and dip together, each to its own level (vdip scaled by vddd/vdd on VDDD).
+vsup vdda 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tdip+tedge+2u} {vdip} {tdip+2*tedge+2u} {vdd})
+vsupd vddd 0 pwl(0 0 {tramp} {vddd} {tdip} {vddd} {tdip+tedge} {vdip*vddd/vdd} {tdip+tedge+2u} {vdip*vddd/vdd}
++ {tdip+2*tedge+2u} {vddd})
+xch vdda 0 vddd 0 in out hit vth vhi vlo sel_lo channel
+xdet in det detector
+vdet det 0 dc 0
 chit hit 0 2f
 xlev vhi vlo vth sel_lo 0 levels vth_v=1.3
 * ---- bench switch of run 5: a kit PMOS from the supply onto the core's PMOS gate, its gate driven through
 * 1 kOhm; at the supply (off) except for 1 us from tkill
-xkill xch.xbias.vpl kg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=1
+xkill xch.xbias.vpl kg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=1
 vkill kd 0 pwl(0 {vdd} {tkill} {vdd} {tkill+10n} 0 {tkill+1u} 0 {tkill+1u+10n} {vdd})
 rkill kd kg 1k
 * ---- read-out copies ----
 erb rbt 0 xch.xbias.ns 0 1
 vrb rbt rbt2 0
 xrbcopy rbt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-esu1 sut 0 vdd 0 1
+esu1 sut 0 vdda 0 1
 esu2 sub 0 xch.xbias.vsu 0 1
 vsu sut sut2 0
 xsucopy sut2 sub 0 sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
@@ -55,14 +59,14 @@ vst stt stt2 0
 xstcopy stt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 .control
 set num_threads=1
-save v(vdd) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
+save v(vdda) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
 * ---------------- run 1: 10 us ramp ----------------
 tran 20n 300u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-let vend = v(vdd)[length(v(vdd))-1]
+let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
-meas tran t90_r1 when v(vdd)=$&v90 rise=last
+meas tran t90_r1 when v(vdda)=$&v90 rise=last
 meas tran ifin_r1 find iref at=299u
 meas tran bfin_r1 find v(out) at=299u
 meas tran bold_r1 find v(out) at=199u
@@ -104,9 +108,9 @@ reset
 tran 50n 1.4m uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-let vend = v(vdd)[length(v(vdd))-1]
+let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
-meas tran t90_r2 when v(vdd)=$&v90 rise=last
+meas tran t90_r2 when v(vdda)=$&v90 rise=last
 meas tran ifin_r2 find iref at=1.399m
 meas tran bfin_r2 find v(out) at=1.399m
 meas tran bold_r2 find v(out) at=1.099m
@@ -134,9 +138,9 @@ reset
 tran 20n 500u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-let vend = v(vdd)[length(v(vdd))-1]
+let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
-meas tran t90_r3 when v(vdd)=$&v90 rise=last
+meas tran t90_r3 when v(vdda)=$&v90 rise=last
 meas tran ifin_r3 find iref at=499u
 meas tran bfin_r3 find v(out) at=499u
 meas tran bold_r3 find v(out) at=399u
@@ -164,9 +168,9 @@ reset
 tran 20n 500u uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-let vend = v(vdd)[length(v(vdd))-1]
+let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
-meas tran t90_r4 when v(vdd)=$&v90 rise=last
+meas tran t90_r4 when v(vdda)=$&v90 rise=last
 meas tran ifin_r4 find iref at=499u
 meas tran bfin_r4 find v(out) at=499u
 meas tran bold_r4 find v(out) at=399u

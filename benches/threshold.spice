@@ -5,7 +5,7 @@ threshold: the discriminator's threshold range in charge, at both ends, on the w
 * 2. For each end Qt of the range, vth = baseline + Qt * gain (through 10 kOhm and 1 pF), then one transient
 *    with 0.7*Qt at 2 us (must not fire) and 1.3*Qt at 8 us (must fire), as 5 ns current pulses.
 * benches/measure.py reads hit around each pulse and prints range_miss, the number of wrong decisions.
-* The channel under test, its detector and supply (dut.spice).
+* The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ibelow in 0 dc 0 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)
@@ -13,7 +13,7 @@ iabove in 0 dc 0 pulse(0 0 8u 0.5n 0.5n 4.5n 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(hit) v(vdd) i(v.xdet.vleak)
+save v(out) v(hit) v(vddd) i(v.xdet.vleak)
 op
 let ileak_na = i(v.xdet.vleak)*1e9
 print ileak_na
@@ -21,8 +21,8 @@ tran 1n 6u 0 2n
 meas tran base avg v(out) from=1.8u to=2u
 meas tran top max v(out) from=2u to=4u
 let gain = (top - base)/1e-15
-let vdd_now = v(vdd)[0]
-echo vdd = $&vdd_now > threshold.txt
+let vddd_now = v(vddd)[0]
+echo vddd = $&vddd_now > threshold.txt
 foreach qt 0.5 3
   let vth_set = tran1.base + $qt * 1e-15 * tran1.gain
   let i_below = 0.7 * $qt * 1e-15 / 5e-9

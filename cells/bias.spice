@@ -3,7 +3,7 @@
 * ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
 * and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
 * at the unit's current density, its load 20 PMOS units (pfet_01v8 w=4 l=2) on vbp.
-* Ports: VDD VSS; vbp: gate voltage of the PMOS unit carrying Iref, RC-filtered (CSA load); vcasp,
+* Ports: VDDA VSSA; vbp: gate voltage of the PMOS unit carrying Iref, RC-filtered (CSA load); vcasp,
 * vcasn: the CSA's cascode gates, both RC-filtered; vbd: the same gate voltage as vbp, unfiltered
 * (discriminator's current sources; gates only).
 * Supply current 20.5 uA at tt (13.9 ss_cold, 29.5 ff_hot; .op of the block alone): core 2*Iref, vbd
@@ -18,120 +18,120 @@
 * of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with
 * the first cut's sizes), gain 0.40 % (1.8 %); the baseline's part of the threshold 146 e- (660 e-). Any
 * change of the netlist redraws every sample, so a sigma of 30 samples moves by ~13 % from run to run.
-.subckt bias VDD VSS vbp vcasp vcasn vbd
+.subckt bias VDDA VSSA vbp vcasp vcasn vbd
 *
 * ---------------- beta multiplier core ----------------
 * M1: the reference NMOS unit, diode-connected; n1 is the gate of every NMOS copy. W*L = 112 um^2
 * (sigma_Vt 0.31 mV): 0.53 mV of baseline per sigma, through Iref and through MND's copy (it was 2.2 mV
 * at w=7 l=1). W/L = 7 as the CSA's finger, so both sit at one current density.
-xm1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm1 n1 n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
 * M2: K = 8 units as separate instances (one mismatch draw each), Iref/8 each (weak inversion);
 * V_GS(M1) - V_GS(M2) = Iref*Rb sets Iref. Units equal to M1, so that K is the ratio of like devices
 * (0.03 mV of baseline per unit's sigma).
-xm2a m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2b m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2c m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2d m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2e m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2f m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2g m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-xm2h m2d n1 ns VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
-* MC2: cascode on M2 (gate vcn), holds M2's V_DS at 0.15..0.26 V whatever VDD is. Without it M2's
-* drain follows VDD and its DIBL moved Iref by 2.7 % between 0.92*VDD and VDD at ss_cold (the 1 ms ramp
+xm2a m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2b m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2c m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2d m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2e m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2f m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2g m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xm2h m2d n1 ns VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+* MC2: cascode on M2 (gate vcn), holds M2's V_DS at 0.15..0.26 V whatever VDDA is. Without it M2's
+* drain follows VDDA and its DIBL moved Iref by 2.7 % between 0.92*VDDA and VDDA at ss_cold (the 1 ms ramp
 * then settled 34 us after 90 %); with it, 0.5 %. W=8 (4x the replica's density) keeps V_GS low;
 * V_DS 0.29 V at ss_cold against 0.05 V of saturation voltage.
-xmc2 vpl vcn m2d VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmc2 vpl vcn m2d VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
 * Rb: 16 parallel strings of one l = 32 um segment at w = 0.35 um (Rf's width, so gm still tracks 1/Rf):
 * 14.7 kOhm, 76 mV at tt (from V(ns)/Iref). 179 um^2 of body against 0.74 for the first cut's single
 * l = 2.12 segment: mismatch 0.35 % sigma (5.4 %), 0.21 mV of baseline (3.2 mV). The heads are 0.1 % of
 * a string (1.5 % of the short segment), so Rb's temperature and corner moves follow the body as Rf's do.
-xrb0 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb1 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb2 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb3 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb4 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb5 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb6 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb7 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb8 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb9 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb10 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb11 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb12 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb13 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb14 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
-xrb15 ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb0 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb1 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb2 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb3 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb4 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb5 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb6 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb7 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb8 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb9 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb10 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb11 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb12 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb13 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb14 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
+xrb15 ns VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=32 mult=1
 * MP1, MP2: the core's mirror in pfet_01v8_lvt, W/L = 0.5 (w=8 l=16): V_SG 1.10 V at tt, 1.12 at
 * ss_cold, where vpl = 0.50 V still leaves MC2 0.29 V of V_DS (the pfet_01v8 unit's V_SG, 1.37 V at
 * ss_cold, would leave 0.25 V for M2, Rb and MC2 together). Strong inversion (gm/I 3.8 /V against 6.2 at
 * w=4 l=2) and 128 um^2 each: sigma_Vt 0.96 mV, 0.22 mV of baseline each (1.5 mV at w=4 l=2).
-xmp1 n1 vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
-xmp2 vpl vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
+xmp1 n1 vpl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
+xmp2 vpl vpl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
 *
 * ---------------- vbd: the PMOS unit's gate at Iref ----------------
 * MND: NMOS unit copy on n1 pulls Iref through MPD; 0.31 mV of baseline per sigma (1.3 mV at w=7 l=1).
-xmnd vbd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+xmnd vbd n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
 * MPD: the pfet_01v8 unit (w=4 l=2) as a 3 x 3 composite, three strings of three units in series (W/L = 2
 * as the load's unit, 72 um^2), diode-connected: vbd is the unit's gate voltage at Iref. Its mismatch is
 * 0.26 mV of baseline (0.8 mV for one unit). The strings need 13 mV more V_SG than one unit at the same
-* current (the units nearer vbd run with a source below VDD; DC sweep, all three corners within 2 mV), so
+* current (the units nearer vbd run with a source below VDDA; DC sweep, all three corners within 2 mV), so
 * the load's 20 units carry 21.0 * I(M1) (108.5 uA at tt) against 19.1 * I(M1) with one unit, which left
 * the CSA's fingers below the unit's current density (the load runs at 0.2..0.4 V of V_SD).
 * Outside the core's loop, so the 5 pF that the bypass hangs on vbd during start-up does not slow the
 * reference.
-xmpda1 pda1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpda2 pda2 vbd pda1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpda3 vbd vbd pda2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdb1 pdb1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdb2 pdb2 vbd pdb1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdb3 vbd vbd pdb2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdc1 pdc1 vbd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdc2 pdc2 vbd pdc1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmpdc3 vbd vbd pdc2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpda1 pda1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpda2 pda2 vbd pda1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpda3 vbd vbd pda2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb1 pdb1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb2 pdb2 vbd pdb1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdb3 vbd vbd pdb2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc1 pdc1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc2 pdc2 vbd pdc1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmpdc3 vbd vbd pdc2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 *
 * ---------------- vcn: NMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MP3: half an lvt core device, Iref/2 into the branch.
-xmp3 vcn vpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+xmp3 vcn vpl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 * MN4: 1/40 replica of the CSA's NMOS cascode (w=80 l=1 at 20*Iref): same L, same density, same V_GS. Its
 * mismatch (7.1 mV sigma at the first cut's w=1 l=0.5, about half that here by the area) moved the CSA's gain by 0.23 % per sigma through the input device's
 * V_DS: the largest term of the gain's spread that is left.
-xmn4 vcn vcn cx VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+xmn4 vcn vcn cx VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MN5: W/L = 0.2 in triode under the same gate; its V_DS (0.14/0.20/0.26 V at ss_cold/tt/ff_hot) sets
 * the CSA's input device's V_DS (0.16/0.21/0.27 V, .op of the channel): saturated, with the NMOS cascode
 * saturated above it at the output's baseline. l=4 (3.2 um^2, sigma_Vt 2.4 mV): 0.11 % of gain per sigma;
 * the first cut's w=0.5 l=2 (5.3 mV) moved it by 0.35 % per sigma (with the core resized, .op and a pulse).
-xmn5 cx vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 mult=1
+xmn5 cx vcn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 mult=1
 *
 * ---------------- vcasp: PMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MN6: half an NMOS unit on n1, Iref/2 out of the branch.
-xmn6 cpi n1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
-* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1), well at VDD as the CSA's.
-xmp7 cpi cpi cy VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+xmn6 cpi n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
+* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1), well at VDDA as the CSA's.
+xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
-* load's saturation voltage), so the output swings to VDD - 0.445 V at ss_cold with the load and the
+* load's saturation voltage), so the output swings to VDDA - 0.445 V at ss_cold with the load and the
 * PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture).
-xmp8 cy cpi VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
+xmp8 cy cpi VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
 *
 * ---------------- R2 filters: >= 5 MOhm into >= 5 pF on the load side ----------------
 * 3 x l=340 segments (7.5 MOhm; 6.4 at res low) into a 52x52 um MIM (5.4 pF; 4.8 at cap low), bottom
-* plate on VDD, the load's source: pole 3.9 kHz at tt, 5.2 kHz at res/cap low.
-xrp1 vbd rp1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrp2 rp1 rp2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrp3 rp2 vbp VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xcp vbp VDD sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
-xrc1 cpi rc1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrc2 rc1 rc2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xrc3 rc2 vcasp VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xcc vcasp VDD sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
+* plate on VDDA, the load's source: pole 3.9 kHz at tt, 5.2 kHz at res/cap low.
+xrp1 vbd rp1 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrp2 rp1 rp2 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrp3 rp2 vbp VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xcp vbp VDDA sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
+xrc1 cpi rc1 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrc2 rc1 rc2 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrc3 rc2 vcasp VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xcc vcasp VDDA sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
 * Bypass switches across the filter resistors, on while byp is high (start-up, the timer after it, and
-* after a supply dip). NMOS, since they pass 0.11..0.70 V, which a PMOS with its gate at VSS and its well
-* at VDD does not pass: with its source at 0.5 V a minimum lvt switch (w=0.42 l=0.35) measures 0.9 MOhm at tt and
+* after a supply dip). NMOS, since they pass 0.11..0.70 V, which a PMOS with its gate at VSSA and its well
+* at VDDA does not pass: with its source at 0.5 V a minimum lvt switch (w=0.42 l=0.35) measures 0.9 MOhm at tt and
 * 190 MOhm at ss_cold (|V_T| 0.50 and 0.73 V with the body effect; .op). Each sits in its own p-well in a deep
-* n-well on VDD, its body tied to the filtered node: the filtered node then has no n+ junction to the
+* n-well on VDDA, its body tied to the filtered node: the filtered node then has no n+ junction to the
 * substrate (R14). In a dip to 0.6 V the filter capacitors take vbp and vcasp to -0.7..-0.9 V; an n+
 * junction there (the first cut's switches) clamped them at about -0.6 V, drained their charge, and left
 * vbp 107 mV high after the dip, restored only through the 7.5 MOhm filter (40 us). The p-well's diode to
-* the deep n-well points to VDD and stays reverse-biased (the filtered nodes never rise above VDD); its
+* the deep n-well points to VDDA and stays reverse-biased (the filtered nodes never rise above VDDA); its
 * few fF beside 5.4 pF are not drawn here. Minimum size, little charge into the 5 pF.
 xsbp vbd byp vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xsbc cpi byp vcasp vcasp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
@@ -139,56 +139,56 @@ xsbc cpi byp vcasp vcasp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * ---------------- R12 start-up: senses the reference current ----------------
 * RSU: every start-up device draws from vsu through this segment (2.5 MOhm): it limits what the
 * start-up takes while it acts, and its drop shows what it draws (benches/startup.spice reads it).
-xrsu VDD vsu VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrsu VDDA vsu VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 * MS: w=7 l=1 (the CSA finger's size) on M1's gate: sinks ~Iref/2 when alive (1.6/2.6/4.0 uA at
 * ss_cold/tt/ff_hot, saturated), nothing when dead.
-xms sd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
+xms sd n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 mult=1
 * MPU: the weak pull-up against MS (W/L = 0.42/8, and RSU in series), enabled while sdb is low.
 xmpu sd sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* CSD: 53 fF from VDD: sd follows every rise of the supply (power-up, end of a dip) while MS is off,
+* CSD: 53 fF from VDDA: sd follows every rise of the supply (power-up, end of a dip) while MS is off,
 * so a dead reference always sees sd high; once alive, MS discharges it at once. No static current.
-xcsd sd VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsd sd VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
 * sdb, MPU's enable: MPS, a PMOS unit copy on vbd, pulls it up when the reference carries current;
 * MDET pulls it to n1 while the reference is dead (V_GS = vbd - n1 is -0.38..+0.11 V when alive: off
 * at every corner). Once alive both are off and sdb sits at vsu.
 xmps sdb vbd vsu vsu sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
-xmdet sdb vbd n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmdet sdb vbd n1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * MST: while sd is high, pulls the core's PMOS gate vpl down (through RST, 25 kOhm: tens of uA at
 * most), which turns on MP1 and the loop; off (V_GS = 0) once MS holds sd low.
-xmst vpl sd sst VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xmst vpl sd sst VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 * RST: MST's source resistor; its drop shows MST's current (benches/startup.spice reads it).
-xrst sst VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
-* Bypass timer: MPC holds byp high while sdb is low; CB (1.46 pF to VDD) also lifts byp on every
+xrst sst VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
+* Bypass timer: MPC holds byp high while sdb is low; CB (1.46 pF to VDDA) also lifts byp on every
 * supply rise. Once alive, MNB1-2 (two long copies on n1) discharge CB: with the 10 us ramp byp falls
 * below vbp + 0.5 V 78 us after the ramp began at tt (154 ss_cold, 40 ff_hot; 37/70/22 us with the first
 * cut's unit, whose n1 sat 37 mV higher), well after the CSA has left its start-up swing (its load's gate
 * charge moves by ~0.2 pC when the load leaves triode: through the open filter that left vbp 12 mV low for
 * ~100 us). At rest byp = 0, no current.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmnb1 byp n1 nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmnb2 nb n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xcb byp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
-* Re-arm after a supply dip (R14): sf follows VDD through RS (2.5 MOhm) into CS (0.40 pF), 1 us, and
-* forgets a fall within the 2 us of a dip. When the supply comes back up faster than that, VDD - sf
+xmnb1 byp n1 nb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmnb2 nb n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xcb byp VDDA sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
+* Re-arm after a supply dip (R14): sf follows VDDA through RS (2.5 MOhm) into CS (0.40 pF), 1 us, and
+* forgets a fall within the 2 us of a dip. When the supply comes back up faster than that, VDDA - sf
 * reaches 0.72 V (ss_cold, dip to 0.6 V) and MPF's current lifts the small node rf against MRL's 19 nA;
-* MRN then draws current through the diode MRD, and MRB (its 4.8x mirror) takes byp to VDD: the bypass
+* MRN then draws current through the diode MRD, and MRB (its 4.8x mirror) takes byp to VDDA: the bypass
 * closes again and the timer runs. rf drives no more than a gate, so MPF fires in weak inversion: driving
 * byp itself, it needed ~0.75 V at ss_cold and the dip there left vbp 28 mV high (settled only through the
-* filter, 20 us). A CMOS inverter in MRN/MRD's place sat at VDD at rest, and its tt nodeset (1.8 V) above
+* filter, 20 us). A CMOS inverter in MRN/MRD's place sat at VDDA at rest, and its tt nodeset (1.8 V) above
 * the ss_cold supply sent the loop bench's .op into gmin stepping and a res_xhigh_po sqrt error; rq rests
 * at 1.1/1.4/1.7 V (ss_cold/tt/ff_hot), MRB then leaking under 2 pA.
 * A fall alone leaves the bypass as it is (in the dip the reference is starved anyway); the 1 ms ramp
-* (VDD - sf ~2 mV) does not trigger it. MPF is lvt and l=2 so that its leakage at V_SG = 0 (1 nA at
+* (VDDA - sf ~2 mV) does not trigger it. MPF is lvt and l=2 so that its leakage at V_SG = 0 (1 nA at
 * ff_hot; 30 nA at l=0.5) stays well below what MRL sinks (19/35/61 nA at ss_cold/tt/ff_hot, saturated);
 * MRL, a long device on n1 as MNB1, is off while the reference is dead, when the bypass is wanted
 * anyway. At rest rf = 0: no current.
-xrs VDD sf VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xcs sf VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
-xmpf rf sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
-xmrl rf n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrn rq rf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrd rq rq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrb byp rq VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+xrs VDDA sf VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xcs sf VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+xmpf rf sf VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
+xmrl rf n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmrn rq rf VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmrd rq rq VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmrb byp rq VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 *
 * ---------------- vcasn filter (design review R2) ----------------
 * The CSA's NMOS cascode sits on an input device with only ~0.2 V of V_DS, whose low intrinsic gain lets the
@@ -197,6 +197,6 @@ xmrb byp rq VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 * peak near 1 MHz) by ~18 dB. The charging current comes out of vcn, which also holds the core's cascode MC2:
 * a 3.2 pF filter (8 us) sagged vcn long enough to keep Iref off its final value for 88 us at ss_cold; 0.53 pF
 * (1.3 us) settles inside the start-up time without a bypass. Only the CSA takes the filtered node.
-xrcn vcn vcasn VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xccn vcasn VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
+xrcn vcn vcasn VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xccn vcasn VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
 .ends bias

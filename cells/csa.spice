@@ -2,25 +2,25 @@
 * Telescopic cascoded common source: NMOS input, NMOS cascode, PMOS cascode, PMOS current-source load,
 * and CL to ground at the output. With the feedback network from out to in, the loop's own pole
 * tau_r = CL*Ct/(gm*Cf) and the feedback's tau_f = Rf*Cf make the CR-RC response (R4).
-* Ports: VDD VSS in out vbp vcasp vcasn (bias voltages from the bias block).
-.subckt csa VDD VSS in out vbp vcasp vcasn
+* Ports: VDDA VSSA in out vbp vcasp vcasn (bias voltages from the bias block).
+.subckt csa VDDA VSSA in out vbp vcasp vcasn
 * Input: 20 copies of the bias block's reference NMOS unit (w=7 l=1) as 20 fingers, run at 20x the
 * reference current (100 uA) so it sits at the reference's current density: gm = 20*gm_ref ~ 20*ln(K)/Rb
 * tracks 1/Rb, hence 1/Rf (the technique). W*L = 140 um^2 lies inside the 100..200 um^2 that R5 gives for
 * the balance of 1/f against white noise with the kit's flicker parameters (Ct ~ 1.8 pF with the detector);
 * moderate inversion, gm/I ~ 18 at 100 uA. The noise bench lists it as 67..77 % of the output noise.
-xmin n1 in VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
+xmin n1 in VSSA VSSA sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=162.9 ps=179.2 nrd=0.002 nrs=0.002 mult=1
 * NMOS cascode: l=1, not 0.5, for the open-loop gain (>= 70 dB, architecture): its r_o times its gm
 * sets the resistance looking down from out, and at l=0.5 the extracted CSA read 69.77 dB at ss_cold.
 * W/L = 80 as at w=40 l=0.5 (8 fingers of 10), so its V_GS at 100 uA stays near the input's.
-xmcn out vcasn n1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
+xmcn out vcasn n1 VSSA sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
 * PMOS cascode: l=1 for the same reason (the resistance looking up); W/L = 80 as at w=40 l=0.5, wide
-* enough that its V_SG leaves the output room to swing to VDD - 0.45 V.
-xmcp out vcasp n2 VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
+* enough that its V_SG leaves the output room to swing to VDDA - 0.45 V.
+xmcp out vcasp n2 VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
 * Load: 20 copies of the bias block's PMOS unit (w=4 l=2) on vbp, 100 uA. Long L and strong inversion
 * (low gm/I) keep its current noise, which adds directly at the input, well below the input device's.
-xmld n2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1
+xmld n2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1
 * CL: the loop's dominant pole; a large MIM (area-dominated, +-12% over cap corners) so that the ratio
 * CL/Cf tracks with the feedback's large bridge MIMs (R8).
-xcl out VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+xcl out VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
 .ends csa

@@ -5,18 +5,18 @@
 * phase lag near 1/tau_f stays small. Effective Cf ~ 11 fF (160 fF / 8, less the ladder's loss to the
 * substrate, a hand estimate);
 * Rf = 8 x 2.5 MOhm = 20 MOhm.
-* Ports: in (CSA input), out (CSA output), VSS (substrate under the poly).
-.subckt feedback in out VSS
+* Ports: in (CSA input), out (CSA output), VSSA (substrate under the poly).
+.subckt feedback in out VSSA
 * l = 340 um at w = 0.35 um: 2000 ohm/sq over the kit's effective width 0.271 um -> 2.51 MOhm;
 * same width as Rb of the bias, so Rf tracks 1/gm (architecture: the technique).
-xr1 in n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr2 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr3 n2 n3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr4 n3 n4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr5 n4 n5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr6 n5 n6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr7 n6 n7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xr8 n7 out VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr1 in n1 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr2 n1 n2 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr3 n2 n3 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr4 n3 n4 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr5 n4 n5 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr6 n5 n6 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr7 n6 n7 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xr8 n7 out VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 * Bridges: 8.8 x 8.8 um MIM, 2 fF/um^2 on (w+0.15)(l+0.15) -> 160 fF each. Area-dominated, so
 * they track CL (also large MIMs) over the cap corners (R8). Top plate (c0) toward the output.
 xc1 n1 in sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mult=1

@@ -4,14 +4,14 @@
 # Floor plan, bottom to top along x = 0 (the telescopic stack), CL on the right:
 #   in     pin at the bottom edge, into the gate bar under the input device: the input net stays short, at
 #          the opposite end of the stack from the output
-#   xmin   input NMOS, 22 fingers of w = 7, l = 1 (20 + a dummy at each end, gate and diffusions on VSS) in a
-#          substrate guard ring; VSS bus on the lower half of its columns, n1 bus on the upper half
-#   xmcn   NMOS cascode, 8 fingers of w = 10, l = 1, in its own guard ring (to VSS); gate bar vcasn to the left
+#   xmin   input NMOS, 22 fingers of w = 7, l = 1 (20 + a dummy at each end, gate and diffusions on VSSA) in a
+#          substrate guard ring; VSSA bus on the lower half of its columns, n1 bus on the upper half
+#   xmcn   NMOS cascode, 8 fingers of w = 10, l = 1, in its own guard ring (to VSSA); gate bar vcasn to the left
 #   out    between the cascodes, and over to the top plate of CL
-#   xmcp   PMOS cascode, 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDD); gate bar vcasp left
-#   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDD), n-tap ring, one n-well with
-#          the cascode's; n2 bus on the lower half of its columns, VDD bus on the upper half; vbp on top
-#   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSS
+#   xmcp   PMOS cascode, 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDDA); gate bar vcasp left
+#   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDDA), n-tap ring, one n-well with
+#          the cascode's; n2 bus on the lower half of its columns, VDDA bus on the upper half; vbp on top
+#   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSSA
 # Columns of a device are its source/drain contacts; the generator numbers them 0..nf from the left at a pitch
 # of l + 0.29 um. Buses are metal 2 across a device with a via 1 on each column of their net.
 # Coordinates in um.
@@ -68,7 +68,7 @@ mos mcn   8 1.29  10.93  {-4.845 5.155}   {-5.235 -5.005}    0.48
 mos mcp   8 1.29  23.6   {-5.18 4.82}     {5.025 5.255}      0.48
 mos mld  22 2.29  33.0   {-2.18 1.82}     {2.025 2.255}      0.98
 
-# ---- input device: in at the bottom; VSS on the lower half of the columns, n1 on the upper
+# ---- input device: in at the bottom; VSSA on the lower half of the columns, n1 on the upper
 place csa_min 0 0
 gatebar min 1 20
 rect m1 -0.5 -5.5 0.5 -3.505
@@ -78,7 +78,7 @@ dummy min 21 22
 bus min [concat 0 [odd 1 21] 22] -2.1 -1.1 -14.9 14.9
 foreach x {-14.76 14.76} { at $x -1.6 0.26 0.26; sky130::via1_draw }
 bus min [odd 2 20] 1.9 2.9
-at -14.76 0 0.2 0.2; label VSS c m1
+at -14.76 0 0.2 0.2; label VSSA c m1
 
 # ---- NMOS cascode: n1 from the input's drains, out on top; vcasn to the left
 place csa_mcn 0 10.93
@@ -88,7 +88,7 @@ bus mcn {1 3 5 7} 3.5 4.5
 gatebar mcn 0 7
 rect m1 -8.0 5.695 -4.5 5.925
 at -7.8 5.81 0.2 0.2; label vcasn c m1
-at 5.73 6.5 0.26 0.26; sky130::via1_draw      ;# its guard ring to the VSS bus, in metal 3 over the n1 bus
+at 5.73 6.5 0.26 0.26; sky130::via1_draw      ;# its guard ring to the VSSA bus, in metal 3 over the n1 bus
 at 5.73 6.5 0.28 0.28; sky130::via2_draw
 rect m3 5.53 -1.8 5.93 6.7
 at 5.73 -1.6 0.28 0.28; sky130::via2_draw
@@ -101,12 +101,12 @@ bus mcp {0 2 4 6 8} 3.0 4.0
 gatebar mcp 0 7
 rect m1 -8.0 28.625 -4.5 28.855
 at -7.8 28.74 0.2 0.2; label vcasp c m1
-at 5.73 28.0 0.26 0.26; sky130::via1_draw     ;# its n-tap ring to the VDD bus, in metal 3 over the n2 bus
+at 5.73 28.0 0.26 0.26; sky130::via1_draw     ;# its n-tap ring to the VDDA bus, in metal 3 over the n2 bus
 at 5.73 28.0 0.28 0.28; sky130::via2_draw
 rect m3 5.53 27.8 5.93 34.1
 at 5.73 33.9 0.28 0.28; sky130::via2_draw
 
-# ---- PMOS load: n2 on the lower half of the columns, VDD on the upper; vbp out at the top
+# ---- PMOS load: n2 on the lower half of the columns, VDDA on the upper; vbp out at the top
 place csa_mld 0 33.0
 rect nwell -5.995 29.0 5.995 30.5             ;# one n-well with the PMOS cascode's
 bus mld [odd 2 20] -1.9 -1.1
@@ -118,9 +118,9 @@ dummy mld 0 0
 dummy mld 21 22
 rect m1 -0.5 35.025 0.5 36.5
 at 0 36.2 0.2 0.2; label vbp c m1
-at -25.76 33.0 0.2 0.2; label VDD c m1
+at -25.76 33.0 0.2 0.2; label VDDA c m1
 
-# ---- CL right of the stack: top plate on out (metal 4), bottom plate on VSS (metal 3 down to the VSS bus)
+# ---- CL right of the stack: top plate on out (metal 4), bottom plate on VSSA (metal 3 down to the VSSA bus)
 place csa_cl 28.5 9.0
 rect m2 -0.4 17.0 14.8 17.8                   ;# out, from the strap between the cascodes
 at 14.4 17.4 0.28 0.28; sky130::via2_draw

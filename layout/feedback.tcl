@@ -2,7 +2,7 @@
 # Run from the project's root (make layout): writes build/layout/feedback.gds.
 #
 # Floor plan, left to right, on one row of 82 poly fingers (l = 33.44 um each) in one guard ring:
-#   finger 0        dummy leg, both ends on the guard ring (VSS)
+#   finger 0        dummy leg, both ends on the guard ring (VSSA)
 #   fingers 1..10   section 1: one res_xhigh_po_0p35 device, a snake of 10 fingers bent in poly
 #                   (the generator's snake), heads at the bottom of fingers 1 and 10; MIM Cb1 over it
 #   ...
@@ -15,7 +15,7 @@
 # Below the row, each node n_k has a contact and via stack to metal 3, which runs up to the bottom plate of
 # MIM k+1, and a via 3 to metal 4, which runs up to the top plate of MIM k (the schematic's c0 toward the
 # output).
-# The guard ring is the substrate tap and the only VSS.
+# The guard ring is the substrate tap and the only VSSA.
 # The sizes keep the ladder's nodes light (every fF from a node to the substrate takes from the bridging,
 # design review R1): one device a section, so no heads or metal along it; fingers spaced so that a section
 # is as wide as a MIM needs (11.9 um: plate, contact and the 1.2 um bottom plate spacing), and the MIMs
@@ -52,7 +52,7 @@ set SECB [lindex [sky130::getbox] 1]  ;# a section's lowest edge: the bottom of 
 device feedback_cb sky130_fd_pr__cap_mim_m3_1 {w 8.8 l 8.8}
 load feedback
 
-# ---- the dummy legs and the guard ring, metal 1 on the ring's bottom side for VSS
+# ---- the dummy legs and the guard ring, metal 1 on the ring's bottom side for VSSA
 place feedback_frame 0 0
 
 # ---- the 8 sections between the dummies, their heads level with the dummies' bottom heads
@@ -110,9 +110,9 @@ for {set k 0} {$k <= 8} {incr k} {
     if {$k == 8} { at $x $YBUS 0.2 0.2; label out c m4 }
 }
 
-# ---- VSS: the guard ring's bottom side (metal 1)
+# ---- VSSA: the guard ring's bottom side (metal 1)
 at 0 $RINGY 0.2 0.1
-label VSS c m1
+label VSSA c m1
 
 file mkdir build/layout
 select top cell

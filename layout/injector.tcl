@@ -3,17 +3,19 @@
 #
 # Floor plan (um; x to the right, y up), read bottom to top and left to right:
 #
-#   y 8.93..9.41   VDD rail (metal1) over an n-tap strip, across the logic
+#   y 8.93..9.41   VDDD rail (metal1) over an n-tap strip, across the logic
 #   y 6.3 ..9.6    n-well: the PMOS row, diffusion centres at y 7.7, gates contacted below
 #   y 2.55..6.09   nine metal2 tracks, one a net (fp phi plo rlo selb sel_lo rhi plob phib, bottom up);
 #                  metal1 columns come down and up to them through via1
 #   y 1.35         the NMOS row, diffusion centres, gates contacted above
-#   y 0   ..0.48   VSS rail (metal1) over a p-tap strip, the whole width: the one VSS
+#   y 0   ..0.48   VSSD rail (metal1), the NMOS sources, from the wall to the right-hand end
+#   y -0.9..-0.42  VSSA strip (metal1) over a p-tap strip, the whole width: the substrate under the NMOS,
+#                  tied to the analog return (design review R21), with no source current in it
 #
 #   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out 0.7 um to the left edge
 #                  and crossing nothing else; its bottom plate (metal3, the far plate fp) led down to a
 #                  via2 onto the fp track at its right-hand corner
-#   x 4.4..4.7     a VSS metal1 wall between Cinj and the switching columns
+#   x 4.4..4.7     a VSSA metal1 wall between Cinj and the switching columns, up from the VSSA strip
 #   x 6.0, 7.3     the two transmission gates, k0 (vlo) and k1 (vhi), mirrored so that their far-plate
 #                  strips face each other and their tester lines run on the outer sides
 #   x 9.0..19.4    nine columns at a 1.3 um pitch, PMOS above NMOS:
@@ -67,8 +69,9 @@ proc pmos {name x yc w} {
 # ---- rows and tracks ----
 set yN 1.35                       ;# NMOS diffusion centres
 set yP 7.7                        ;# PMOS diffusion centres
-set vss {0 0.48}                  ;# VSS rail, metal1
-set vdd {8.93 9.41}               ;# VDD rail, metal1
+set vss {0 0.48}                  ;# VSSD rail, metal1
+set sub {-0.9 -0.42}              ;# VSSA strip over the p-tap, metal1
+set vdd {8.93 9.41}               ;# VDDD rail, metal1
 set pitch 1.3
 set k0 6.0
 proc col {k} {
@@ -163,13 +166,15 @@ proc tgate {k pname nname pg ng fp} {
     }
 }
 
-# ---- rails with their ties: the p-tap strip under VSS (whole width), the n-tap strip under VDD ----
+# ---- rails with their ties: VSSD (sources only), the p-tap strip under VSSA (whole width), the n-tap strip
+# under VDDD ----
 set xr [expr {[col 10] + 0.9}]
-rect metal1 0 [lindex $vss 0] $xr [lindex $vss 1]
-rect psubdiff 0.1 0.07 [expr {$xr - 0.1}] 0.41
-rect psubdiffcont 0.22 0.155 [expr {$xr - 0.22}] 0.325
-rect locali 0.14 0.155 [expr {$xr - 0.14}] 0.325
-rect viali 0.22 0.155 [expr {$xr - 0.22}] 0.325
+rect metal1 4.9 [lindex $vss 0] $xr [lindex $vss 1]
+rect metal1 0 [lindex $sub 0] $xr [lindex $sub 1]
+rect psubdiff 0.1 -0.83 [expr {$xr - 0.1}] -0.49
+rect psubdiffcont 0.22 -0.745 [expr {$xr - 0.22}] -0.575
+rect locali 0.14 -0.745 [expr {$xr - 0.14}] -0.575
+rect viali 0.22 -0.745 [expr {$xr - 0.22}] -0.575
 set xl [expr {[col 0] - 0.9}]
 rect nwell $xl 6.3 $xr 9.6
 rect metal1 $xl [lindex $vdd 0] $xr [lindex $vdd 1]
@@ -178,7 +183,7 @@ rect nsubdiffcont [expr {$xl + 0.42}] 9.085 [expr {$xr - 0.42}] 9.255
 rect locali [expr {$xl + 0.34}] 9.085 [expr {$xr - 0.34}] 9.255
 rect viali [expr {$xl + 0.42}] 9.085 [expr {$xr - 0.42}] 9.255
 
-# ---- Cinj at the left end, and the VSS wall between it and the switching columns ----
+# ---- Cinj at the left end, and the VSSA wall between it and the switching columns ----
 set xm 2.2
 set ym 4.5
 place xcinj sky130_fd_pr__cap_mim_m3_1 {w 2.09 l 2.09} $xm $ym
@@ -189,8 +194,8 @@ rect metal4 0 [expr {$ym - 0.2}] [expr {$xm - 1.5}] [expr {$ym + 0.2}]
 rect metal3 [expr {$xm + 1.2}] [expr {$track(fp) - 0.2}] [expr {$xm + 1.8}] [expr {$ym - 1.0}]
 rect via2 [expr {$xm + 1.36}] [expr {$track(fp) - 0.14}] [expr {$xm + 1.64}] [expr {$track(fp) + 0.14}]
 rect metal2 [expr {$xm + 1.27}] [expr {$track(fp) - 0.185}] [expr {$xm + 1.73}] [expr {$track(fp) + 0.185}]
-# The wall: VSS metal1 from the rail up past the tracks.
-rect metal1 4.4 [lindex $vss 0] 4.7 6.4
+# The wall: VSSA metal1 from the substrate strip up past the tracks.
+rect metal1 4.4 [lindex $sub 0] 4.7 6.4
 
 # ---- the two transmission gates ----
 tgate 0 xtlop xtlon plob plo 1
@@ -227,8 +232,9 @@ track phib [expr {[col 1] - 0.2}] [expr {[col 10] + 0.2}]
 # ---- ports, on metal in this cell, in the subcircuit's order ----
 set n 0
 foreach {name layer x y} [list \
-        VDD metal1 [expr {$xr - 0.5}] [expr {[lindex $vdd 0] + 0.24}] \
-        VSS metal1 [expr {$xr - 0.5}] 0.24 \
+        VDDD metal1 [expr {$xr - 0.5}] [expr {[lindex $vdd 0] + 0.24}] \
+        VSSD metal1 [expr {$xr - 0.5}] 0.24 \
+        VSSA metal1 [expr {$xr - 0.5}] -0.66 \
         cin metal4 0.3 $ym \
         vhi metal1 [expr {[col 1] + 0.87}] [expr {$yN + 1.0}] \
         vlo metal1 [expr {[col 0] - 0.87}] [expr {$yN + 1.0}] \

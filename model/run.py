@@ -98,8 +98,8 @@ def main():
     # 1. The whole channel: operating point, .noise spectrum, 1 fC pulse on the transistors.
     spice.run(decks.write("channel", folder, header, netlist), ["op.txt", "noise.dat", "pulse.dat", "pulse.txt"])
     op = read_pairs(where("op.txt"))
-    vin, vout, vdd, ileak = one(op, "vin"), one(op, "vout"), one(op, "vdd"), one(op, "ileak_na")
-    if abs(ileak - 1) > 0.02 or one(op, "hit") > vdd / 2 or not (0.2 < vin < vdd - 0.3 and 0.2 < vout < vdd - 0.3):
+    vin, vout, vdd, vddd, ileak = one(op, "vin"), one(op, "vout"), one(op, "vdd"), one(op, "vddd"), one(op, "ileak_na")
+    if abs(ileak - 1) > 0.02 or one(op, "hit") > vddd / 2 or not (0.2 < vin < vdd - 0.3 and 0.2 < vout < vdd - 0.3):
         raise Unmeasurable(f"channel: operating point out of place (in {vin:g} V, out {vout:g} V, hit "
                            f"{one(op, 'hit'):g} V, leakage {ileak:g} nA)")
     spectrum = read_table(where("noise.dat"))
@@ -157,7 +157,7 @@ def main():
     spice.run(decks.write("disc", folder, header, netlist, VTH=f"{vout + vth_over:.9g}", VTH_MV=f"{vth_over * 1e3:g}",
                           SPACING_US=f"{SPACING * 1e6:g}", TSTOP_US=f"{stop * 1e6:g}", PULSES=sources), ["disc.dat"])
     table = read_table(where("disc.dat"))
-    fitted = disc.fit(column(table, "time"), column(table, "v(out)"), column(table, "v(hit)"), starts, SPACING, vdd,
+    fitted = disc.fit(column(table, "time"), column(table, "v(out)"), column(table, "v(hit)"), starts, SPACING, vddd,
                       baseline_from=FIRST - 0.5e-6, dt=DT)
     say("disc_tau_ns", fitted.tau * 1e9)
     say("disc_trip_mv", fitted.v_trip * 1e3)

@@ -13,9 +13,11 @@ model channel: the .noise spectrum at `out` and a noise-free 1 fC pulse of the w
 .include @BENCHES@/fixture.spice
 * Starting points for the operating point (benches/nodeset.py).
 .include @BENCHES@/nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xch vdda 0 vddd 0 in out hit vth vhi vlo sel_lo channel
+xdet in det detector
+vdet det 0 dc 0
 chit hit 0 2f
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 ipulse in 0 dc 0 ac 1 pulse(0 0.2u 2u 0.5n 0.5n 4.5n 1)
@@ -28,12 +30,14 @@ let ileak_na = i(v.xdet.vleak)*1e9
 let vin_op = v(in)
 let vout_op = v(out)
 let hit_op = v(hit)
-let vdd_op = v(vdd)
+let vdd_op = v(vdda)
+let vddd_op = v(vddd)
 echo "ileak_na = $&ileak_na" > op.txt
 echo "vin = $&vin_op" >> op.txt
 echo "vout = $&vout_op" >> op.txt
 echo "hit = $&hit_op" >> op.txt
 echo "vdd = $&vdd_op" >> op.txt
+echo "vddd = $&vddd_op" >> op.txt
 noise v(out) ipulse dec 20 100 1g
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -12,9 +12,11 @@ model disc: where and how fast the discriminator fires on the channel's own puls
 .include @BENCHES@/fixture.spice
 * Starting points for the operating point (benches/nodeset.py).
 .include @BENCHES@/nodeset.spice
-vvdd vdd 0 {vdd}
-xch vdd 0 in out hit vth vhi vlo sel_lo channel
-xdet in 0 detector
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xch vdda 0 vddd 0 in out hit vth vhi vlo sel_lo channel
+xdet in det detector
+vdet det 0 dc 0
 chit hit 0 2f
 xlev vhi vlo vth sel_lo 0 levels vth_v=@VTH@
 @PULSES@

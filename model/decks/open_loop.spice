@@ -14,13 +14,15 @@ model open loop: the amplifier's two-port between `in` and `out`, everything but
 .include @BENCHES@/fixture.spice
 * Starting points for the bias block (benches/nodeset.py --bias).
 .include @BENCHES@/nodeset_bias.spice
-vvdd vdd 0 {vdd}
-xbias vdd 0 vbp vcasp vcasn vbd bias
-xcsa vdd 0 in out vbp vcasp vcasn csa
-xinj vdd 0 in vhi vlo sel_lo injector
-xdisc vdd 0 out vth hit vbd disc
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xbias vdda 0 vbp vcasp vcasn vbd bias
+xcsa vdda 0 in out vbp vcasp vcasn csa
+xinj vddd 0 0 in vhi vlo sel_lo injector
+xdisc vdda 0 vddd 0 out vth hit vbd disc
 xwire in out vbp vcasp vcasn vbd hit sel_lo 0 wireloads
-xdet in 0 detector
+xdet in det detector
+vdet det 0 dc 0
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}
 chit hit 0 2f
 vpin in 0 dc @VIN@ ac 1
