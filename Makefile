@@ -10,7 +10,7 @@
 #   make scurves    doc/scurves.md: the model's S-curves at tt, ss_cold, ff_hot over the threshold range (0.5..3 fC)
 #   make linearity  doc/linearity.md: the linearity measurement on a dense grid of charges, 0.25..16 fC
 #   make plots      the datasheet's plots (doc/plots.py -> doc/plot_*.png, doc/plots.txt) from pulse, noise and model runs
-#   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
+#   make nodesets   regenerate the benches' operating-point starting points from channel runs at five corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> doc/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
 
@@ -30,6 +30,9 @@ LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.t
 
 all: rtl layout
 
+# Every target that simulates builds what the simulations take first: the sequencer for d_cosim (rtl) and the
+# drawn blocks (layout), whose extracted netlists signoff/channel.toml simulates (tests/test_makefile.py).
+
 rtl: build/rtl/tm_cosim.vvp
 
 build/rtl/tm_cosim.vvp: rtl/tm_cosim.sv $(RTL)
@@ -40,10 +43,10 @@ build/rtl/tb_tm_sequencer.vvp: rtl/tb_tm_sequencer.sv rtl/tb_scurve.svh $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/tb_tm_sequencer.sv $(RTL)
 
-NODESET_RUNS := $(foreach c,tt ss_cold ff_hot,build/signoff/channel.sim.channel/spec/channel/$(c)/run.log)
+NODESET_RUNS := $(foreach c,tt ss_cold ff_hot tt_cold tt_hot,build/nodesets/spec/channel/$(c)/run.log)
 
 nodesets: rtl layout
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot --samples 0
+	$(SIGNOFF) sim benches/nodesets.toml channel --corner tt,ss_cold,ff_hot,tt_cold,tt_hot --samples 0 -j 5 --out build/nodesets
 	$(PYTHON) benches/nodeset.py $(NODESET_RUNS) > benches/nodeset.spice
 	$(PYTHON) benches/nodeset.py --blocks $(NODESET_RUNS) > benches/nodeset_blocks.spice
 	$(PYTHON) benches/nodeset.py --bias $(NODESET_RUNS) > benches/nodeset_bias.spice
@@ -58,12 +61,12 @@ build/layout/%.gds: layout/%.tcl
 seqsim: build/rtl/tb_tm_sequencer.vvp
 	$(VVP) -n $<
 
-model:
+model: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
 
 MODEL_TT := build/signoff/channel.sim.model/spec/model/tt/command.log
 
-scurve:
+scurve: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) -m model.svh $(MODEL_TT) $$(git rev-parse --short HEAD) > build/tb_scurve.svh
 	mv build/tb_scurve.svh rtl/tb_scurve.svh
@@ -84,7 +87,7 @@ seqflow:
 SCURVE_CORNERS := tt,ss_cold,ff_hot
 SCURVE_VTH_MV  := 24,60,95,130,166
 
-scurves: layout
+scurves: rtl layout
 	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(SCURVE_CORNERS) --samples 0 --at vth_mv=$(SCURVE_VTH_MV) -j 2 || status=$$?; \
 	$(PYTHON) -m model.scurves build/signoff/channel.sim.model $$(git describe --always --dirty) $(SCURVE_CORNERS) $(SCURVE_VTH_MV) doc/scurves.md && exit $$status
 
@@ -93,12 +96,12 @@ scurves: layout
 # writes doc/linearity.md (benches/linearity_record.py), a failed corner recorded as failed.
 LINEARITY_CORNERS := tt,ss_cold,ff_hot,ss_cold_rclow
 
-linearity: layout
+linearity: rtl layout
 	mkdir -p build
 	-$(SIGNOFF) sim benches/records.toml linearity_full --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity > build/linearity.log 2>&1
 	$(PYTHON) benches/linearity_record.py build/linearity.log build/linearity $(LINEARITY_CORNERS) $$(git rev-parse --short HEAD)
 
-plots: layout
+plots: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse noise --corner tt,ss_cold,ff_hot --samples 0
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
 	$(PYTHON) doc/plots.py
@@ -106,7 +109,7 @@ plots: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 	@cat build/signoff/channel.sim.channel/spec/channel/tt/post.log
 
