@@ -1,4 +1,4 @@
-"""Tests of benches/nodeset.py: the parabola through three operating points, which nodes are kept, bad logs."""
+"""Tests of benches/nodeset.py: the fit in supply and temperature, which nodes are kept, bad logs."""
 
 import os
 import sys
@@ -18,33 +18,77 @@ def test_parabola_through_three_points_in_any_order():
     assert nodeset.parabola([(0, 1), (1, 3), (2, 5)]) == pytest.approx((1, 2, 0), abs=1e-12)
 
 
-def log(vdd, node):
-    return f"junk\nInitial Transient Solution\n------\n\nNode Voltage\nvdd {vdd}\nxch.xbias.n1 {node}\nxch.xcsa.n1 0.2\nxch.xcsa.x3.d 0.1\nout 0.66\nvvdd#branch -1e-4\n\n\n"
+def log(vdd, node, hit=0.0, vddd=None):
+    vddd = vdd if vddd is None else vddd
+    return (f"junk\nInitial Transient Solution\n------\n\nNode Voltage\nvdda {vdd}\nvddd {vddd}\n"
+            f"xch.xbias.n1 {node}\nxch.xcsa.n1 0.2\nxch.xcsa.x3.d 0.1\nout 0.66\nhit {hit}\n"
+            f"xch.xinj.fp 1.0\nvvdda#branch -1e-4\n\n\n")
 
 
-def test_nodesets_exact_at_each_supply_and_filtered():
-    lines = nodeset.nodesets([log(1.8, 0.6), log(1.62, 0.55), log(1.98, 0.7)])
+# The CI corners (1.8 V 27 C, 1.62 V -40 C, 1.98 V 85 C) and tt at 1.8 V, -40 and 85 C.
+# The node n1 falls 2 mV a degree at tt; hit sits at the digital rail.
+RUNS = [(log(1.8, 0.60, 1.8), 27), (log(1.62, 0.75, 1.62), -40), (log(1.98, 0.45, 1.98), 85),
+        (log(1.8, 0.734, 1.8), -40), (log(1.8, 0.484, 1.8), 85)]
+
+
+def value(line, **params):
+    return eval(line.split("=", 1)[1].strip("{}"), dict(params))
+
+
+def test_exact_at_each_ci_corner_and_follows_temperature_at_one_supply():
+    lines = nodeset.nodesets(RUNS)
     names = [line.split("v(")[1].split(")")[0] for line in lines]
-    assert names == ["xch.xbias.n1", "xch.xcsa.n1", "out"]       # no device-internal net, no branch current
-    expression = lines[0].split("=", 1)[1].strip("{}")
-    for vdd, expected in ((1.8, 0.6), (1.62, 0.55), (1.98, 0.7)):
-        assert eval(expression, {"vdd": vdd}) == pytest.approx(expected, abs=1e-5)
-    assert [line.split("v(")[1].split(")")[0] for line in nodeset.nodesets(
-        [log(1.8, 0.6), log(1.62, 0.55), log(1.98, 0.7)], "bias")] == ["xbias.n1"]
+    assert names == ["xch.xbias.n1", "xch.xcsa.n1", "out", "hit", "xch.xinj.fp"]   # no device-internal net
+    n1 = lines[0]
+    for vdd, temp, expected in ((1.8, 27, 0.60), (1.62, -40, 0.75), (1.98, 85, 0.45)):
+        assert value(n1, vdd=vdd, vddd=vdd, temp_c=temp) == pytest.approx(expected, abs=1e-5)
+    # ff at -40 C and 1.98 V: 1.98 V's fit (0.45 at 85 C) moved by -2 mV/C over 125 C
+    assert value(n1, vdd=1.98, vddd=1.98, temp_c=-40) == pytest.approx(0.45 + 0.25, abs=1e-5)
+    assert value(n1, vdd=1.62, vddd=1.62, temp_c=85) == pytest.approx(0.75 - 0.25, abs=1e-5)
+
+
+def test_digital_nets_follow_vddd_and_analog_ones_do_not():
+    hit, fp = nodeset.nodesets(RUNS)[3], nodeset.nodesets(RUNS)[4]
+    assert value(hit, vdd=1.62, vddd=1.98, temp_c=-40) == pytest.approx(1.98, abs=1e-5)
+    assert value(hit, vdd=1.98, vddd=1.62, temp_c=85) == pytest.approx(1.62, abs=1e-5)
+    assert value(fp, vdd=1.62, vddd=1.98, temp_c=-40) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_modes_keep_their_nets():
+    assert [line.split("v(")[1].split(")")[0] for line in nodeset.nodesets(RUNS, "bias")] == ["xbias.n1"]
+    assert [line.split("v(")[1].split(")")[0] for line in nodeset.nodesets(RUNS, "blocks")] == \
+        ["xbias.n1", "xcsa.n1", "xinj.fp"]
 
 
 def test_resistor_body_nodes_and_branches_left_out():
     def one(vdd):
         return ("Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n"
-                f"vdd {vdd}\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\nvvdd#branch -1e-4\n")
-    lines = nodeset.nodesets([one(1.8), one(1.62), one(1.98)])
-    assert [line.split("v(")[1].split(")")[0] for line in lines] == ["xch.xbias.n1", "out"]
+                f"vdda {vdd}\nvddd {vdd}\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\n"
+                "vvdda#branch -1e-4\n")
+    runs = [(one(1.8), 27), (one(1.62), -40), (one(1.98), 85), (one(1.8), -40), (one(1.8), 85)]
+    assert [line.split("v(")[1].split(")")[0] for line in nodeset.nodesets(runs)] == ["xch.xbias.n1", "out"]
 
 
-def test_missing_table_or_equal_supplies_fail():
+def test_bad_runs_fail():
+    with pytest.raises(SystemExit):                      # a log with no table
+        nodeset.nodesets([("no table here", 27)] + RUNS[1:])
+    with pytest.raises(SystemExit):                      # a table with no supply
+        nodeset.nodesets([("Initial Transient Solution\nvdda 1.8\n", 27)] + RUNS[1:])
+    with pytest.raises(SystemExit):                      # two CI runs at one supply
+        nodeset.nodesets([RUNS[0], (log(1.8, 0.55), -40)] + RUNS[2:])
+    with pytest.raises(SystemExit):                      # the temperature runs at one temperature
+        nodeset.nodesets(RUNS[:4] + [(log(1.8, 0.484), -40)])
+    with pytest.raises(SystemExit):                      # a temperature run off the typical supply
+        nodeset.nodesets(RUNS[:4] + [(log(1.62, 0.484), 85)])
+    with pytest.raises(SystemExit):                      # supplies apart in a run to fit
+        nodeset.nodesets(RUNS[:4] + [(log(1.8, 0.484, vddd=1.62), 85)])
+    with pytest.raises(SystemExit):                      # four runs
+        nodeset.nodesets(RUNS[:4])
+
+
+def test_temperature_read_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.temp -40\n.param vdd=1.62\n")
+    assert nodeset.temperature_of(str(tmp_path / "run.log")) == -40
+    (tmp_path / "run.sp").write_text("* run, no temperature\n")
     with pytest.raises(SystemExit):
-        nodeset.nodesets(["no table here", log(1.62, 0.5), log(1.98, 0.7)])
-    with pytest.raises(SystemExit):
-        nodeset.nodesets(["Initial Transient Solution\nvdd 1.8\n", log(1.62, 0.5), log(1.98, 0.7)])
-    with pytest.raises(SystemExit):
-        nodeset.nodesets([log(1.8, 0.6), log(1.8, 0.55), log(1.98, 0.7)])
+        nodeset.temperature_of(str(tmp_path / "run.log"))
