@@ -13,6 +13,7 @@
 #   make nodesets   regenerate the benches' operating-point starting points from channel runs at three corners
 #   make crossings  the crossings of the ranges outside CI (benches/crossings.py -> doc/crossings.md)
 #   make layout     the drawn blocks, from their Magic scripts (layout/CELL.tcl -> build/layout/CELL.gds)
+#   make mim        the capacitance that Magic extracts beside a lone MIM of each drawn size (layout/mim_excess.py)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -23,10 +24,10 @@ CONFIG   := signoff/channel.toml
 RTL := rtl/tm_sequencer.sv
 
 # Drawn blocks: one Magic script each, run from the project's root; each writes build/layout/CELL.gds.
-# layout/draw.tcl holds the drawing words that the scripts share.
+# layout/draw.tcl holds the drawing words that the scripts share; layout/mim_excess.tcl is make mim's, not a block.
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUT  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl layout/mim_excess.tcl,$(wildcard layout/*.tcl)))
 
 all: rtl layout
 
@@ -54,6 +55,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || (tail -30 build/layout/$*.log; exit 1)
 	test -s $@
+
+# A lone generator MIM of each size the blocks draw, extracted as signoff extracts them, against the kit's model.
+mim:
+	MAGIC=$(MAGIC) $(PYTHON) layout/mim_excess.py build/mim
 
 seqsim: build/rtl/tb_tm_sequencer.vvp
 	$(VVP) -n $<
@@ -121,4 +126,4 @@ test: rtl layout unit
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py -j 6
 
-.PHONY: all rtl nodesets layout seqsim seqflow model scurve scurves linearity dispersion plots unit channel test crossings
+.PHONY: all rtl nodesets layout mim seqsim seqflow model scurve scurves linearity dispersion plots unit channel test crossings

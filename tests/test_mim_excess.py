@@ -1,0 +1,100 @@
+"""layout/mim_excess.py (make mim): the check itself with Magic and ngspice, and its parsing and arithmetic."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import mim_excess  # noqa: E402
+from mim_excess import MimError  # noqa: E402
+
+NETLIST = """* NGSPICE file created from mim_1.ext - technology: sky130A
+
+.subckt mim_1
+X0 c1_n355_n209# m3_n395_n249# sky130_fd_pr__cap_mim_m3_1 l=3 w=2
+C0 m3_n395_n249# c1_n355_n209# 0.5f
+C1 c1_n355_n209# m3_n395_n249# 2e-16
+C2 c1_n355_n209# VSUBS 0.17916f $ **FLOATING
+C3 m3_n395_n249# VSUBS 0.78769f $ **FLOATING
+.ends
+"""
+
+
+def run_check(out, **env):
+    return subprocess.run([sys.executable, "layout/mim_excess.py", str(out)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=900, env=dict(os.environ, **env))
+
+
+def test_check_runs_and_reads_the_kit_and_the_extraction(tmp_path):
+    done = run_check(tmp_path)
+    assert done.returncode == 0, done.stderr[-2000:]
+    values = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    for key, side in (("mim_2p09", 2.09), ("mim_8p8", 8.8), ("mim_22", 22.0)):
+        model, beside, pct = (values[f"{key}_{part}"] for part in ("model_ff", "beside_ff", "excess_pct"))
+        # The kit's card at tt: 2 fF/um^2 on (w + 0.15)(l + 0.15).
+        assert model == pytest.approx(2 * (side + 0.15) ** 2, rel=0.01)
+        assert 0 < beside and 3 < pct < 7
+        assert pct == pytest.approx(beside / model * 100, rel=1e-3)
+        assert re.search(rf"(?m)^mim {side:g} um \(\w+\): model {model:.2f} fF, extracted beside the device "
+                         rf"{beside:.2f} fF, excess {pct:.1f} %$", done.stdout)
+
+
+@pytest.mark.parametrize("tool", ["MAGIC", "NGSPICE"])
+def test_a_missing_tool_fails(tmp_path, tool):
+    done = run_check(tmp_path, **{tool: str(tmp_path / "no-such-tool")})
+    assert done.returncode != 0 and "mim_excess:" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_extracted_known_netlist_both_orders_summed():
+    w, l, beside = mim_excess.extracted(NETLIST)
+    assert (w, l) == (2.0, 3.0)
+    assert beside == pytest.approx(0.7e-15, rel=1e-12)      # 0.5 fF + 0.2 fF; the substrate lines left out
+
+
+def test_excess_known_answer_and_sign():
+    assert mim_excess.excess(10e-15, 0.5e-15) == pytest.approx((0.5, 5.0))
+    assert mim_excess.excess(20e-15, 0.5e-15) == pytest.approx((0.5, 2.5))
+    lines = mim_excess.report(2.09, 2.09, ["injector"], 10e-15, 0.5e-15)
+    assert lines[0] == "mim 2.09 um (injector): model 10.00 fF, extracted beside the device 0.50 fF, excess 5.0 %"
+    assert lines[1:] == ["mim_2p09_model_ff = 10", "mim_2p09_beside_ff = 0.5", "mim_2p09_excess_pct = 5"]
+
+
+@pytest.mark.parametrize("broken", [
+    "",                                                                          # empty
+    NETLIST.replace("X0 ", "* X0 "),                                             # no device
+    NETLIST.replace("C3 ", "X1 a b sky130_fd_pr__cap_mim_m3_1 l=3 w=2\nC3 "),   # two devices
+    NETLIST.replace("0.5f", "O.5f"),                                             # garbled number
+    NETLIST.replace("0.5f", "-0.5f"),                                            # negative capacitance
+    NETLIST.replace("C1 c1_n355_n209# m3_n395_n249# 2e-16", "C1 c1_n355_n209#"),  # cut line
+    NETLIST.replace(" l=3 w=2", " l=3"),                                         # no width
+])
+def test_extracted_missing_or_garbled_fails(broken):
+    with pytest.raises(MimError):
+        mim_excess.extracted(broken)
+
+
+def test_model_values_known_and_garbled():
+    log = "c1 = 1.003520e-14\nc2 = 1.602000e-13\n"
+    assert mim_excess.model_values(log, 2) == pytest.approx([1.00352e-14, 1.602e-13])
+    for broken in ("c1 = 1.003520e-14\n", log + "c2 = 1.6e-13\n", log.replace("1.602", "l.602"),
+                   log.replace("1.003520e-14", "-1.003520e-14"), log.replace("c2", "c3"), ""):
+        with pytest.raises(MimError):
+            mim_excess.model_values(broken, 2)
+
+
+def test_drawn_sizes_from_the_scripts(tmp_path):
+    sizes = mim_excess.drawn_sizes([ROOT / "layout" / name for name in ("csa.tcl", "feedback.tcl", "injector.tcl")])
+    assert sizes == {(22.0, 22.0): ["csa"], (8.8, 8.8): ["feedback"], (2.09, 2.09): ["injector"]}
+    odd = tmp_path / "odd.tcl"
+    odd.write_text("device c sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]\n")
+    with pytest.raises(MimError):
+        mim_excess.drawn_sizes([odd])
+    odd.write_text("# no capacitor\n")
+    with pytest.raises(MimError):
+        mim_excess.drawn_sizes([odd])
