@@ -1,4 +1,5 @@
-"""layout/mim_excess.py (make mim): the check itself with Magic and ngspice, and its parsing and arithmetic."""
+"""layout/mim_excess.py (make mim): the check itself with Magic and ngspice, and its parsing and arithmetic;
+model/mim_scale.py: the excess on the textbook loop."""
 
 import os
 import re
@@ -9,9 +10,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
 import mim_excess  # noqa: E402
+from benches.measure import Unmeasurable  # noqa: E402
 from mim_excess import MimError  # noqa: E402
+from model import mim_scale  # noqa: E402
 
 NETLIST = """* NGSPICE file created from mim_1.ext - technology: sky130A
 
@@ -98,3 +102,31 @@ def test_drawn_sizes_from_the_scripts(tmp_path):
     odd.write_text("# no capacitor\n")
     with pytest.raises(MimError):
         mim_excess.drawn_sizes([odd])
+
+
+
+def test_textbook_loop_known_answer_critically_damped():
+    # tau_f = Rf Cf = 200 ns, tau_r = Ct CL / (gm Cf) = 50 ns: a double pole at tau_f / 2, whose 1 fC peak is
+    # 2 Q / (e Cf) = 73.6 mV at tau_f / 2 = 100 ns (the 5.5 ns test pulse moves it ~3 ns later).
+    gain, peaking = mim_scale.textbook_pulse(1e-3, 200, 5e-25 ** 0.5, 5e-25 ** 0.5, 20e6, 10e-15)
+    assert gain == pytest.approx(200 / 2.718281828, rel=0.02)
+    assert peaking == pytest.approx(103, rel=0.03)
+
+
+def test_silicon_takes_the_excess_off_in_the_right_direction():
+    run = {"gm_ms": 2, "a0_db": 80, "ct_pf": 2, "cl_pf": 1.5, "rf_mohm": 20, "cf_ff": 12}
+    excess = {"mim_8p8_excess_pct": 5, "mim_22_beside_ff": 40, "mim_2p09_beside_ff": 0.5}
+    extracted, real = mim_scale.silicon(run, excess)
+    assert extracted == pytest.approx((2e-3, 80, 2e-12, 1.5e-12, 20e6, 12e-15))
+    assert real == pytest.approx((2e-3, 80, 1.9995e-12, 1.46e-12, 20e6, 12e-15 / 1.05))
+    # Less Cf: more gain, a shorter tau_f.
+    assert mim_scale.textbook_pulse(*real)[0] > mim_scale.textbook_pulse(*extracted)[0]
+
+
+def test_figures_missing_repeated_or_garbled_fail():
+    text = "gm_ms = 1.93\ncf_ff = 11.98\nother = 3\n"
+    assert mim_scale.figures(text, ("gm_ms", "cf_ff")) == {"gm_ms": 1.93, "cf_ff": 11.98}
+    for broken in (text.replace("cf_ff", "cf_pf"), text + "gm_ms = 1.9\n", text.replace("11.98", "1l.98"),
+                   text.replace("11.98", "nan"), ""):
+        with pytest.raises(Unmeasurable):
+            mim_scale.figures(broken, ("gm_ms", "cf_ff"))
