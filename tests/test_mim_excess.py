@@ -39,13 +39,17 @@ def test_check_runs_and_reads_the_kit_and_the_extraction(tmp_path):
     assert done.returncode == 0, done.stderr[-2000:]
     values = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     for key, side in (("mim_2p09", 2.09), ("mim_8p8", 8.8), ("mim_22", 22.0)):
-        model, beside, pct = (values[f"{key}_{part}"] for part in ("model_ff", "beside_ff", "excess_pct"))
-        # The kit's card at tt: 2 fF/um^2 on (w + 0.15)(l + 0.15).
-        assert model == pytest.approx(2 * (side + 0.15) ** 2, rel=0.01)
-        assert 0 < beside and 3 < pct < 7
-        assert pct == pytest.approx(beside / model * 100, rel=1e-3)
+        beside = values[f"{key}_beside_ff"]
+        assert 0 < beside
+        # The kit's card: fF/um^2 on (w + dw)(l + dw), nominal 2 and 0.15 um, high 2.23 and 0.245, low 1.78 and 0.055.
+        for infix, ca, dw in (("", 2, 0.15), ("cap_high_", 2.23, 0.245), ("cap_low_", 1.78, 0.055)):
+            model, pct = values[f"{key}_{infix}model_ff"], values[f"{key}_{infix}excess_pct"]
+            assert model == pytest.approx(ca * (side + dw) ** 2, rel=0.01)
+            assert 3 < pct < 8
+            assert pct == pytest.approx(beside / model * 100, rel=1e-3)
+        model, pct = values[f"{key}_model_ff"], values[f"{key}_excess_pct"]
         assert re.search(rf"(?m)^mim {side:g} um \(\w+\): model {model:.2f} fF, extracted beside the device "
-                         rf"{beside:.2f} fF, excess {pct:.1f} %$", done.stdout)
+                         rf"{beside:.2f} fF, excess {pct:.1f} % \(caps high: ", done.stdout)
 
 
 @pytest.mark.parametrize("tool", ["MAGIC", "NGSPICE"])
@@ -64,9 +68,12 @@ def test_extracted_known_netlist_both_orders_summed():
 def test_excess_known_answer_and_sign():
     assert mim_excess.excess(10e-15, 0.5e-15) == pytest.approx((0.5, 5.0))
     assert mim_excess.excess(20e-15, 0.5e-15) == pytest.approx((0.5, 2.5))
-    lines = mim_excess.report(2.09, 2.09, ["injector"], 10e-15, 0.5e-15)
-    assert lines[0] == "mim 2.09 um (injector): model 10.00 fF, extracted beside the device 0.50 fF, excess 5.0 %"
-    assert lines[1:] == ["mim_2p09_model_ff = 10", "mim_2p09_beside_ff = 0.5", "mim_2p09_excess_pct = 5"]
+    lines = mim_excess.report(2.09, 2.09, ["injector"], {"tt": 10e-15, "hh": 12.5e-15, "ll": 8e-15}, 0.5e-15)
+    assert lines[0] == ("mim 2.09 um (injector): model 10.00 fF, extracted beside the device 0.50 fF, excess 5.0 % "
+                        "(caps high: 12.50 fF, 4.0 %; low: 8.00 fF, 6.2 %)")
+    assert lines[1:] == ["mim_2p09_beside_ff = 0.5", "mim_2p09_model_ff = 10", "mim_2p09_excess_pct = 5",
+                         "mim_2p09_cap_high_model_ff = 12.5", "mim_2p09_cap_high_excess_pct = 4",
+                         "mim_2p09_cap_low_model_ff = 8", "mim_2p09_cap_low_excess_pct = 6.25"]
 
 
 @pytest.mark.parametrize("broken", [
@@ -115,10 +122,13 @@ def test_textbook_loop_known_answer_critically_damped():
 
 def test_silicon_takes_the_excess_off_in_the_right_direction():
     run = {"gm_ms": 2, "a0_db": 80, "ct_pf": 2, "cl_pf": 1.5, "rf_mohm": 20, "cf_ff": 12}
-    excess = {"mim_8p8_excess_pct": 5, "mim_22_beside_ff": 40, "mim_2p09_beside_ff": 0.5}
-    extracted, real = mim_scale.silicon(run, excess)
+    excess = {"mim_8p8_excess_pct": 5, "mim_8p8_cap_high_excess_pct": 4, "mim_8p8_cap_low_excess_pct": 6,
+              "mim_22_beside_ff": 40, "mim_2p09_beside_ff": 0.5}
+    extracted, real = mim_scale.silicon(run, excess, "nom")
     assert extracted == pytest.approx((2e-3, 80, 2e-12, 1.5e-12, 20e6, 12e-15))
     assert real == pytest.approx((2e-3, 80, 1.9995e-12, 1.46e-12, 20e6, 12e-15 / 1.05))
+    assert mim_scale.silicon(run, excess, "high")[1][5] == pytest.approx(12e-15 / 1.04)
+    assert mim_scale.silicon(run, excess, "low")[1][5] == pytest.approx(12e-15 / 1.06)
     # Less Cf: more gain, a shorter tau_f.
     assert mim_scale.textbook_pulse(*real)[0] > mim_scale.textbook_pulse(*extracted)[0]
 
@@ -130,3 +140,12 @@ def test_figures_missing_repeated_or_garbled_fail():
                    text.replace("11.98", "nan"), ""):
         with pytest.raises(Unmeasurable):
             mim_scale.figures(broken, ("gm_ms", "cf_ff"))
+
+
+def test_capacitor_corner_from_the_header():
+    inc = ".include /pdk/combined/continuous/parameters_cap_{}.spice\n"
+    assert mim_scale.caps(inc.format("high") + inc.format("high")) == "high"
+    assert mim_scale.caps(inc.format("low")) == "low"
+    for broken in ("", inc.format("high") + inc.format("low"), inc.format("odd")):
+        with pytest.raises(Unmeasurable):
+            mim_scale.caps(broken)
