@@ -5,10 +5,12 @@
                                                    simulating; a section whose run is not there is written as not run
 
 Runs each block's benches (rcheck for the feedback, pulse, loop and noise for the CSA, inject for the injector,
-disc for the discriminator, startup for the bias) and the linearity and threshold benches, through
-`signoff sim`, at:
+disc for the discriminator, startup for the bias), the linearity and threshold benches, and the whole channel
+(the channel bench with the sequencer, and the model), through `signoff sim`, so that every row judged at every
+corner is measured at every crossing, at:
   - the corners of benches/crossings.toml (the channel's configuration plus five crossings of process, supply,
-    temperature and passives), on the views that signoff/channel.toml names (extracted where a block is drawn);
+    temperature and passives and two with the analog and digital supplies apart), on the views that
+    signoff/channel.toml names (extracted where a block is drawn);
   - the two CI extremes, ss_cold and ff_hot, with the res_xhigh_po temperature coefficient that ngspice drops
     (design review R7), on schematics: copies of cells/ and benches/ in build/crossings/ with every xhigh_po
     body scaled by R(T)/R(25 C) from the kit's model (tc1 = -1.47e-3 - 5e-7*rs /K, tc2 = 2.7e-6 /K^2, rs the
@@ -27,8 +29,9 @@ import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup"]
-CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh"]
+BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup", "channel", "model"]
+CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh", "ss_cold_vddd_high",
+             "ff_hot_vddd_low"]
 # name: (CI corner it copies, temperature in C, sheet resistance of its res corner in ohm/sq)
 TC_CORNERS = {"ss_cold_tc": ("ss_cold", -40.0, 2300.0), "ff_hot_tc": ("ff_hot", 85.0, 1700.0)}
 XHIGH = re.compile(r"(sky130_fd_pr__res_xhigh_po_0p35\b[^\n]*?\bl=)([0-9.]+)")
@@ -144,7 +147,7 @@ def main(argv):
             stream.write(made + "\n")
     sections = []
     run = simulate("benches/crossings.toml", CROSSINGS, "build/crossings/corners", cores, report=report)
-    sections.append(("Crossings of process, supply, temperature and passives",
+    sections.append(("Crossings of process, supplies, temperature and passives",
                      "The views that signoff/channel.toml names (extracted where a block is drawn).", CROSSINGS, run))
     for name, (corner, temp, sheet) in TC_CORNERS.items():
         # --report simulates nothing, so it writes no scaled copies: the factor alone names the section.

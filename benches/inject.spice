@@ -1,6 +1,7 @@
 inject: gain through the test-charge injector at 2 fC against gain from a 2 fC current pulse
 * 1. Cinj: an AC run (1 MHz) of a second injector with its gate to vlo closed (sel_lo high) and its cin held
-*    at 0.65 V by a source: Cinj = |I(cin)| / (2 pi f * 1 V). (After extraction this is the extracted Cinj.)
+*    at 0.65 V by a source: Cinj = |I(cin)| / (2 pi f * 1 V). (After extraction this is the extracted Cinj, with
+*    Magic's second count of the MIM's plates in it: make mim, signoff/pending mim_excess.)
 * 2. The level step: vlo is set to vhi - 2 fC / Cinj, so the injected charge is Cinj times the step.
 * 3. One transient from the operating point: a 2 fC current pulse (5 ns) drawn out of `in` at 2 us, then
 *    sel_lo rises at 8 us (1 ns edges through 100 Ohm) and the far plate falls from vhi to vlo (the active

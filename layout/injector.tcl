@@ -26,7 +26,7 @@
 #
 # The far plate is the only switching net near Cinj; sel_lo enters at the right-hand end, 15 um away from
 # cin, and the phases stay in the columns. Extracted (signoff extract): cin couples to fp (0.59 fF beside the
-# MIM) and VSS (0.22 fF) only; the far plate couples 0.44 fF to vhi and 0.48 fF to vlo, most of it
+# MIM, 0.55 fF of it Magic's second count of the plates, make mim) and VSSA (0.22 fF) only; the far plate couples 0.44 fF to vhi and 0.48 fF to vlo, most of it
 # (0.17 fF a device) between the source and drain pads inside the 1 um transmission-gate devices.
 #
 # Devices are the kit's generators with guard 0: PMOS contacted at the bottom of the gate only (topc 0),
