@@ -284,7 +284,12 @@ committed benches, on the schematics.
   makes the resistance negative. The operating point reached in the end is the same; starting from that
   corner's own operating point it converges directly. Dropping the nets that each bench sets (vth, the tester
   levels, the discriminator) did not help, nor did source stepping or more iterations.
-- Fix: not built. signoff's header gives a deck no temperature parameter, so a .nodeset cannot follow it;
-  listed under `crossings` in signoff/pending.
+- Fix: every corner, in CI and outside it, carries its temperature as the parameter temp_c (a corner may carry
+  params; the earlier note here said that signoff's header could give a deck no temperature, which was wrong).
+  Each start is now the parabola in the supply through the CI corners plus the node's slope in temperature
+  (two more channel runs at tt and 1.8 V, -40 and 85 C) times temp_c's distance from the CI corners'
+  temperature at that supply (benches/nodeset.py, `make nodesets`): still exact at each CI corner. The noise,
+  pulse, inject, loop and threshold benches at ff_cold_high then converged with no gmin stepping.
 - Run: `make crossings` at 2e85a1d (doc/crossings.md); the pulse deck's operating point rerun by hand with
-  each set of starting points.
+  each set of starting points; after the fix, `signoff sim benches/crossings.toml pulse noise inject threshold
+  loop --corner ff_cold_high` (every row met, no gmin stepping in the logs).
