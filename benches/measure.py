@@ -15,6 +15,7 @@ printing a stale or made-up value.
     channel    miscounts, peak_spread_pct                 from channel.dat (count, done) and channel.txt (cases)
     threshold  range_miss                                 from threshold.txt and thr_Q.dat (hit)
     loop       pm_deg, ugf_mhz                            from loop_v.dat and loop_i.dat (Middlebrook)
+    supply     excursion_mv, each rail's bounce_*_mv      from supply.dat (v(out), the pixel's rails) and supply.txt
 """
 
 import math
@@ -351,6 +352,33 @@ def charge_error(time, into_source, t_active, t_return, expected):
     return max(errors)
 
 
+def excursions(time, volts, t_base, edges, t_end):
+    """(baseline, [deviation per window]) of a waveform at a run of edges: the baseline is the mean over
+    [t_base, first edge); window k runs from edge k to the next edge (the last to t_end), and its deviation is
+    the signed value of the largest |volts - baseline| in it."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    edges = [float(edge) for edge in edges]
+    if time.size < 10 or time.shape != volts.shape or np.any(np.diff(time) < 0) or not np.all(np.isfinite(volts)):
+        raise Unmeasurable("excursion: needs a time axis of at least 10 points that never falls, and finite values on it")
+    bounds = [t_base] + edges + [t_end]
+    if not edges or np.any(np.diff(bounds) <= 0):
+        raise Unmeasurable(f"excursion: t_base, the edges and t_end must rise in that order: {bounds}")
+    if time[0] > t_base or time[-1] < t_end:
+        raise Unmeasurable(f"excursion: the run ({time[0]:g}..{time[-1]:g} s) does not cover {t_base:g}..{t_end:g} s")
+    ahead = (time >= t_base) & (time < edges[0])
+    if ahead.sum() < 2:
+        raise Unmeasurable("excursion: too few points ahead of the first edge for a baseline")
+    baseline = float(np.mean(volts[ahead]))
+    found = []
+    for start, stop in zip(bounds[1:-1], bounds[2:]):
+        inside = (time >= start) & (time <= stop) if stop == t_end else (time >= start) & (time < stop)
+        if inside.sum() < 2:
+            raise Unmeasurable(f"excursion: too few points between {start:g} and {stop:g} s")
+        deviation = volts[inside] - baseline
+        found.append(float(deviation[np.argmax(np.abs(deviation))]))
+    return baseline, found
+
+
 def fired(time, hit, t_from, t_to, high):
     """Whether hit crosses half of the logic high level inside [t_from, t_to]."""
     time, hit = np.asarray(time, float), np.asarray(hit, float)
@@ -382,7 +410,7 @@ def peak_heights(where, listing):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py pulse|linearity|linearity_full|noise|power|inject|injector|channel|threshold|loop")
+        raise SystemExit("usage: measure.py pulse|linearity|linearity_full|noise|power|inject|injector|channel|threshold|loop|supply")
     kind, folder = argv[1], os.environ.get("SIGNOFF_DIR", ".")
     where = lambda name: os.path.join(folder, name)
     if kind == "pulse":
@@ -452,6 +480,22 @@ def main(argv):
             misses += int(below) + int(not above)
             print(f"threshold {qt:g} fC at vth {vth:.4f} V: 0.7x {'fired' if below else 'quiet'}, 1.3x {'fired' if above else 'quiet'}")
         _say("range_miss", misses)
+    elif kind == "supply":
+        values = read_pairs(where("supply.txt"))
+        table = read_table(where("supply.dat"))
+        time, edges = column(table, "time"), values.get("edge", [])
+        window = (one(values, "t_base"), edges, one(values, "t_end"))
+        _, out = excursions(time, column(table, "v(out)"), *window)
+        rails = {rail: excursions(time, column(table, f"v(px_{rail})"), *window) for rail in ("vdda", "vssa", "vddd", "vssd")}
+        for k, edge in enumerate(edges):
+            print(f"edge at {edge * 1e6:g} us: out {out[k] * 1e3:+.3f} mV; "
+                  + ", ".join(f"{rail} {found[1][k] * 1e3:+.2f} mV" for rail, found in rails.items()))
+        _say("excursion_mv", max(abs(x) for x in out) * 1e3)
+        for rail, (level, found) in rails.items():
+            _say(f"bounce_{rail}_mv", max(abs(x) for x in found) * 1e3)
+        # The pixel's own supply at its port before the edges: the grid's static drop.
+        _say("vdda_port_v", rails["vdda"][0] - rails["vssa"][0])
+        _say("vddd_port_v", rails["vddd"][0] - rails["vssd"][0])
     elif kind == "inject":
         values = read_pairs(where("inject.txt"))
         waveform = read_table(where("inject.dat"))

@@ -463,3 +463,85 @@ def test_command_linearity_full_missing_waveform_fails(tmp_path):
     done = subprocess.run([sys.executable, MEASURE, "linearity_full"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                           capture_output=True, text=True)
     assert done.returncode == 1 and "Error:" in done.stdout and "reach_fc" not in done.stdout
+
+
+def bump(t, at, height, width=50e-9):
+    return height * np.exp(-((t - at) / width) ** 2)
+
+
+SUPPLY_EDGES = [3e-6, 5e-6]
+
+
+def test_excursions_known_in_both_orders():
+    t = np.linspace(0, 7e-6, 7001)
+    # A start-up tail before t_base is not part of the baseline.
+    v = 0.65 + 0.2 * (t < 1e-6) + bump(t, 3.3e-6, -3e-3) + bump(t, 5.4e-6, 2e-3)
+    baseline, found = measure.excursions(t, v, 2e-6, SUPPLY_EDGES, 7e-6)
+    assert baseline == pytest.approx(0.65, abs=1e-9)
+    assert found == pytest.approx([-3e-3, 2e-3], abs=2e-6)
+    # The other order: the worst window is the second one.
+    v = 0.65 + bump(t, 3.3e-6, 2e-3) + bump(t, 5.4e-6, -3e-3)
+    assert measure.excursions(t, v, 2e-6, SUPPLY_EDGES, 7e-6)[1] == pytest.approx([2e-3, -3e-3], abs=2e-6)
+
+
+def test_excursions_baseline_taken_before_the_edges():
+    t = np.linspace(0, 7e-6, 7001)
+    # A step that stays: read against the baseline ahead of the first edge, not against its own window.
+    v = 0.65 + 1e-3 * (t >= 3e-6)
+    assert measure.excursions(t, v, 2e-6, SUPPLY_EDGES, 7e-6)[1] == pytest.approx([1e-3, 1e-3], abs=1e-9)
+
+
+def test_excursions_garbled_fails():
+    t = np.linspace(0, 7e-6, 7001)
+    v = np.full_like(t, 0.65)
+    for t_base, edges, t_end in ((2e-6, [5e-6, 3e-6], 7e-6), (2e-6, [], 7e-6), (2e-6, SUPPLY_EDGES, 8e-6),
+                                 (3.5e-6, SUPPLY_EDGES, 7e-6)):
+        with pytest.raises(Unmeasurable):
+            measure.excursions(t, v, t_base, edges, t_end)
+    v[4000] = np.nan
+    with pytest.raises(Unmeasurable):
+        measure.excursions(t, v, 2e-6, SUPPLY_EDGES, 7e-6)
+
+
+def write_supply(folder, rails=("vdda", "vssa", "vddd", "vssd"), t_end=7e-6):
+    t = np.linspace(0, 7e-6, 3501)
+    columns = {"v(out)": 0.65 + bump(t, 3.2e-6, 1.5e-3) + bump(t, 5.3e-6, -2.5e-3),
+               "v(px_vdda)": 1.78 + bump(t, 3.01e-6, -4e-3, 2e-9), "v(px_vssa)": 0.012 + bump(t, 5.01e-6, 3e-3, 2e-9),
+               "v(px_vddd)": 1.8 - bump(t, 3.2e-6, 0.2), "v(px_vssd)": bump(t, 5.2e-6, 0.1)}
+    names = ["v(out)"] + [f"v(px_{rail})" for rail in rails]
+    with open(folder / "supply.dat", "w") as stream:
+        stream.write(" time " + " ".join(names) + "\n")
+        for k, x in enumerate(t):
+            stream.write(f" {x:.10e} " + " ".join(f"{columns[name][k]:.10e}" for name in names) + "\n")
+    (folder / "supply.txt").write_text(f"t_base = 2e-6\nedge = 3e-6\nedge = 5e-6\nt_end = {t_end:g}\n")
+
+
+def run_supply(folder):
+    return subprocess.run([sys.executable, MEASURE, "supply"], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+
+
+def test_command_supply_end_to_end(tmp_path):
+    write_supply(tmp_path)
+    done = run_supply(tmp_path)
+    assert done.returncode == 0, done.stdout
+    values = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(values["excursion_mv"]) == pytest.approx(2.5, abs=0.01)      # mV, the larger of the two
+    assert float(values["bounce_vdda_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert float(values["bounce_vssa_mv"]) == pytest.approx(3.0, abs=0.05)
+    assert float(values["bounce_vddd_mv"]) == pytest.approx(200, abs=0.5)
+    assert float(values["bounce_vssd_mv"]) == pytest.approx(100, abs=0.5)
+    assert float(values["vdda_port_v"]) == pytest.approx(1.768, abs=1e-6)
+
+
+def test_command_supply_missing_or_garbled_fails(tmp_path):
+    write_supply(tmp_path, rails=("vdda", "vssa", "vddd"))
+    done = run_supply(tmp_path)
+    assert done.returncode == 1 and "Error:" in done.stdout and "excursion_mv" not in done.stdout
+    write_supply(tmp_path, t_end=9e-6)
+    done = run_supply(tmp_path)
+    assert done.returncode == 1 and "excursion_mv" not in done.stdout
+    write_supply(tmp_path)
+    os.remove(tmp_path / "supply.txt")
+    done = run_supply(tmp_path)
+    assert done.returncode == 1 and "excursion_mv" not in done.stdout
