@@ -53,7 +53,12 @@ xch px_vdda px_vssa px_vddd px_vssd in out hit vth vhi vlo sel_lo channel
 xdet in 0 detector
 * the sequencer's synchroniser input in the periphery
 chit hit pad_vssd 2f
-xlev vhi vlo vth sel_lo 0 levels vhi_v=1.0 vlo_v=1.0 vth_v={vdd} sel_v={vddd} sel_t=3u sel_w=2u
+* the tester's levels and threshold (on the bench ground); sel_lo from the sequencer in the periphery, its driver
+* returning to VSSD at the pads, through a 0 V sense: every other pixel's sel_lo draws the same current there
+xlev vhi vlo vth nc_sel 0 levels vhi_v=1.0 vlo_v=1.0 vth_v={vdd}
+xseq nc_hi nc_lo nc_th sel_d pad_vssd levels sel_v={vddd} sel_t=3u sel_w=2u
+vsel sel_d sel_lo dc 0
+fsel pad_vssd 0 vsel {nmat-1}
 
 * ---- the other pixels' hits: replica and idle twin on clean supplies, through 0 V senses at their ports
 vcla cl_vdda 0 {vdd}
@@ -84,10 +89,11 @@ xidle i_vdda i_vssa i_vddd i_vssd iin rvth ihit vbd disc
 .nodeset v(xidle.c)={0.4103+0.9164*dv-0.3318*dv*dv} v(xidle.o)={vdd-0.1643-0.3272*dv-0.0123*dv*dv}
 .nodeset v(xidle.nb)={0.7042-0.0853*dv+0.2330*dv*dv} v(xidle.pb)={vdd-0.4928+0.9414*dv-0.4090*dv*dv}
 .nodeset v(ihit)=0 v(xidle.hb)={vddd}
-* each hit loaded as the pixel's: wire (5 fF over the substrate) and a standard cell's input (2 fF)
-cfw fhit f_vssa 5f
+* each hit loaded as the pixel's (cells/wireloads.spice): wire (5 fF over its VSSD strip) and a standard cell's
+* input (2 fF)
+cfw fhit f_vssd 5f
 cfc fhit f_vssd 2f
-ciw ihit i_vssa 5f
+ciw ihit i_vssd 5f
 cic ihit i_vssd 2f
 * the other pixels' CSA outputs, through 10 kOhm: at rest 30 mV under the threshold (0.68 V, through 10 kOhm
 * with 1 pF), up 0.5 V (8 fC, the top of the linear range) in 200 ns at 7 us, back in 500 ns from 8 us
