@@ -9,7 +9,8 @@
 * balance of load devices (the first cut's cross-coupled loads spread it 2.2 mV sigma in 30 samples).
 * Bias: vbd is the gate of a PMOS unit (pfet_01v8 w=4 l=2, source at VDDA) carrying Iref (5 uA at tt,
 * 3.5 ss_cold, 7.1 ff_hot) from the bias block; every current here is a ratio of it: reference 1 + 1,
-* tail 3, gain stage 1, hysteresis 0.15: ~31 uA idle at tt.
+* tail 3, gain stage 1, hysteresis 0.15: ~31 uA idle at tt. Supplies: the references and the tail draw on
+* VDDA; the tail returns through the loads to VSSD, and the gain stage runs from VDDD to VSSD.
 * Pair bodies at VDD: the body effect raises the pair's V_SG at a low input common mode, which keeps the
 * pair saturated over the loads' V_GS down to vth ~0.35 V, and vanishes at a high common mode.
 .subckt disc VDDA VSSA VDDD VSSD in vth hit vbd
@@ -36,9 +37,12 @@ xp1 a in s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200.
 xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.003 nrs=0.003 mult=1
 * ---- loads: NMOS diodes, W/L = 8 (moderate inversion, V_GS ~0.5 V at 7.5 uA), so that the pair keeps its
 * V_SD at vth ~0.35 V; W*L = 72 um^2 each for matching (nfet_01v8: ~0.37 mV sigma there; their mismatch
-* reaches the input times gm_load/gm_pair ~0.7).
-xl3 a a VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
-xl4 b b VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
+* reaches the input times gm_load/gm_pair ~0.7). On VSSD with the gain stage's NMOS, in a deep n-well whose
+* p-well is VSSD (design review R21): the tail reaches the analog return in neither state, so a decision moves
+* no current in VSSA (the supply bench: 17.6 uA at the old VSSA, 5 nA now), and neither VSSD's bounce nor these
+* devices' channels reach the substrate; VSSD's bounce is common to both sides.
+xl3 a a VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
+xl4 b b VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 * ---- hysteresis: xp3, a small third device of the input pair (same s, gate on in), carries a fixed share
 * of the tail at the trip point (W/L 5.5/1.5 against 100/1.5: Ih = 5.2 % of the tail; hyst 5.1..8.0 mV over the three corners and levels with 5 um, centred by 5.5); two minimum PMOS
 * switches steer it into b while hit is high (hb low) and into a while hit is low. The pair must move Ih
@@ -51,18 +55,18 @@ xhb b hb h VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 * ---- gain stage: each side mirrors its diode 1:1 (the same device: 7.5 uA at rest at tt), l=3 so the
 * copy's mismatch (~0.37 mV at 72 um^2) stays small beside the pair's; the first stage's gain is only
 * gm1/gm_load ~ 1.4, so this stage's mismatch reaches the input nearly undivided
-xg7 c a VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
-xg8 o b VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
-* PMOS mirror turning it single-ended at o (which swings rail to rail): W*L = 96 um^2 each (pfet_01v8
-* ~0.7 mV there, ~0.5 % of the current at gm/I ~ 7), w=16 so V_SG stays below VDDA - 0.4 V at ss_cold
-xg9 c c VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 mult=1
-xg10 o c VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 mult=1
+xg7 c a VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
+xg8 o b VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
+* PMOS mirror on VDDD turning it single-ended at o (which swings rail to rail): W*L = 96 um^2 each (pfet_01v8
+* ~0.7 mV there, ~0.5 % of the current at gm/I ~ 7), w=16 so V_SG stays below VDDD - 0.4 V at ss_cold
+xg9 c c VDDD VDDD sky130_fd_pr__pfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 mult=1
+xg10 o c VDDD VDDD sky130_fd_pr__pfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 mult=1
 * ---- output stage on VDDD/VSSD (design review R21): its edges' currents stay out of the analog return;
-* NMOS bodies on the substrate (VSSA). o rests at a rail, so the inverters draw no idle current. hb, hit's
+* NMOS in the loads' deep n-well (bodies on VSSD). o rests at a rail, so the inverters draw no idle current. hb, hit's
 * complement for the hysteresis switch: minimum inverter; hit: sizes of sky130_fd_sc_hd inv_1 (0.65/1.0 um)
 * for the ~5 fF load
-xbn hb hit VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xbn hb hit VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xbp hb hit VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xin hit o VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 mult=1
+xin hit o VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 mult=1
 xip hit o VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 .ends disc
