@@ -24,7 +24,7 @@ it 0 b dc 0 ac 0
 xfb in b 0 feedback
 xinj vddd 0 0 in vhi vlo sel_lo injector
 xdisc vdda 0 vddd 0 b vth hit vbd disc
-xwire in b vbp vcasp vcasn vbd hit sel_lo 0 wireloads
+xwire in b vbp vcasp vcasn vbd hit sel_lo 0 0 wireloads
 xdet in det detector
 vdet det 0 dc 0
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}

@@ -5,14 +5,15 @@
 * plates; `signoff extract`), and none of it was in these estimates, which stand for the routes that no
 * layout draws yet (no top level is drawn): pad to CSA, CSA to feedback row and discriminator, bias lines.
 * The input node is kept short (bump pad to CSA gate, ~150 um); the output runs to the feedback row and
-* the discriminator (~200 um); bias lines cross the pixel (~300 um).
-.subckt wireloads in out vbp vcasp vcasn vbd hit sel_lo VSSA
+* the discriminator (~200 um); bias lines cross the pixel (~300 um). The digital lines (hit, sel_lo) run over a
+* VSSD strip, so their edges' return current stays in the digital supply (design review R21; the supply bench).
+.subckt wireloads in out vbp vcasp vcasn vbd hit sel_lo VSSA VSSD
 cw_in in VSSA 15f
 cw_out out VSSA 20f
 cw_vbp vbp VSSA 20f
 cw_vcasp vcasp VSSA 20f
 cw_vcasn vcasn VSSA 20f
 cw_vbd vbd VSSA 20f
-cw_hit hit VSSA 5f
-cw_sel sel_lo VSSA 5f
+cw_hit hit VSSD 5f
+cw_sel sel_lo VSSD 5f
 .ends wireloads
