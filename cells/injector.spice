@@ -4,15 +4,18 @@
 * puts it back (the return edge). A break-before-make generator (an inverter, two cross-coupled NOR
 * gates and a two-inverter phase chain behind each) opens both halves of one gate before either half of
 * the other closes, so the tester levels are never shorted together (design review R16).
-* Ports: VDDD VSSD (its gate drive, on the digital supply: design review R21), VSSA (the substrate, under
-* its NMOS), cin (to the CSA input), vhi vlo (tester levels), sel_lo (from the sequencer).
+* Ports: VDDD VSSD (its gate drive, on the digital supply: design review R21), VSSA (the substrate around it),
+* cin (to the CSA input), vhi vlo (tester levels), sel_lo (from the sequencer).
+* Every NMOS sits in a deep n-well whose p-well is VSSD (bodies on VSSD): its edges' body and wiring currents
+* stay in the digital supply instead of the substrate, which is the analog return (the supply bench: 5.3 mV
+* at the CSA output at tt with the bodies on the substrate).
 .subckt injector VDDD VSSD VSSA cin vhi vlo sel_lo
 * Cinj: 2.09 x 2.09 um cap_mim_m3_1, 2 fF/um^2 on (w+0.15)(l+0.15) -> 10 fF; top plate (c0) on cin so
 * the bottom plate's larger parasitic hangs on the driven far plate, not on the CSA input.
 xcinj cin fp sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 mult=1
 * Local inverter: selb = not sel_lo. Minimum-ish devices; 1.5x PMOS for a balanced threshold.
 xi1p selb sel_lo VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi1n selb sel_lo VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi1n selb sel_lo VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * Break before make on both halves (design review R16). Each gate's two phases come one after the other
 * from its own NOR: rlo -> plob (the PMOS phase) -> plo (the NMOS phase), and rhi -> phib -> phi. A gate
 * therefore opens and closes PMOS first, NMOS last, and its NMOS phase is the last sign of it. Each NOR
@@ -32,27 +35,27 @@ xi1n selb sel_lo VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as
 * Series PMOS at 2x width so each NOR's rising edge is not much slower than the inverter's.
 xnap1 na1 selb VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
 xnap2 rlo phi na1 VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnan1 rlo selb VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xnan2 rlo phi VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnan1 rlo selb VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnan2 rlo phi VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xnbp1 nb1 sel_lo VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
 xnbp2 rhi plo nb1 VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=1
-xnbn1 rhi sel_lo VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xnbn2 rhi plo VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnbn1 rhi sel_lo VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xnbn2 rhi plo VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * Phase chains: minimum-ish inverters, each loaded by one 1 um transmission-gate half (~2 fF) and the next
 * inverter or NOR input; ~50 ps a stage at tt.
 xi2p plob rlo VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi2n plob rlo VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi2n plob rlo VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xi3p plo plob VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi3n plo plob VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi3n plo plob VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xi4p phib rhi VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi4n phib rhi VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi4n phib rhi VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xi5p phi phib VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 mult=1
-xi5n phi phib VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xi5n phi phib VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * Transmission gates: 1 um / 0.15 um pairs. On-resistance of a few kOhm against the ~15 fF far plate
 * gives a few-ns RC, well inside the pulse's 100 ns rise; small so their own channel charge (~1 fC at most,
 * dumped on the far plate, not the input) and overlap capacitance stay small beside Cinj.
-xtlon fp plo vlo VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xtlon fp plo vlo VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 xtlop fp plob vlo VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
-xthin fp phi vhi VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xthin fp phi vhi VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 xthip fp phib vhi VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 .ends injector

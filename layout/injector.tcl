@@ -8,17 +8,22 @@
 #   y 2.55..6.09   nine metal2 tracks, one a net (fp phi plo rlo selb sel_lo rhi plob phib, bottom up);
 #                  metal1 columns come down and up to them through via1
 #   y 1.35         the NMOS row, diffusion centres, gates contacted above
-#   y 0   ..0.48   VSSD rail (metal1), the NMOS sources, from the wall to the right-hand end
-#   y -0.9..-0.42  VSSA strip (metal1) over a p-tap strip, the whole width: the substrate under the NMOS,
-#                  tied to the analog return (design review R21), with no source current in it
+#   y 0   ..0.48   VSSD rail (metal1), the NMOS sources, from the wall to the right-hand end, over a p-tap
+#                  strip: the NMOS row's p-well
+#   y -1.33..8.8   a deep n-well under both rows (x 4.87..22.53), ringed by n-well 0.4 um outside and
+#                  1.03 um inside its edge, the ring joined to the PMOS row's n-well (VDDD): the p-well
+#                  inside it is VSSD, so the NMOS bodies and the wiring over them are the digital return's
+#                  (design review R21; the supply bench)
+#   y -2.6..-2.12  VSSA strip (metal1) over a p-tap strip, the whole width: the substrate around the block,
+#                  the analog return, with no current of the logic in it
 #
 #   x 0.2..4.2     Cinj, a 2.09 x 2.09 um MIM: top plate (metal4) on cin, led out 0.7 um to the left edge
 #                  and crossing nothing else; its bottom plate (metal3, the far plate fp) led down to a
 #                  via2 onto the fp track at its right-hand corner
 #   x 4.4..4.7     a VSSA metal1 wall between Cinj and the switching columns, up from the VSSA strip
-#   x 6.0, 7.3     the two transmission gates, k0 (vlo) and k1 (vhi), mirrored so that their far-plate
+#   x 7.0, 8.3     the two transmission gates, k0 (vlo) and k1 (vhi), mirrored so that their far-plate
 #                  strips face each other and their tester lines run on the outer sides
-#   x 9.0..19.4    nine columns at a 1.3 um pitch, PMOS above NMOS:
+#   x 10.0..20.4   nine columns at a 1.3 um pitch, PMOS above NMOS:
 #                  k2 plob->plo, k3 rlo->plob (the vlo gate's phase chain),
 #                  k4 k5 NOR A (rlo = NOR(selb, phi), series PMOS joined by na1),
 #                  k6 sel_lo->selb, k7 k8 NOR B (rhi = NOR(sel_lo, plo), joined by nb1),
@@ -70,10 +75,10 @@ proc pmos {name x yc w} {
 set yN 1.35                       ;# NMOS diffusion centres
 set yP 7.7                        ;# PMOS diffusion centres
 set vss {0 0.48}                  ;# VSSD rail, metal1
-set sub {-0.9 -0.42}              ;# VSSA strip over the p-tap, metal1
+set sub {-2.6 -2.12}              ;# VSSA strip over the p-tap, metal1
 set vdd {8.93 9.41}               ;# VDDD rail, metal1
 set pitch 1.3
-set k0 6.0
+set k0 7.0
 proc col {k} {
     global k0 pitch
     return [expr {$k0 + $k * $pitch + ($k >= 2 ? 0.4 : 0)}]
@@ -166,17 +171,31 @@ proc tgate {k pname nname pg ng fp} {
     }
 }
 
-# ---- rails with their ties: VSSD (sources only), the p-tap strip under VSSA (whole width), the n-tap strip
-# under VDDD ----
+# ---- rails with their ties: VSSD over the p-well's p-tap strip, the p-tap strip under VSSA (whole width),
+# the n-tap strip under VDDD ----
 set xr [expr {[col 10] + 0.9}]
-rect metal1 4.9 [lindex $vss 0] $xr [lindex $vss 1]
-rect metal1 0 [lindex $sub 0] $xr [lindex $sub 1]
-rect psubdiff 0.1 -0.83 [expr {$xr - 0.1}] -0.49
-rect psubdiffcont 0.22 -0.745 [expr {$xr - 0.22}] -0.575
-rect locali 0.14 -0.745 [expr {$xr - 0.14}] -0.575
-rect viali 0.22 -0.745 [expr {$xr - 0.22}] -0.575
+rect metal1 5.9 [lindex $vss 0] $xr [lindex $vss 1]
+rect psubdiff 6.3 0.07 [expr {$xr - 0.2}] 0.41
+rect psubdiffcont 6.42 0.155 [expr {$xr - 0.32}] 0.325
+rect locali 6.34 0.155 [expr {$xr - 0.24}] 0.325
+rect viali 6.42 0.155 [expr {$xr - 0.32}] 0.325
+# The deep n-well and its n-well ring (left, right and bottom bands; the top band is the PMOS row's n-well).
+set dnw {4.87 -1.33 22.53 8.8}
+rect dnwell {*}$dnw
+set wl [expr {[lindex $dnw 0] - 0.4}]
+set wr [expr {[lindex $dnw 2] + 0.4}]
+set wb [expr {[lindex $dnw 1] - 0.4}]
+rect nwell $wl $wb [expr {[lindex $dnw 0] + 1.03}] 6.3
+rect nwell [expr {[lindex $dnw 2] - 1.03}] $wb $wr 6.3
+rect nwell $wl $wb $wr [expr {[lindex $dnw 1] + 1.03}]
+set xs [expr {$wr + 0.4}]
+rect metal1 0 [lindex $sub 0] $xs [lindex $sub 1]
+rect psubdiff 0.1 -2.53 [expr {$xs - 0.1}] -2.19
+rect psubdiffcont 0.22 -2.445 [expr {$xs - 0.22}] -2.275
+rect locali 0.14 -2.445 [expr {$xs - 0.14}] -2.275
+rect viali 0.22 -2.445 [expr {$xs - 0.22}] -2.275
 set xl [expr {[col 0] - 0.9}]
-rect nwell $xl 6.3 $xr 9.6
+rect nwell $wl 6.3 $wr 9.6
 rect metal1 $xl [lindex $vdd 0] $xr [lindex $vdd 1]
 rect nsubdiff [expr {$xl + 0.3}] 9.0 [expr {$xr - 0.3}] 9.34
 rect nsubdiffcont [expr {$xl + 0.42}] 9.085 [expr {$xr - 0.42}] 9.255
@@ -234,7 +253,7 @@ set n 0
 foreach {name layer x y} [list \
         VDDD metal1 [expr {$xr - 0.5}] [expr {[lindex $vdd 0] + 0.24}] \
         VSSD metal1 [expr {$xr - 0.5}] 0.24 \
-        VSSA metal1 [expr {$xr - 0.5}] -0.66 \
+        VSSA metal1 [expr {$xr - 0.5}] [expr {[lindex $sub 0] + 0.24}] \
         cin metal4 0.3 $ym \
         vhi metal1 [expr {[col 1] + 0.87}] [expr {$yN + 1.0}] \
         vlo metal1 [expr {[col 0] - 0.87}] [expr {$yN + 1.0}] \
