@@ -11,9 +11,11 @@ supply: output excursion at the matrix's digital edges with no charge injected, 
 * wells' or board's capacitance.
 * What stands for what (bench fixtures, never between the channel's blocks): the current that the pixel draws at
 * each port is drawn again 31 times at the column's far end and 992 times at the pads (subcircuit grid), so every
-* pixel's injector, bias and CSA switch and respond as this one does. The hits: a replica of the disc cell, biased
-* by its own bias cell, fires while its twin stays idle, both on clean supplies and loaded as the pixel's hit;
-* the grid carries 31 times (column) and 992 times (pads) the difference of their supply currents.
+* pixel's injector, bias and CSA switch and respond as this one does; sel_lo's driver (the sequencer's, on the
+* digital supply) returns to VSSD at the pads, where every other pixel's sel_lo current is drawn too. The hits: a
+* replica of the disc cell, biased by its own bias cell, fires while its twin stays idle, both on clean supplies
+* and loaded as the pixel's hit; the grid carries 31 times (column) and 992 times (pads) the difference of their
+* supply currents.
 * Worst case: every pixel switches at once and in phase (sel_lo is one line; one bunch of a pulsed source hits
 * every other pixel at one instant with 8 fC, the top of the linear range), at the far end of its column.
 * The detector's far electrode is the bench ground (the sensor's bias); the tester levels and the threshold come

@@ -39,8 +39,9 @@ xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200
 * V_SD at vth ~0.35 V; W*L = 72 um^2 each for matching (nfet_01v8: ~0.37 mV sigma there; their mismatch
 * reaches the input times gm_load/gm_pair ~0.7). On VSSD with the gain stage's NMOS, in a deep n-well whose
 * p-well is VSSD (design review R21): the tail reaches the analog return in neither state, so a decision moves
-* no current in VSSA (the supply bench: 17.6 uA at the old VSSA, 5 nA now), and neither VSSD's bounce nor these
-* devices' channels reach the substrate; VSSD's bounce is common to both sides.
+* no current in VSSA (the disc alone at tt, its input from 0.1 V under vth to 0.3 V over: 18 uA less in VSSA with
+* the loads on VSSA; to 0.5 V over: 6 nA now), and neither VSSD's bounce nor these devices' channels reach the substrate;
+* VSSD's bounce is common to both sides.
 xl3 a a VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 xl4 b b VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 * ---- hysteresis: xp3, a small third device of the input pair (same s, gate on in), carries a fixed share

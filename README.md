@@ -109,7 +109,7 @@ ranges that CI leaves out and writes doc/crossings.md.
 
 ## Layout of the repository
 
-- cells/: one block a file (bias, csa, feedback, injector, disc), the top level channel.spice and wireloads.spice.
+- cells/: one block a file (bias, csa, feedback, injector, disc, decap), the top level channel.spice and wireloads.spice.
 - layout/: csa.tcl, feedback.tcl, injector.tcl (Magic, run by `make layout` into build/layout/CELL.gds, never
   committed) and the scripts of the layout pictures.
 - benches/: plain ngspice decks, one a bench; dut.spice (the channel under test as the whole-channel benches

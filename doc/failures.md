@@ -288,3 +288,45 @@ committed benches, on the schematics.
   listed under `crossings` in signoff/pending.
 - Run: `make crossings` at 2e85a1d (doc/crossings.md); the pulse deck's operating point rerun by hand with
   each set of starting points.
+
+## Output excursion at the matrix's digital edges: the single-VSS channel (R21)
+- What: the supply bench (project row supply_excursion, 2.5 mV) on the channel before the supplies were split
+  read 50.2 mV at tt: sel_lo's edges +23.7 / +25.6 mV, the other pixels' hits -44.7 / +50.2 mV.
+- Cause: the injector's gate drive and every discriminator return their currents through the one VSS that
+  also holds the CSA input against the detector's far electrode: 1 mV of VSS moves ~1 fC through the 1 pF.
+- Fix: the supplies split (ce55e2f), then the attempts of the next note.
+- Run: `signoff sim signoff/channel.toml supply --corner tt` on a copy of eb6db5e outside the repository,
+  with benches/supply.spice of 0ff0a2b given one VDD and one VSS line, each as wide as the two it stands for
+  (55 um of met5) and on the pads of both (0.25 nH, 12.5 mOhm).
+
+## Output excursion at the matrix's digital edges: the split channel (R21)
+- What: the same bench on the split channel (ce55e2f) read 68.0 / 35.2 / 104.5 mV at tt / ss_cold / ff_hot.
+  The hits gave most of it: a discriminator draws less from VDDA and VSSA once it has fired (18 uA at tt, the
+  disc alone with its input 0.3 V over vth), and the grid (31 times half the column line and 1023 times the
+  pads' 25 mOhm, ~77 Ohm for the far pixel) turned that into a 1.4 mV step of VSSA. sel_lo's edges gave
+  ~8 mV for the first few ns and ~1 mV after.
+- Attempts, each on the supply bench at tt unless named:
+  1. The gain stage's NMOS copies of both loads into PMOS diodes on VDDD, the rest of the gain stage on
+     VDDD/VSSD, the loads left on VSSA (the disc alone): VSSA still moved 0.65 uA between the states (the tail's
+     0.45 uA, as s rises 50 mV, and the two copies' drain voltages). Not taken.
+  2. The loads and the gain stage's NMOS on VSSD, their bodies on the substrate: 89.5 mV. VSSD's bounce at
+     sel_lo's edges (~150 mV, no decoupling yet) reached VSSA through the channels of four 72 um^2 NMOS.
+  3. Those NMOS in a deep n-well on VSSD, hit and sel_lo over a VSSD strip, 5 pF MIM from VDDD to VSSD:
+     5.3 mV; the hits 0.7 / 1.2 mV. Without the decoupling the slow part after sel_lo's edges was 3..4 mV.
+  4. The injector's NMOS in a deep n-well on VSSD as well (drawn; LVS matches): 3.0 / 3.4 / 2.6 mV at tt /
+     ss_cold / ff_hot; after 30 ns of each edge at most 0.14 mV; the hits 0.4 / 0.9 mV. Not met.
+  Tried in scratch on attempt 4, each alone: decoupling 10 or 20 pF, 5 pF from VDDA to VSSA, the injector's
+  phase inverters at l = 0.5 or 1 um (slower edges: 4.2 and 3.7 mV), the disc pair's drain junctions halved,
+  the deep n-well's 27 fF to the substrate cut to 7 fF: none below 2.6 mV at tt. Transmission gates of
+  w = 0.5 um: 2.6 mV. With the extracted injector's couplings from its switching nets and rails to VSSA and to
+  the tester lines left out: 1.7 mV; with the digital supplies ideal: 0.7 mV.
+- Cause of what is left: every sel_lo edge moves ~1 fC a pixel between the digital supplies and the analog
+  domain or the tester lines; the digital pair's common mode then rings at ~1 GHz on its bond wires against
+  the ~100 fF a pixel that couples it to the analog domain (the disc pair's drain junctions, the deep n-well),
+  and the analog domain, held to the detectors' electrode by ~0.5 pF a pixel, follows by a few mV for ~10 ns.
+  `out` rides on VSSA at that frequency; the charge into the CSA nets out, so the shaped response stays
+  under 0.15 mV.
+- Fix: not found yet. The next candidates: smaller transmission gates, the tester lines and the switching
+  nets shielded from the substrate in the injector's drawing, the deep n-well on VDDA.
+- Run: `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot` at 84fffea; the scratch runs
+  are the committed deck's run folder with one netlist line changed each.
