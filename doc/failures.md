@@ -300,21 +300,28 @@ committed benches, on the schematics.
   (55 um of met5) and on the pads of both (0.25 nH, 12.5 mOhm).
 
 ## Output excursion at the matrix's digital edges: the split channel (R21)
-- What: the same bench on the split channel (ce55e2f) read 68.0 / 35.2 / 104.5 mV at tt / ss_cold / ff_hot.
+- What: the bench of 8d03002 (sel_lo's driver still on the bench ground) on the split channel (ce55e2f) read
+  68.0 / 35.2 / 104.5 mV at tt / ss_cold / ff_hot.
   The hits gave most of it: a discriminator draws less from VDDA and VSSA once it has fired (18 uA at tt, the
   disc alone with its input 0.3 V over vth), and the grid (31 times half the column line and 1023 times the
   pads' 25 mOhm, ~77 Ohm for the far pixel) turned that into a 1.4 mV step of VSSA. sel_lo's edges gave
   ~8 mV for the first few ns and ~1 mV after.
-- Attempts, each on the supply bench at tt unless named:
+- Attempts, each on the supply bench at tt unless named (from attempt 3 on, the bench of 0ff0a2b):
   1. The gain stage's NMOS copies of both loads into PMOS diodes on VDDD, the rest of the gain stage on
      VDDD/VSSD, the loads left on VSSA (the disc alone): VSSA still moved 0.65 uA between the states (the tail's
      0.45 uA, as s rises 50 mV, and the two copies' drain voltages). Not taken.
-  2. The loads and the gain stage's NMOS on VSSD, their bodies on the substrate: 89.5 mV. VSSD's bounce at
+  2. The loads and the gain stage's NMOS on VSSD, their bodies on the substrate: 89.5 mV (97.7 mV with the
+     driver of sel_lo returned to VSSD). VSSD's bounce at
      sel_lo's edges (~150 mV, no decoupling yet) reached VSSA through the channels of four 72 um^2 NMOS.
   3. Those NMOS in a deep n-well on VSSD, hit and sel_lo over a VSSD strip, 5 pF MIM from VDDD to VSSD:
      5.3 mV; the hits 0.7 / 1.2 mV. Without the decoupling the slow part after sel_lo's edges was 3..4 mV.
   4. The injector's NMOS in a deep n-well on VSSD as well (drawn; LVS matches): 3.0 / 3.4 / 2.6 mV at tt /
      ss_cold / ff_hot; after 30 ns of each edge at most 0.14 mV; the hits 0.4 / 0.9 mV. Not met.
+  5. On attempt 4, the injector redrawn with transmission gates of w = 0.5 um, the logic columns 1 um further
+     from the vhi gate, its tester lines 0.5 um further from the gate strips and the deep n-well 3 um wider
+     (LVS matches): 2.22 / 2.70 / 1.84 mV; the injector's own row 0.68 % at ss_cold (0.09 % now; at most 1) and
+     the channel's injector row 0.85 % there (0.33 % now). Not taken: it misses the row still, and it spends
+     most of the injector's margin at ss_cold, where the smaller gates leave the far plate settling.
   Tried in scratch on attempt 4, each alone: decoupling 10 or 20 pF, 5 pF from VDDA to VSSA, the injector's
   phase inverters at l = 0.5 or 1 um (slower edges: 4.2 and 3.7 mV), the disc pair's drain junctions halved,
   the deep n-well's 27 fF to the substrate cut to 7 fF: none below 2.6 mV at tt. Transmission gates of
@@ -326,7 +333,10 @@ committed benches, on the schematics.
   and the analog domain, held to the detectors' electrode by ~0.5 pF a pixel, follows by a few mV for ~10 ns.
   `out` rides on VSSA at that frequency; the charge into the CSA nets out, so the shaped response stays
   under 0.15 mV.
-- Fix: not found yet. The next candidates: smaller transmission gates, the tester lines and the switching
-  nets shielded from the substrate in the injector's drawing, the deep n-well on VDDA.
-- Run: `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot` at 84fffea; the scratch runs
-  are the committed deck's run folder with one netlist line changed each.
+- Fix: not found yet. With every coupling of the injector's switching nets to VSSA and to the tester lines
+  left out of the extracted netlist (attempt 5's drawing, ss_cold) the bench reads 1.7 mV: a drawing that
+  shields those nets (vhi's and vlo's gate strips and phi's wiring most) is the next candidate.
+- Run: `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot` at 84fffea (the whole
+  `signoff run signoff/channel.toml` there: every other row met as before but startup_time, which is pending); attempt 5 on a copy of the tree with
+  `signoff run signoff/injector.toml` and `signoff sim ... inject supply`; the scratch runs are the committed
+  deck's run folder with one netlist line changed each.
