@@ -12,8 +12,8 @@ n1..n7) and every node of the bias block, which is not drawn. Nets inside a draw
 are renamed by the extraction (x1/n becomes x1_n) and are left out, and so are branch currents and the
 internal nodes of the kit's behavioural resistor bodies (rbody_*).
 
-The three CI corners have three supplies (1.8, 1.62, 1.98 V), so each node's start is written as the
-parabola in {vdd} through its three operating points: exact at each CI corner, and in between at a crossing.
+The three CI corners have three supplies (1.8, 1.62, 1.98 V on the bench's node vdda, which {vdd} feeds), so
+each node's start is written as the parabola in {vdd} through its three operating points: exact at each CI corner, and in between at a crossing.
 One typical start served every corner until ss_cold's operating points went through gmin stepping, where a
 res_xhigh_po body printed an error that voids the run (doc/failures.md).
 With --blocks the names lose their xch. prefix (benches that wire the blocks themselves: loop); with --bias
@@ -28,14 +28,14 @@ BIAS_OUTPUTS = {"vbp", "vcasp", "vcasn", "vbd"}
 
 
 def table(log):
-    """{node: voltage} from a log's Initial Transient Solution table, and the supply vdd."""
+    """{node: voltage} from a log's Initial Transient Solution table, which holds the analog supply vdda."""
     parts = log.split("Initial Transient Solution", 1)
     if len(parts) != 2:
         raise SystemExit("nodeset.py: a log has no Initial Transient Solution table")
     found = {name: float(value) for name, value in
              re.findall(r"(?m)^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s*$", parts[1].split("\n\n\n")[0])}
-    if "vdd" not in found:
-        raise SystemExit("nodeset.py: a table has no supply node vdd")
+    if "vdda" not in found:
+        raise SystemExit("nodeset.py: a table has no analog supply node vdda")
     return found
 
 
@@ -68,7 +68,7 @@ def parabola(points):
 
 def nodesets(logs, mode="channel"):
     tables = [table(log) for log in logs]
-    supplies = [t["vdd"] for t in tables]
+    supplies = [t["vdda"] for t in tables]
     if len(set(supplies)) != 3:
         raise SystemExit(f"nodeset.py: the three runs need three supplies, found {supplies}")
     typical = supplies[0]

@@ -19,7 +19,7 @@ def test_parabola_through_three_points_in_any_order():
 
 
 def log(vdd, node):
-    return f"junk\nInitial Transient Solution\n------\n\nNode Voltage\nvdd {vdd}\nxch.xbias.n1 {node}\nxch.xcsa.n1 0.2\nxch.xcsa.x3.d 0.1\nout 0.66\nvvdd#branch -1e-4\n\n\n"
+    return f"junk\nInitial Transient Solution\n------\n\nNode Voltage\nvdda {vdd}\nvddd {vdd}\nxch.xbias.n1 {node}\nxch.xcsa.n1 0.2\nxch.xcsa.x3.d 0.1\nout 0.66\nvvdd#branch -1e-4\n\n\n"
 
 
 def test_nodesets_exact_at_each_supply_and_filtered():
@@ -36,7 +36,7 @@ def test_nodesets_exact_at_each_supply_and_filtered():
 def test_resistor_body_nodes_and_branches_left_out():
     def one(vdd):
         return ("Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n"
-                f"vdd {vdd}\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\nvvdd#branch -1e-4\n")
+                f"vdda {vdd}\nxch.xbias.n1 0.635636\nxch.xbias.xrb.x0.rbody_3 0\nout 0.65\nvvdd#branch -1e-4\n")
     lines = nodeset.nodesets([one(1.8), one(1.62), one(1.98)])
     assert [line.split("v(")[1].split(")")[0] for line in lines] == ["xch.xbias.n1", "out"]
 
@@ -45,6 +45,8 @@ def test_missing_table_or_equal_supplies_fail():
     with pytest.raises(SystemExit):
         nodeset.nodesets(["no table here", log(1.62, 0.5), log(1.98, 0.7)])
     with pytest.raises(SystemExit):
-        nodeset.nodesets(["Initial Transient Solution\nvdd 1.8\n", log(1.62, 0.5), log(1.98, 0.7)])
+        nodeset.nodesets(["Initial Transient Solution\nvdda 1.8\n", log(1.62, 0.5), log(1.98, 0.7)])
+    with pytest.raises(SystemExit):                                  # the supply's name before VDDA and VDDD
+        nodeset.nodesets([log(1.8, 0.6).replace("vdda", "vdd"), log(1.62, 0.55), log(1.98, 0.7)])
     with pytest.raises(SystemExit):
         nodeset.nodesets([log(1.8, 0.6), log(1.8, 0.55), log(1.98, 0.7)])
