@@ -11,8 +11,8 @@ csa_gain: open-loop DC gain of the CSA, biased by the bias cell, with its own CL
 .include nodeset_bias.spice
 .nodeset v(out)=0.636455
 vvdda vdda 0 {vdd}
-xbias vdda 0 vbp vcasp vcasn vbd bias
-xcsa vdda 0 in out vbp vcasp vcasn csa
+xbias vdda 0 vbp vcasp vcasn vbd pre bias
+xcsa vdda 0 in out vbp vcasp vcasn pre csa
 lfb out in 1g
 cin src in 1
 vsrc src 0 dc 0 ac 1

@@ -23,7 +23,7 @@ vddf vddf 0 {vdd}
 * ---- the bias block gives vbd (design review R15): the discriminator runs on the unit current Iref of the
 * corner (3.5 uA at ss_cold, 7.1 at ff_hot), as in the channel. Its other outputs are loaded by the CSA
 * (through its own channel instance's nodes, not needed here): they are left open, which vbd does not see.
-xbias vddf 0 vbp vcasp vcasn vbd bias
+xbias vddf 0 vbp vcasp vcasn vbd pre bias
 * Starting points for the bias block's operating point (benches/nodeset.py --bias).
 .include nodeset_bias.spice
 * ---- threshold: bench level through 10 kOhm with 1 pF to ground, read through a 0 V source at the pin;

@@ -17,8 +17,8 @@ loop: phase margin of the CSA's feedback loop with the 1 pF detector, broken at 
 .include nodeset_blocks.spice
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
-xbias vdda 0 vbp vcasp vcasn vbd bias
-xcsa vdda 0 in a vbp vcasp vcasn csa
+xbias vdda 0 vbp vcasp vcasn vbd pre bias
+xcsa vdda 0 in a vbp vcasp vcasn pre csa
 vt b a dc 0 ac 1
 it 0 b dc 0 ac 0
 xfb in b 0 feedback

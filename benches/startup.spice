@@ -8,7 +8,7 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
 *          PMOS gate xbias.vpl at the supply for 1 us from 250 us: the reference dies and must come back.
 * The dips and the kill come after the bias block's bypass timer has let the filters act (the switches are
-* off by 190 us after the ramp at ss_cold, 95 us at tt).
+* off 97..166 us after the 10 us ramp begins, ff_hot..ss_cold).
 * Each run prints
 *   settle_us = the later of the two settling times below, from the supply's last rise through 90 % of {vdd}
 *               (runs 1..4) or from the release of the bench switch (run 5); 0 if both were already settled:

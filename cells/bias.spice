@@ -1,11 +1,11 @@
-* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14).
+* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14, R20).
 * NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.17 uA at tt (3.55 at ss_cold, 7.32 at
 * ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
 * and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
 * at the unit's current density, its load 20 PMOS units (pfet_01v8 w=4 l=2) on vbp.
 * Ports: VDDA VSSA; vbp: gate voltage of the PMOS unit carrying Iref, RC-filtered (CSA load); vcasp,
 * vcasn: the CSA's cascode gates, both RC-filtered; vbd: the same gate voltage as vbp, unfiltered
-* (discriminator's current sources; gates only).
+* (discriminator's current sources; gates only); pre: high at power-up, closes the CSA's pre-charge switch.
 * Supply current 20.5 uA at tt (13.9 ss_cold, 29.5 ff_hot; .op of the block alone): core 2*Iref, vbd
 * branch Iref, vcasn and vcasp branches Iref/2 each; the start-up draws leakage only once the reference
 * is alive.
@@ -18,7 +18,7 @@
 * of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with
 * the first cut's sizes), gain 0.40 % (1.8 %); the baseline's part of the threshold 146 e- (660 e-). Any
 * change of the netlist redraws every sample, so a sigma of 30 samples moves by ~13 % from run to run.
-.subckt bias VDDA VSSA vbp vcasp vcasn vbd
+.subckt bias VDDA VSSA vbp vcasp vcasn vbd pre
 *
 * ---------------- beta multiplier core ----------------
 * M1: the reference NMOS unit, diode-connected; n1 is the gate of every NMOS copy. W*L = 112 um^2
@@ -158,37 +158,52 @@ xmdet sdb vbd n1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.121
 xmst vpl sd sst VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 * RST: MST's source resistor; its drop shows MST's current (benches/startup.spice reads it).
 xrst sst VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
-* Bypass timer: MPC holds byp high while sdb is low; CB (1.46 pF to VDDA) also lifts byp on every
-* supply rise. Once alive, MNB1-2 (two long copies on n1) discharge CB: with the 10 us ramp byp falls
-* below vbp + 0.5 V 78 us after the ramp began at tt (154 ss_cold, 40 ff_hot; 37/70/22 us with the first
-* cut's unit, whose n1 sat 37 mV higher), well after the CSA has left its start-up swing (its load's gate
-* charge moves by ~0.2 pC when the load leaves triode: through the open filter that left vbp 12 mV low for
-* ~100 us). At rest byp = 0, no current.
+* Bypass timer (R20): the bypass holds while the reference is dead (MPC), while the supply still rises
+* (MPQ, from the slope detector below) and then for the timer: MNB1-2 (two long copies on n1, 10..30 nA)
+* discharge CB; the switches open 87..156 us after a 10 us ramp ends and 62..134 us after a 1 ms ramp
+* ends (ff_hot..ss_cold; startup bench). At rest byp = 0, no current. doc/design.md: the sizing.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xcb byp VDDA sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
-* Re-arm after a supply dip (R14): sf follows VDDA through RS (2.5 MOhm) into CS (0.40 pF), 1 us, and
-* forgets a fall within the 2 us of a dip. When the supply comes back up faster than that, VDDA - sf
-* reaches 0.72 V (ss_cold, dip to 0.6 V) and MPF's current lifts the small node rf against MRL's 19 nA;
-* MRN then draws current through the diode MRD, and MRB (its 4.8x mirror) takes byp to VDDA: the bypass
-* closes again and the timer runs. rf drives no more than a gate, so MPF fires in weak inversion: driving
-* byp itself, it needed ~0.75 V at ss_cold and the dip there left vbp 28 mV high (settled only through the
-* filter, 20 us). A CMOS inverter in MRN/MRD's place sat at VDDA at rest, and its tt nodeset (1.8 V) above
-* the ss_cold supply sent the loop bench's .op into gmin stepping and a res_xhigh_po sqrt error; rq rests
-* at 1.1/1.4/1.7 V (ss_cold/tt/ff_hot), MRB then leaking under 2 pA.
-* A fall alone leaves the bypass as it is (in the dip the reference is starved anyway); the 1 ms ramp
-* (VDDA - sf ~2 mV) does not trigger it. MPF is lvt and l=2 so that its leakage at V_SG = 0 (1 nA at
-* ff_hot; 30 nA at l=0.5) stays well below what MRL sinks (19/35/61 nA at ss_cold/tt/ff_hot, saturated);
-* MRL, a long device on n1 as MNB1, is off while the reference is dead, when the bypass is wanted
-* anyway. At rest rf = 0: no current.
-xrs VDDA sf VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
-xcs sf VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
-xmpf rf sf VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
-xmrl rf n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrn rq rf VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrd rq rq VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmrb byp rq VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+* CB: 0.82 pF to VDDA: the timer (1.46 pF before the slope detector held the ramp itself).
+xcb byp VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
+* Slope detector (R20): a rise of VDDA at s drives CD*s through MD; MH (29 units of MD) pulls q down
+* against the MQ string while its copy of CD*s beats it, which a 1 ms ramp does by 1.9..3.3x (ff_hot..
+* ss_cold), and MPQ then holds byp at VDDA. A supply level could not say when the ramp has ended (it ends
+* at 1.62 to 1.98 V) and would draw current at rest; the slope can, and draws none at a constant supply.
+* CD: 0.98 pF from VDDA: 1.7..1.8 nA on a 1 ms ramp, hundreds of nA on a 10 us ramp or a dip's return.
+xcd VDDA g sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+* MD: the diode that takes CD*s; after a ramp its current decays as 1/t, so q rises 36..78 us later.
+xmd g g VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+* MH: 29 fingers of MD's w=1: 30..37 times MD's current at 2 nA (weak inversion), over the corners.
+xmh q g VSSA VSSA sky130_fd_pr__nfet_01v8 w=29 l=1 nf=29 ad=4.205 as=4.35 pd=37.41 ps=38.7 nrd=0.01 nrs=0.01 mult=1
+* MQ1-5: q's pull-up, a string of five long copies on vbd: 20..27 nA (a PMOS copy on vbd spreads 1.4x
+* over the corners, an NMOS one on n1 3.3x, which would stretch the hold at ss_cold).
+xmq1 q1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq2 q2 vbd q1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq3 q3 vbd q2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq4 q4 vbd q3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq5 q vbd q4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MPQ: holds byp at VDDA while q is low (the supply rising), against MNB's 10..30 nA.
+xmpq byp q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MRG: once byp has fallen below n1 - V_T it drains CD's charge into the timer: g to 0, MH off, no tail
+* current (MH's 1/t tail would flow through MQ for milliseconds). While byp is low it also sinks what a
+* slow rise drives through CD: only a fast rise (> 17..70 mV/us, a dip's return) closes the bypass again.
+xmrg g n1 byp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+*
+* ---------------- pre-charge pulse (R20): high while the reference is dead and 4..7 us after ----------------
+* pre closes the CSA's switch across Rf, so `in` does not charge through Rf into ~2 pF after a fast ramp
+* (28.7 us at ss_cold without it). On a 1 ms ramp it ends at 0.86..1.04 V, long before 90 %, so the 17..23 mV
+* step at `out` as the switch opens (Ileak*Rf) settles before the supply counts.
+* CT: 0.59 pF to VSSA: the pulse's length with MTP; tn lags a fast rise of the supply.
+xct tn VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mult=1
+* MTD: holds tn at 0 while sd is high (the reference dead, the start-up acting).
+xmtd tn sd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MTP: a long copy on vbd (104..142 nA) recharges tn to VDDA once the reference lives: 4..7 us to the trip.
+xmtp tn vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MIP, MIN: inverter tn -> pre, a sharp edge; at rest tn = VDDA and MIN holds pre at VSSA, no current.
+xmip pre tn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmin pre tn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 *
 * ---------------- vcasn filter (design review R2) ----------------
 * The CSA's NMOS cascode sits on an input device with only ~0.2 V of V_DS, whose low intrinsic gain lets the

@@ -11,8 +11,8 @@
 .include disc.spice
 .include wireloads.spice
 .subckt channel VDDA VSSA VDDD VSSD in out hit vth vhi vlo sel_lo
-xbias VDDA VSSA vbp vcasp vcasn vbd bias
-xcsa VDDA VSSA in out vbp vcasp vcasn csa
+xbias VDDA VSSA vbp vcasp vcasn vbd pre bias
+xcsa VDDA VSSA in out vbp vcasp vcasn pre csa
 xfb in out VSSA feedback
 xinj VDDD VSSD VSSA in vhi vlo sel_lo injector
 xdisc VDDA VSSA VDDD VSSD out vth hit vbd disc

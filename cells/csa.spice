@@ -2,8 +2,9 @@
 * Telescopic cascoded common source: NMOS input, NMOS cascode, PMOS cascode, PMOS current-source load,
 * and CL to ground at the output. With the feedback network from out to in, the loop's own pole
 * tau_r = CL*Ct/(gm*Cf) and the feedback's tau_f = Rf*Cf make the CR-RC response (R4).
-* Ports: VDDA VSSA in out vbp vcasp vcasn (bias voltages from the bias block).
-.subckt csa VDDA VSSA in out vbp vcasp vcasn
+* Ports: VDDA VSSA in out vbp vcasp vcasn (bias voltages from the bias block); pre (the bias block's
+* power-up pulse: closes the pre-charge switch).
+.subckt csa VDDA VSSA in out vbp vcasp vcasn pre
 * Input: 20 copies of the bias block's reference NMOS unit (w=7 l=1) as 20 fingers, run at 20x the
 * reference current (100 uA) so it sits at the reference's current density: gm = 20*gm_ref ~ 20*ln(K)/Rb
 * tracks 1/Rb, hence 1/Rf (the technique). W*L = 140 um^2 lies inside the 100..200 um^2 that R5 gives for
@@ -23,4 +24,8 @@ xmld n2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=
 * CL: the loop's dominant pole; a large MIM (area-dominated, +-12% over cap corners) so that the ratio
 * CL/Cf tracks with the feedback's large bridge MIMs (R8).
 xcl out VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+* Pre-charge switch (R20): out to in while pre is high at power-up, so `in` starts at the loop's own V_GS
+* instead of charging through Rf into ~2 pF. lvt, minimum size: passes 0.6..0.7 V with its gate at 1.62 V
+* (ss_cold), and off (V_GS = -0.6 V, pre at VSSA) it leaks fA (benches/precharge.spice) and adds no noise.
+xmsw out pre in VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 .ends csa

@@ -12,6 +12,9 @@
 #   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDDA), n-tap ring, one n-well with
 #          the cascode's; n2 bus on the lower half of its columns, VDDA bus on the upper half; vbp on top
 #   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSSA
+#   xmsw   pre-charge switch (nfet_01v8_lvt 0.42 / 0.15) under the left end of the input's gate bar, beside
+#          the input's guard ring: in straight up into the gate bar; out down the left side in metal 3, away from
+#          the gate bar (the two wires meet only at the device); pre pin on its gate pad at the bottom edge
 # Columns of a device are its source/drain contacts; the generator numbers them 0..nf from the left at a pitch
 # of l + 0.29 um. Buses are metal 2 across a device with a via 1 on each column of their net.
 # Coordinates in um.
@@ -60,6 +63,7 @@ device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 8 topc 0 botc 1 viagr 100}
 device csa_mcp sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 8 topc 1 botc 0 viagr 100}
 device csa_mld sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
 device csa_cl  sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
+device csa_msw sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0}
 load csa
 
 #   name  nf pitch y      columns' m1      gate pads' m1      pad half width
@@ -131,6 +135,19 @@ at 8.0 17.4 0.2 0.2; label out c m2
 rect m2 14.6 -3.3 17.6 -1.1
 rect m3 16.57 -3.5 17.9 -2.0
 at 17.2 -2.9 0.28 0.28; sky130::via2_draw
+
+# ---- pre-charge switch under the left end of the input's gate bar, in the substrate that the input's guard
+# ring taps (VSSA): columns at x -12.72 (out) and -12.28 (in), gate pad at y -5.59
+place csa_msw -12.5 -5.1
+rect m1 -12.395 -5.0 -12.165 -3.6             ;# in: right column up into the gate bar
+rect m1 -12.645 -6.6 -12.355 -5.495           ;# pre: the gate pad down to the bottom edge
+at -12.5 -6.4 0.2 0.2; label pre c m1
+at -12.72 -4.98 0.26 0.26; sky130::via1_draw  ;# out: left column up to metal 2, over to the left side
+rect m2 -16.9 -5.13 -12.59 -4.83
+at -16.6 -4.98 0.28 0.28; sky130::via2_draw
+rect m3 -16.8 -5.3 -16.4 17.6                 ;# metal 3 up the left side to the out strap
+at -16.6 17.4 0.28 0.28; sky130::via2_draw
+rect m2 -16.9 17.0 -0.4 17.8
 
 file mkdir build/layout
 select top cell

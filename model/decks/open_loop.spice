@@ -16,8 +16,8 @@ model open loop: the amplifier's two-port between `in` and `out`, everything but
 .include @BENCHES@/nodeset_bias.spice
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
-xbias vdda 0 vbp vcasp vcasn vbd bias
-xcsa vdda 0 in out vbp vcasp vcasn csa
+xbias vdda 0 vbp vcasp vcasn vbd pre bias
+xcsa vdda 0 in out vbp vcasp vcasn pre csa
 xinj vddd 0 0 in vhi vlo sel_lo injector
 xdisc vdda 0 vddd 0 out vth hit vbd disc
 xwire in out vbp vcasp vcasn vbd hit sel_lo 0 wireloads
