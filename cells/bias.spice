@@ -195,7 +195,7 @@ xmrg g n1 byp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 p
 * pre closes the CSA's switch across Rf, so `in` does not charge through Rf into ~2 pF after a fast ramp
 * (28.7 us at ss_cold without it). On a 1 ms ramp it ends at 0.86..1.04 V, long before 90 %, so the 17..23 mV
 * step at `out` as the switch opens (Ileak*Rf) settles before the supply counts.
-* CT: 0.59 pF to VSSA: the pulse's length with MTP; tn lags a fast rise of the supply.
+* CT: 0.59 pF to VSSA: the pulse's length with MTP.
 xct tn VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mult=1
 * MTD: holds tn at 0 while sd is high (the reference dead, the start-up acting).
 xmtd tn sd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1

@@ -137,15 +137,15 @@ rect m3 16.57 -3.5 17.9 -2.0
 at 17.2 -2.9 0.28 0.28; sky130::via2_draw
 
 # ---- pre-charge switch under the left end of the input's gate bar, in the substrate that the input's guard
-# ring taps (VSSA): columns at x -12.72 (out) and -12.28 (in), gate pad at y -5.59
-place csa_msw -12.5 -5.1
-rect m1 -12.395 -5.0 -12.165 -3.6             ;# in: right column up into the gate bar
-rect m1 -12.645 -6.6 -12.355 -5.495           ;# pre: the gate pad down to the bottom edge
-at -12.5 -6.4 0.2 0.2; label pre c m1
-at -12.72 -4.98 0.26 0.26; sky130::via1_draw  ;# out: left column up to metal 2, over to the left side
-rect m2 -16.9 -5.13 -12.59 -4.83
-at -16.6 -4.98 0.28 0.28; sky130::via2_draw
-rect m3 -16.8 -5.3 -16.4 17.6                 ;# metal 3 up the left side to the out strap
+# ring taps (VSSA): columns at x -12.72 (out) and -12.28 (in), gate pad at y -5.39 on the block's bottom edge
+place csa_msw -12.5 -4.9
+rect m1 -12.395 -4.8 -12.165 -3.6             ;# in: right column up into the gate bar
+rect m1 -12.85 -5.5 -12.15 -5.27              ;# pre: the gate pad widened (metal 1 area)
+at -12.5 -5.385 0.2 0.2; label pre c m1
+at -12.72 -4.78 0.26 0.26; sky130::via1_draw  ;# out: left column up to metal 2, over to the left side
+rect m2 -16.9 -4.93 -12.59 -4.63
+at -16.6 -4.78 0.28 0.28; sky130::via2_draw
+rect m3 -16.8 -5.1 -16.4 17.6                 ;# metal 3 up the left side to the out strap
 at -16.6 17.4 0.28 0.28; sky130::via2_draw
 rect m2 -16.9 17.0 -0.4 17.8
 
