@@ -150,19 +150,81 @@ committed benches, on the schematics.
 - Fix: NMOS switches in their own p-well (deep n-well on VDD) with the body on the filtered node, so the
   filtered nodes have no junction to the substrate; a copy of VDD lagging by 1 us drives a small node whose
   mirror (MRN, MRD, MRB) lifts byp when the supply comes back. Runs 3..5 settle in 5.8..10.6 us.
+  (The re-arm was later dropped: the slope detector of R20 closes the bypass on the supply's return.)
 - Run: `signoff sim signoff/channel.toml startup --corner tt` (and ss_cold, ff_hot), each cut.
 
 ## Start-up not settled within 20 us at ss_cold once the baseline counts (R14)
 - What: with settle_us the later of Iref (2 %) and the CSA baseline (2 mV), ss_cold reads 26.6 us on the
   10 us ramp and 49.5 us on the 1 ms ramp (row startup_time: 20 us); tt and ff_hot are met.
-- Cause: the bias settles in ~2 us; the CSA input then charges through Rf into ~2 pF. On the 1 ms ramp the
-  CSA's load leaves saturation below ~1.55 V at ss_cold, so the baseline follows the supply by 4.8 mV over the
-  ramp's last 10 % (4.7 mV with the first cut's bias too).
+- Cause: on the 10 us ramp the bias settles in ~2 us, and the CSA input then charges through Rf into ~2 pF
+  (`out` at the rail from 11 to 30 us). On the 1 ms ramp the cause is another (design review R20; an earlier
+  version of this note blamed the load leaving saturation): the bypass timer, started by the reference alone,
+  let the vbp and vcasp filters act while the supply still rose (byp 0.68 V at 700 us, 0.15 V at 850 us; 90 %
+  of the supply at 900 us). At ss_cold vbd has headroom only above ~1.45 V (its NMOS copy MND leaves triode
+  there), so vbd - VDDA moved by 60 mV between 800 and 900 us; through the open filter vbp lagged vbd by
+  33 mV at 90 % of the supply and 6.6 mV at the ramp's end, and the baseline followed (scratch run of run 2
+  at ss_cold with the drawn CSA). With the bypass held to the ramp's end the baseline stays within 2 mV.
 - Attempts: (1) the first cut's bias with the new bench: run 3 55.6 us at tt; (2) the isolated-well switches
   and the re-arm: runs 3..5 met, runs 1 and 2 at ss_cold as above; (3) scratch only: a minimum NMOS across
   Rf driven by the start-up for a few us brought run 1 to 9.0 us at ss_cold and 5.5 at tt (not checked for
   noise, at ff_hot or on run 2; it needs a CSA port, and the CSA is drawn). Listed in signoff/pending.
+- Fix (R20, the notes below): a slope detector holds the bypass until the supply stops rising, and a pulse
+  from the start-up closes a pre-charge switch across Rf: settle_us at most 11.9 us over the five runs at
+  tt, ss_cold and ff_hot (0 on the 1 ms ramp); doc/design.md.
 - Run: `signoff sim signoff/channel.toml startup --corner ss_cold`.
+
+## Bypass released during the 1 ms ramp at tt and ff_hot (R20, first slope detector)
+- What: a first slope detector (a 2.9 pF MIM into a PMOS diode, mirrored by one w=11 finger straight onto
+  byp against the timer's sink, g reset by a PMOS whose gate is byp) held the ramp at ss_cold, but at tt byp
+  sagged from 700 us and fell to 0.08 V by 900 us (at ff_hot to 0.006 V by 1000 us): settle_us was 0 still,
+  but the filters acted while the supply rose, the case R20 names.
+- Cause: not taken apart device by device. The hold rested on a current margin against the timer's sink (17
+  nA at tt, 33 at ff_hot); the same detector with the mirror as 11 fingers of the diode's w=1 held to the
+  ramp's end at all three corners. Once byp had sagged |V_T| below VDDA, the reset device turned on and took
+  the detector's gate with it (g rose from 0.68 to 1.07 V between 800 and 850 us at tt).
+- Fix: the next note's comparator node q, with a margin of 1.9..3.3 at every corner.
+- Run: scratch decks of the startup bench's run 2 at tt and ff_hot (bias cell edited, drawn CSA extracted).
+
+## Bypass held 300 us and more after a fast ramp (R20, the slope detector's tail)
+- What: with the detector's copy straight on byp (11 fingers of the diode's w=1, a 2.9 pF MIM, the timer's
+  sink as the threshold) byp was still at 1.42 V 300 us after the 10 us ramp at ss_cold and at 0.92 V at the
+  end of run 3: the dips at 250 us came with the filters bypassed, and a smaller timer capacitor and a sink
+  at M1's length (0.52 pF, four l=4 copies) left byp at 1.41 V at 300 us still.
+- Cause: after a ramp the diode's current falls only as n Ut CD / t (weak inversion, nothing else drains its
+  gate), and it was compared with the timer's sink, two long NMOS copies on n1, which spread 3.5..3.9x over the
+  corners while the ramp's current spreads 1.2x: a margin of 2 at ff_hot was one of ~6 at ss_cold, and the
+  tail lasts about margin x n Ut / slope. Near the crossing the copy's tail and the sink nearly cancel, so byp
+  fell slowly too.
+- Fix: the copy pulls a small node q against a string of five long PMOS copies on vbd (20..27 nA, 1.4x over
+  the corners), q drives a pull-up MPQ on byp, and MRG drains the detector's gate once byp has fallen:
+  the switches open 87..156 us after a 10 us ramp ends and 62..134 us after a 1 ms ramp ends (ff_hot..ss_cold).
+- Run: scratch decks of the startup bench's five runs at tt, ss_cold and ff_hot, byp and q read from them.
+
+## Pre-charge released before `in` had settled (R20)
+- What: with the switch's gate `pre` a capacitor node to VDDA discharged by a long NMOS copy (no inverter),
+  run 1 settled in 13.1..15.8 us at ss_cold and 8.4..14.8 us at tt over three capacitors and two switches
+  (nfet_01v8, nfet_01v8_lvt), and `out` sat at the rail while `in` crept up through the half-open switch.
+- Cause: the slow edge let the switch weaken before `in` reached its V_GS (0.679 V at ss_cold); with a sharp
+  edge but a short pulse (an inverter, released at 12 us at ss_cold) `in` was still 42 mV low when it opened
+  (12.8 us). After the release `out` = `in` + Rf (Ileak + Ct d(in)/dt), and Rf Ct is ~45 us: a drift of `in`
+  by 0.1 mV/us shows as 4.5 mV at `out`, so the switch must open only once `in` is still.
+- Fix: an lvt switch, its gate driven by an inverter from a node tn that a long vbd copy recharges 4..7 us
+  after the reference lives (0.59 pF): run 1 settles in 11.5 / 8.1 / 4.8 us at ss_cold / tt / ff_hot.
+- Run: scratch decks of the startup bench's run 1 at the three corners, then `signoff sim
+  signoff/channel.toml startup --corner tt,ss_cold,ff_hot`.
+
+## Pre-charge switch drawn over the input's guard ring (R20)
+- What: the first drawing put the switch's guard ring on the input device's and ran `out` in metal 2 under
+  the input's gate bar: KLayout and Magic DRC failed (licon.1..3 where the two rings' contacts met, m1.2 at
+  the via on the switch's column), and the extraction put 0.34 fF from `in` to `out` (0.026 fF before), 3 %
+  of Cf.
+- Cause: two generator guard rings overlapped; the `out` wire ran 1.2 um from the gate bar for 13 um.
+- Fix: the switch without a ring of its own under the left end of the gate bar (the input's ring taps the
+  substrate beside it), `in` straight up into the gate bar, `out` down the left side in metal 3 and in only at
+  the device, its via on the column's upper half, and the pre pin on the widened gate pad (a first pin
+  strip below it grew the block by 73 um^2): DRC clean, LVS matched, 0.21 fF from `in` to `out`, the block's
+  area unchanged at 2791 um^2.
+- Run: `signoff run signoff/csa.toml --only drc,lvs,pex`, `signoff extract signoff/csa.toml csa`.
 
 ## Bypass timer stretched by the new NMOS unit
 - What: the bypass stays on 78 / 154 / 40 us after the 10 us ramp at tt / ss_cold / ff_hot (37 / 70 / 22 with

@@ -1,0 +1,95 @@
+# Design notes
+
+Derivations behind sizes that the cell files give in one line. Figures are from the runs named beside them;
+"scratch" means a plain ngspice deck outside the repository built from the start-up bench, with the bias cell
+edited and the drawn blocks' extracted netlists.
+
+## Start-up: the bypass hold and the pre-charge (design review R20)
+
+The start-up bench (benches/startup.spice) counts `settle_us`, the later of the reference current's last exit
+from 2 % and the baseline's last exit from 2 mV of their final values, from the supply's last rise through
+90 %. Two things decided it at ss_cold before this change: 28.7 us on the 10 us ramp and 50.2 us on the 1 ms
+ramp (row startup_time: 20 us).
+
+### Why the bypass must hold until the supply stops rising
+
+The filters on vbp and vcasp (7.5 MOhm into 5.4 pF, their capacitors to VDDA, ~40 us) follow VDDA itself, so
+they only lag when the gate voltage below VDDA moves. At ss_cold it does so late in a ramp: vbd sits only
+0.28 V above VSSA at 1.62 V, and its NMOS copy MND leaves triode above ~1.45 V. On the 1 ms ramp vbd - VDDA went
+from -1.273 V at 800 us to -1.332 V at 900 us and -1.336 V at 1000 us (scratch). The first timer, started by
+the reference alone, let the filters act from ~750..850 us; vbp then lagged vbd by 33 mV at 90 % of the
+supply and 6.6 mV at the ramp's end, and the baseline (the input device's V_GS at the load's current) followed.
+At tt and ff_hot vbd has its headroom early in the ramp, which is why they met with the same timer.
+
+A supply level cannot say when a ramp has ended: it ends anywhere from 1.62 to 1.98 V, so a level below
+1.62 V fires at ff_hot with a quarter of the ramp still to come, and a comparison of VDDA with a reference
+draws current at rest, which the start-up must not (R12). The slope can: a capacitor from VDDA carries C dV/dt
+while the supply moves and nothing once it stops.
+
+### The slope detector
+
+CD (0.98 pF; 1.10 / 0.87 pF at cap high / low) from VDDA into the NMOS diode MD carries CD*s: on the bench's
+1 ms ramps s = 1.62 / 1.8 / 1.98 mV/us, so 1.79 / 1.77 / 1.71 nA at ss_cold / tt / ff_hot. MH, 29 fingers of
+MD's w=1, copies it 37.3 / 32.8 / 30.1 times (at 2 nA in MD, weak inversion) and pulls q down against the
+string MQ1-5, five w=0.42 l=20 PMOS copies on vbd in series: 20.5 / 21.3 / 27.1 nA. The margin while a 1 ms
+ramp rises is therefore 3.3 / 2.7 / 1.9. While q is low MPQ holds byp at VDDA against the timer's sink MNB1-2
+(9.6 / 17.7 / 29.8 nA).
+
+After a ramp nothing but MD drains g, and in weak inversion C dV/dt = -I0 exp(V/(n Ut)) gives
+I(t) = n Ut CD / (t + t0): the copy falls as 1/t, and q rises when it drops below the string's current, that is
+after about (margin - 1) n Ut / s on a slow ramp and 29 CD n Ut / I_q after a fast one. Measured (scratch, the
+start-up bench's runs): q rises 36..57 us after a 1 ms ramp ends and 60..78 us after a 10 us ramp ends. The
+tail grows with the margin, so the margin must not spread over the corners more than the ramp's current does
+(1.05x). A threshold from NMOS copies on n1 (w=0.42 l=8: 18.7 / 35.3 / 60.9 nA) spreads 3.3x; sized for a
+margin of 2 at ff_hot it gave ~6 at ss_cold and held the bypass more than 300 us after a 10 us ramp. PMOS
+copies on vbd spread 1.4x (w=0.42 l=20: 104 / 110 / 142 nA), hence the string.
+
+Once the timer has run and byp has fallen below n1 - V_T, MRG (gate n1, source byp) drains g into the timer:
+MH turns off and no tail current flows through MQ. While byp is low MRG also sinks up to 19..61 nA from g, so
+a slow rise no longer closes the bypass; a dip's return (> 17..70 mV/us) still does, which is why the dip
+re-arm of R14 could go.
+
+The timer after the hold is CB (0.82 pF) discharged by MNB1-2; the switches open (byp below vbp + 0.5 V)
+87 / 113 / 156 us after a 10 us ramp ends and 62 / 90 / 134 us after a 1 ms ramp ends (ff_hot / tt /
+ss_cold), before the bench's dips and kill at 250 us.
+
+### The pre-charge
+
+On the 10 us ramp the input device is off until `in` reaches its V_GS, and `in` charges only through Rf
+(20..23 MOhm) into the detector and the input (~2 pF): `out` sat at the rail from 11 to 30 us at ss_cold. The
+switch MSW (nfet_01v8_lvt, 0.42 / 0.15) closes the loop at unity gain while `pre` is high, so `in` reaches its
+V_GS with the amplifier's own current (0.679 V by ~14 us at ss_cold).
+
+When the switch opens, `out` rises by Ileak*Rf (17..23 mV) with tau_f, and the baseline obeys
+`out` = `in` + Rf (Ileak + Ct d(in)/dt): Rf Ct is ~45 us, so a drift of `in` by 0.1 mV/us shows as 4.5 mV at
+`out`. The pulse must therefore last until `in` is still, and its edge must be sharp, or the switch weakens
+while `in` still climbs (13.1..15.8 us at ss_cold with a capacitor node as the gate, scratch). `pre` is an
+inverter's output; its input tn is held at 0 by MTD while the start-up acts (sd high) and recharged by MTP,
+a w=0.42 l=20 copy on vbd (104..142 nA), into CT (0.59 pF): the switch opens 4.3 / 5.8 / 6.9 us after the
+reference reaches half its current (ff_hot / tt / ss_cold) on the 10 us ramp, at 9.4 / 11.7 / 13.9 us. On a
+1 ms ramp it opens at 0.86..1.04 V of supply (432..639 us), long before 90 %. After the dip to 0 V (run 4) the
+reference dies, sd rises and the pulse fires again; after the dip to 0.6 V and the kill (runs 3 and 5) it
+stays off, and `in` stays within 20 mV of its V_GS.
+
+Off, the switch's gate is at VSSA and its source at `in` (0.62..0.68 V), V_GS = -0.6 V: its channel carries
+3e-18 A and its junction on `in` 0.29 pA at ff_hot (benches/precharge.spice, row precharge_leak; 0.0013 pA at
+tt). In the noise bench its share of the output noise power is 1.8e-10 at tt and 1.7e-10 at ff_hot (145th of
+196 devices; from noise.dat with benches/measure.py's contributors()). Drawn under the left end of the input
+device's gate bar, it adds 0.19 fF from `in` to `out` to the extracted CSA (0.21 fF against 0.026 fF), about
+1.5 % of Cf.
+
+### Result
+
+`signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot --samples 0` (drawn CSA, feedback and
+injector extracted; bias and discriminator schematics):
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1: 10 us ramp | 8.07 | 11.49 | 4.78 |
+| 2: 1 ms ramp | 0 | 0 | 0 |
+| 3: dip to 0.6 V | 8.36 | 10.38 | 6.60 |
+| 4: dip to 0 V | 9.64 | 10.77 | 7.61 |
+| 5: kill | 7.27 | 11.87 | 9.98 |
+
+settle_us in us (row: 20). ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 / 0.017 nA. The
+crossings of `make crossings` were not run with this change.
