@@ -45,7 +45,10 @@ margin of 2 at ff_hot it gave ~6 at ss_cold and held the bypass more than 300 us
 copies on vbd spread 1.4x (w=0.42 l=20: 104 / 110 / 142 nA), hence the string.
 
 Once the timer has run and byp has fallen below n1 - V_T, MRG (gate n1, source byp) drains g into the timer:
-MH turns off and no tail current flows through MQ. While byp is low MRG also sinks up to 19..61 nA from g, so
+MH turns off and no tail current flows through MQ. The drain holds byp near 35 mV and takes 50..150 us after
+the switches open; CD's charge flows meanwhile from VDDA into the timer's sink (5.6 nA at the end of run 1
+at ss_cold, 299 us, where g is at 0.12 V; done by ~320 us), a current that isu_na, which reads RSU and RST,
+does not see. While byp is low MRG also sinks up to 19..61 nA from g, so
 a slow rise no longer closes the bypass; a dip's return (> 17..70 mV/us) still does, which is why the dip
 re-arm of R14 could go.
 
