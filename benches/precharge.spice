@@ -27,7 +27,7 @@ vi in ci dc 0
 xfb in out 0 feedback
 xinj vddd 0 0 in vhi vlo sel_lo injector
 xdisc vdda 0 vddd 0 out vth hit vbd disc
-xwire in out vbp vcasp vcasn vbd hit sel_lo 0 wireloads
+xwire in out vbp vcasp vcasn vbd hit sel_lo 0 0 wireloads
 xdet in det detector
 vdet det 0 dc 0
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}

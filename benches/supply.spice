@@ -65,7 +65,7 @@ fsel pad_vssd 0 vsel {nmat-1}
 * ---- the other pixels' hits: replica and idle twin on clean supplies, through 0 V senses at their ports
 vcla cl_vdda 0 {vdd}
 vcld cl_vddd 0 {vddd}
-xbias cl_vdda 0 vbp vcasp vcasn vbd bias
+xbias cl_vdda 0 vbp vcasp vcasn vbd cl_pre bias
 * Starting points for the replica's bias block (benches/nodeset.py --bias).
 .include nodeset_bias.spice
 vfa cl_vdda f_vdda dc 0

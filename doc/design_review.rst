@@ -1,50 +1,180 @@
-Design review: cases from the second reading of the plan
-========================================================
+Design review: findings, fixes and the runs that show them
+==========================================================
 
-Cases found by reading the plan and the specification (nothing simulated then), each checked here by the
-shortest simulation that shows it, and what the design does about it. The bench figures are from the
-schematics (`signoff sim` or `signoff run` of signoff/channel.toml), not from a layout.
+One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (the first cut in transistors),
+R19..R22 (the drawn core, the model and the flow), and C1..C4 (the second reading of the plan). Severity:
+*high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
+see; *low*, a bench or a record. Results are from @RUN@ unless the line names another run; "extracted" means the
+CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
+discriminator from their schematics; figures at tt / ss_cold / ff_hot.
 
-1. The next test pulse rides on the previous return edge's rebound
--------------------------------------------------------------------
-With T_LOW_MIN = 1.5 us and slow silicon, the next injection would peak on the rebound of the previous
-return edge, so every injection after the first would carry a few percent of extra height and the
-threshold and gain read from the S-curve would be off, while every row passed.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 22 6 27 18 20
 
-Held for the plan. T_LOW_MIN is 200 cycles (4 us) in rtl/tm_sequencer.sv, and T_HIGH_MIN 50 cycles (1 us).
-The channel bench runs every case at the minimum t_low and prints peak_spread_pct: the largest difference of
-the 2nd..4th peak of a run of four 2.5 fC injections from the 1st. The project row return_rebound holds it
-to 1 % at every corner; the schematic gives at most 0.014 % (ss_cold).
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by
+     - result
+   * - R1
+     - a plain 12..20 MOhm xhigh_po Rf is a poly line: 22..25 deg of phase margin, 60..77 % undershoot
+     - high
+     - 8 sections, each a 2.5 MOhm segment bridged by its own 160 fF MIM (cells/feedback.spice)
+     - loop (pm_deg), pulse (undershoot_pct)
+     - met: @PM@ deg; undershoot @US@ %
+   * - R2
+     - bias noise through the load mirror adds 170..500 e-
+     - high
+     - vbp and vcasp through 7.5 MOhm into 5.4 pF, vcasn through 2.5 MOhm into 0.53 pF
+     - noise (contributors by block)
+     - met: bias @BIASN@ % of the output noise power (< 5 %)
+   * - R3
+     - xhigh_po is noiseless in ngspice: ENC ~27 % low
+     - high
+     - ``set enable_noisy_r`` in signoff's [spice] init
+     - rcheck (row rnoise), also on the drawn feedback (signoff/feedback.toml)
+     - met: @RN@ %
+   * - R4
+     - the loop is second order: a CR-RC model is ~35 % off in gain
+     - high
+     - r = tau_r/tau_f near 0.5 (CL 1 pF); the model closes the loop from AC two-ports (model/loop.py)
+     - model (gain_error_pct, row model_width); tests/test_model.py (r = 1 and r = 1/4 known answers)
+     - met: model gain within @MG@ % of the transistors'; width_error_pct @MW@ %
+   * - R5
+     - the plan's 1/f budget ~6x too small
+     - medium
+     - input device 20 x (7 / 1 um), 140 um^2 (cells/csa.spice)
+     - noise (enc_e, contributors)
+     - 250 met: @ENC@ e-; stretch 150 missed (pending enc_stretch)
+   * - R6
+     - the leakage diode follows temperature: 1.8 uA at 85 C pins `out`
+     - high
+     - detector diode with n = 1, eg = 0, xti = 0, cjo = 0 (benches/detector.spice)
+     - every channel bench prints ileak_na
+     - met: 1.0006 / 1.0006 / 1.0005 nA
+   * - R7
+     - ngspice drops xhigh_po's temperature coefficient: tau_f spans +64/-40 %
+     - medium
+     - peaking centred near 200 ns; crossings with every xhigh_po scaled by the kit's tc1, tc2
+     - ``make crossings`` (ss_cold_tc, ff_hot_tc, schematics; doc/crossings.md)
+     - @R7@
+   * - R8
+     - a 10 fF MIM does not track a 2 pF one: r reaches 0.81
+     - medium
+     - Cf from the 160 fF bridges, CL one 22 x 22 um MIM
+     - loop, pulse at ss_cold and ff_hot
+     - met: peaking @PK@ ns
+   * - R9
+     - test-mode changes leave tails in the counting window (count = n - 1)
+     - high
+     - SETTLE state, T_LOW_MIN 4 us, T_HIGH_MIN 1 us, window extended by the synchroniser, err_hit_open, reset to IDLE
+     - channel ("level step then start", "reset mid-window then start"); seqsim
+     - met: 0 miscounts at every corner and in 10 mismatch samples; seqsim 0 failures
+   * - R10
+     - leakage lifts the baseline ~20 mV a nA: ~2000 e- of threshold a nA
+     - medium
+     - vth set over the baseline with the leakage on; the model prints the leakage term (doc/dispersion.md); compensation is not in this channel
+     - channel at 1 nA; model (leak_e_per_na)
+     - channel met; @LEAK@ e- a nA of leakage spread
+   * - R11
+     - the stock flow times typical only
+     - medium
+     - CORNERS = slow fast with the kit's ss and ff Liberty, HOLD_SLACK_MARGIN 0.1 ns, 5 % derate (flow/)
+     - seqflow (rows logic_*)
+     - met: 0 violations; setup / hold slack @SLACK@
+   * - R12
+     - a start-up that stays on passes both start-up rows
+     - medium
+     - current-sensing start-up, off once the reference is alive; planted fault startup_sense_open
+     - startup (isu_na, row startup_off) after every ramp, dip and the kill
+     - met: isu_na at most @ISU@ nA; the planted fault fails startup_off
+   * - R13
+     - the threshold spreads ~610 e- rms across pixels at one vth
+     - high
+     - Rb as 16 long strings, larger matched copies, strong-inversion core mirror; 150 um^2 disc pair into diode loads
+     - dispersion (row threshold_spread, 30 samples); disc (30 samples: rows disc_*_mismatch)
+     - met: @THR@ e- sigma (712 on the first cut); hysteresis @HYM@ mV, delay at most @DLM@ ns
+   * - R14
+     - after a supply dip the CSA stays mis-biased for ~100 us while the start-up rows read 0
+     - medium
+     - bypass switches in their own p-wells; re-arm on the supply's return; "settled" means Iref within 2 % and the baseline within 2 mV
+     - startup runs 3..5 (dips, kill)
+     - met: @DIPS@ us
+   * - R15
+     - the disc bench biases it from an ideal 5 uA
+     - low
+     - the disc bench takes vbd from the bias cell
+     - disc at every corner
+     - met: hysteresis @HY@ mV, delay at most @DL@ ns
+   * - R16
+     - the injector's break-before-make covers only the NMOS halves: a crowbar between the tester lines
+     - low
+     - each gate's chain NOR, PMOS phase, NMOS phase; each NOR waits for the other gate's NMOS phase
+     - inject (crowbar_active_fc, crowbar_return_fc)
+     - schematic at most 5e-5 fC an edge; drawn @CROW@ fC an edge, through the far plate's wiring capacitance
+   * - R17
+     - the discriminator kicks ~6 fC into the shared vth line at each decision
+     - medium
+     - diode loads on the pair's drains; the hysteresis device's gate on `in`
+     - disc (kick_fc, row disc_kick <= 0.5 fC)
+     - met: at most @KICK@ fC
+   * - R18
+     - the start-up bench starts a private copy of the CSA
+     - medium
+     - the start-up bench places cells/channel.spice
+     - startup (all 5 runs)
+     - met: the cells' own start-up (R20's line)
+   * - R19
+     - Magic counts each MIM's plates a second time beside the device: the extracted Cinj 10.63 fF against the silicon's ~10.04 fF, every tester figure ~5 % off
+     - medium
+     - none possible in the extraction (a tool fault, pending 'tool:' row mim_excess); the datasheet gives the tester the kit model's Cinj at each corner with the extraction's beside it; nothing subtracted from a netlist
+     - ``make mim`` (layout/mim_excess.py) and tests/test_mim_excess.py; ``python3 -m model.mim_scale``
+     - excess 0.55 fF (5.5 %) at 2.09 um, 7.45 fF (4.7 %) at 8.8 um, 43.1 fF (4.4 %) at 22 um; tester Cinj 10.04 / 12.15 / 8.19 fF; silicon gain +3.3 / +2.9 / +3.7 %, peaking -0.8 / -0.7 / -0.8 % against the extracted core (calculation)
+   * - R20
+     - on the 1 ms ramp the bias filters open while the supply still rises (50.2 us at ss_cold); on the 10 us ramp `in` charges through Rf (28.7 us)
+     - high
+     - @R20FIX@
+     - startup (5 runs: two ramps, two dips, the kill) at every corner and crossing; noise contributors; @R20ROW@
+     - @R20RES@
+   * - R21
+     - one VSS for the CSA input, the threshold and the digital returns: ~1.15 mV of ground bounce fires a pixel
+     - high
+     - VDDA/VSSA for the CSA, feedback, bias and the disc's front end, VDDD/VSSD for the injector's gate drive and the disc's output stage; the detector returned to its own far electrode in every bench
+     - supply (row supply_excursion <= 2.5 mV, every corner)
+     - @R21RES@
+   * - R22
+     - ff_cold_high voided: starting points that could not follow temperature
+     - medium
+     - every corner carries temp_c (and vddd); starting points follow supply and temperature (``make nodesets``)
+     - ``make crossings`` (doc/crossings.md), every row at every crossing
+     - @R22RES@
+   * - C1
+     - the next test pulse rides on the previous return edge's rebound
+     - medium
+     - T_LOW_MIN 200 cycles (4 us), T_HIGH_MIN 50 cycles
+     - channel (peak_spread_pct, row return_rebound <= 1 %)
+     - met: at most @REB@ %
+   * - C2
+     - the discriminator's upper threshold range never run
+     - medium
+     - threshold range stated in charge, 0.5 to 3 fC over the baseline; lvt pair with its body at VDDA
+     - threshold (row threshold_range); disc at vth 0.35, 0.6, 0.9 V
+     - met: 0 wrong decisions at every corner and crossing
+   * - C3
+     - linearity not run where the swing is largest and the headroom smallest
+     - medium
+     - run at ss, -40 C, 1.62 V with res and cap low (crossing ss_cold_rclow)
+     - ``make crossings``; ``make linearity`` (doc/linearity.md)
+     - @C3@
+   * - C4
+     - a short t_high cuts the pulse before its peak on slow parts
+     - low
+     - the sequencer uses max(t_high, T_HIGH_MIN), T_HIGH_MIN = 50 cycles (1 us)
+     - seqsim (sel_lo's high time at t_high = 0); channel (every injection at t_high = 0)
+     - met
 
-2. The discriminator's upper threshold range was never run
-----------------------------------------------------------
-The channel bench set vth only 60 mV above the baseline, so an input pair that stops working at high
-common mode would pass every row and fail on the tester above a few fC.
-
-Held for the plan. The threshold range is stated in charge: 0.5 to 3 fC above the baseline. The threshold
-bench sets vth at both ends from the corner's own baseline and gain, and checks that 0.7x the threshold
-charge stays quiet and 1.3x fires (project row threshold_range, every corner). The discriminator's pair is
-pfet_01v8_lvt with its body at VDD; its own bench (disc) runs at vth 0.35, 0.6 and 0.9 V at every corner.
-In scratch runs of the disc deck at more levels (not committed), the first cut's discriminator at ss_cold
-switched within 100 ns up to about 0.97 V on the bench's +20 mV step (0.9 V on a plain 10 mV step). The
-resized discriminator (design review R13) has not been run above 0.9 V; at 0.9 V its delay at ss_cold is
-87 ns, and the threshold bench's 3 fC end holds at every corner and at the five crossings of doc/crossings.md.
-
-3. Linearity is not run where the swing is largest and the headroom smallest
-------------------------------------------------------------------------------
-With slow transistors at -40 C and 1.62 V but MIMs and resistors low, the gain and so the 8 fC peak are
-highest while the PMOS side has the least room; the CI corners pair slow transistors with high passives.
-
-Run. `make crossings` (benches/crossings.py) runs the linearity bench at ss, -40 C, 1.62 V with res and cap
-low (corner ss_cold_rclow of benches/crossings.toml): inl_pct 0.13 % (doc/crossings.md, drawn blocks
-extracted), against 0.84 % at ss, 85 C, 1.62 V, the largest of the five crossings; the row allows 2 %.
-
-4. A short t_high cuts the pulse before its peak on slow parts
-----------------------------------------------------------------
-With no floor on t_high, a short setting returns the far plate before the output peaks on a slow part,
-and the threshold reads high with no error flag.
-
-Held for the plan. The sequencer uses max(t_high, T_HIGH_MIN) with T_HIGH_MIN = 50 cycles (1 us: the 400 ns
-peaking limit plus the discriminator's slowest delay); t_high = 0 means the minimum. The sequencer's own
-bench (rtl/tb_tm_sequencer.sv, bench seqsim) measures sel_lo's high time at t_high = 0 (50 cycles) and
-the channel bench runs every injection at t_high = 0.
+The plan's closed-loop transfer, written there as -(1/Cf) / (tau_r tau_f s^2 + tau_f s + 1), lacks a factor tau_f:
+over the detector current it is Rf / (...) = (tau_f / Cf) / (...) (model/loop.py). Its peak values (0.546 Q/Cf at
+r = 1, 2Q/(e Cf) at r = 1/4) are right, and the model's tests reproduce them.

@@ -24,20 +24,21 @@ tester's S-curve (below).
 
 | port | direction | what |
 |---|---|---|
-| VDD, VSS | supply | 1.62..1.98 V; one VSS, also the substrate |
+| VDDA, VSSA | supply | analog, 1.62..1.98 V: the CSA, the feedback, the bias and the discriminator's front end; VSSA is also the substrate and the reference of `in`, the threshold and the detector's return in a matrix |
+| VDDD, VSSD | supply | digital, 1.62..1.98 V, independent of VDDA: the injector's gate drive and the discriminator's output stage (their NMOS bodies on the substrate) |
 | in | input | the detector (1 pF, up to 1 nA of leakage drawn out of `in`); electrons lift `out` |
 | out | output | CSA output: baseline 0.64..0.70 V over the corners (1 nA), +48..55 mV per fC; loads: the discriminator and its wiring |
 | vth | input | the threshold level, shared by the pixels; set above the baseline measured with the leakage on |
-| hit | output | discriminator output, CMOS, to the sequencer (asynchronous) |
+| hit | output | discriminator output, CMOS at VDDD levels, to the sequencer (asynchronous) |
 | vhi, vlo | input | the tester's injection levels; charge = Cinj x (vhi - vlo) |
-| sel_lo | input | from the sequencer: rising = the active edge (far plate vhi to vlo, electrons into `in`) |
+| sel_lo | input | from the sequencer, VDDD levels: rising = the active edge (far plate vhi to vlo, electrons into `in`) |
 
 Sequencer (rtl/tm_sequencer.sv, 50 MHz): clk, rst_n, start, n_inj[9:0], t_high[9:0], t_low[9:0], hit in;
 sel_lo, count[9:0], busy, done, err_hit_open out.
 
 ## Operating conditions
 
-Supply 1.62..1.98 V; -40..85 C; detector 1 pF with leakage up to 1 nA; threshold 0.5..3 fC above the
+Supplies VDDA and VDDD each 1.62..1.98 V, independently; -40..85 C; detector 1 pF with leakage up to 1 nA; threshold 0.5..3 fC above the
 baseline (project row threshold_range); tester levels through 1 kOhm and 10 pF, threshold through 10 kOhm
 and 1 pF (the benches' fixture). Idle supply current about 175 uA at tt (power row below).
 
