@@ -96,3 +96,56 @@ injector extracted; bias and discriminator schematics):
 
 settle_us in us (row: 20). ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 / 0.017 nA. The
 crossings of `make crossings` were not run with this change.
+
+## The injector's edges and the analog domain (design review R21)
+
+The supply bench (benches/supply.spice) holds the CSA output to 2.5 mV at the matrix's digital edges. After
+the supplies were split, what reached `out` was a ring of ~1 GHz for ~10 ns after each sel_lo edge. The
+figures below without a commit are scratch runs: the supply bench's run folder (attempt 4 of the note in
+doc/failures.md) with one netlist change each.
+
+### What rings
+
+The digital pair (VDDD with VSSD) reaches the board through its bond wires, 0.25 nH for the two in
+parallel, and has no capacitance to the board but through the analog domain. Charge that an edge moves
+inside the pixel between VDDD and VSSD (the gate drive, ~55 fC an edge at tt) stays in the pair and its
+5 pF decoupling. Charge that leaves the pair for good, into the tester lines (the board's, through their
+10 pF), the far plate (which settles into them) or the substrate (VSSA), rings the pair's common mode on
+those wires, and the analog domain, held to the detectors' electrode, follows it. With either digital rail
+made ideal the ring has nothing to swing against: 0.65 or 0.75 mV at tt against 1.70 with both on their
+grid (attempt 4's drawing, its phase couplings left out). The analog excursion goes with that charge, not
+with the capacitance between the domains: with the discriminator pair's drain junctions left out the
+digital ring grows and `out` moves as much (3.62 mV at ss_cold against 3.41).
+
+### Where the charge came from
+
+Each edge switches four phases by the digital supply: phib and phi open the vhi gate, plob and plo close
+the vlo gate (the other way round at the return edge). In the first drawing the phases reached the gates as
+metal2 tracks across vhi's line and past both gates' far-plate and tester strips; plob coupled 0.35 fF to
+vhi, phi 0.33 fF to the substrate, and the four phases together 1.5 fF to the tester lines and the
+substrate and 1.1 fF to the far plate. Complementary phases cancel only in part: they come an inverter
+apart, and their couplings were unequal. The gates' own charge (overlap and channel) is the other part, and
+most of it was the NMOS halves': at ss_cold, with the drawing's phase couplings left out, 2.18 mV with
+1 um NMOS, 1.64 with 0.5 um ones, while the PMOS at 0.5 um made it worse (2.35).
+
+### The drawing and the devices
+
+The transmission gates are contacted on their rails' side and their phases run over the rails (NMOS phases
+over VSSD, PMOS phases over VDDD) between metal2 guards of the rail; between the rows the two gates' columns
+hold only the far plate and the tester lines; VSSD walls stand beside vlo's line and beyond the last
+column. Magic keeps most of a metal2 line's fringe on the substrate over a metal1 plate (39 aF/um over a
+6 um plate) and almost none between coplanar guards 0.14 um away (0.8 aF/um; lone test cells extracted in
+Magic): a guard on the track's own layer does what the rail underneath does not. Extracted, phase to tester lines and substrate: 1.53 -> 0.33 fF for the four;
+phase to far plate 1.13 -> 0.11 fF.
+
+The NMOS halves are nfet_01v8_lvt at the minimum width, 0.42 um. At ss_cold both halves are nearly off for
+levels of 0.8..1 V (body effect on the NMOS, VDDD = 1.62 V); a 0.42 um standard-vt NMOS there left the far
+plate short of its level (5.5 % in the injector bench); the lvt one conducts (0.016 %).
+
+### Result
+
+`signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot --samples 0` at 85e527e: 1.34 / 1.45 /
+1.38 mV (3.0 / 3.4 / 2.6 before). `signoff run signoff/injector.toml`: SIGNOFF PASS, injected_charge
+0.008 / 0.016 / 0.009 %. The channel's inject, channel and threshold benches at the three corners meet their
+rows (injector 0.066 % at worst). The crossings of `make crossings`, the mismatch samples and the whole
+channel sign-off were not run with this change.

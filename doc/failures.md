@@ -389,21 +389,45 @@ committed benches, on the schematics.
      (LVS matches): 2.22 / 2.70 / 1.84 mV; the injector's own row 0.68 % at ss_cold (0.09 % now; at most 1) and
      the channel's injector row 0.85 % there (0.33 % now). Not taken: it misses the row still, and it spends
      most of the injector's margin at ss_cold, where the smaller gates leave the far plate settling.
+  6. On attempt 4 (not 5), the injector redrawn so that its phases stay off the tester lines, the far plate
+     and the substrate: each transmission gate contacted on its rail's side, its phases brought to it in
+     metal2 over the rails between metal2 guards of the rail, the columns between the rows by the gates
+     left to the far plate and the tester lines, VSSD metal1 walls beside vlo's line and beyond the last
+     column; and the gates' NMOS halves nfet_01v8_lvt at w = 0.42 um (the PMOS halves as before). Extracted,
+     phase to tester lines and substrate (fF): phi 0.47 -> 0.15, phib 0.36 -> 0.11, plo 0.19 -> 0.04,
+     plob 0.50 -> 0.04; phase to far plate 0.44 at most -> 0.03 at most. 1.34 / 1.45 / 1.38 mV at tt /
+     ss_cold / ff_hot (each sel_lo edge 1.33, 1.34 / 1.17, 1.45 / 1.38, 1.34; the hits 0.45, 0.86 / 0.19,
+     0.42 / 0.83, 1.19). The injector's own row 0.008 / 0.016 / 0.009 % (at most 1), the channel's injector
+     row 0.005 / 0.066 / 0.005 % (at most 5). Taken (85e527e).
   Tried in scratch on attempt 4, each alone: decoupling 10 or 20 pF, 5 pF from VDDA to VSSA, the injector's
   phase inverters at l = 0.5 or 1 um (slower edges: 4.2 and 3.7 mV), the disc pair's drain junctions halved,
   the deep n-well's 27 fF to the substrate cut to 7 fF: none below 2.6 mV at tt. Transmission gates of
   w = 0.5 um: 2.6 mV. With the extracted injector's couplings from its switching nets and rails to VSSA and to
   the tester lines left out: 1.7 mV; with the digital supplies ideal: 0.7 mV.
-- Cause of what is left: every sel_lo edge moves ~1 fC a pixel between the digital supplies and the analog
-  domain or the tester lines; the digital pair's common mode then rings at ~1 GHz on its bond wires against
+- Cause of what was left after attempts 4 and 5: every sel_lo edge moves ~1 fC a pixel between the digital
+  supplies and the analog domain or the tester lines; the digital pair's common mode then rings at ~1 GHz on its bond wires against
   the ~100 fF a pixel that couples it to the analog domain (the disc pair's drain junctions, the deep n-well),
   and the analog domain, held to the detectors' electrode by ~0.5 pF a pixel, follows by a few mV for ~10 ns.
   `out` rides on VSSA at that frequency; the charge into the CSA nets out, so the shaped response stays
   under 0.15 mV.
-- Fix: not found yet. With every coupling of the injector's switching nets to VSSA and to the tester lines
-  left out of the extracted netlist (attempt 5's drawing, ss_cold) the bench reads 1.7 mV: a drawing that
-  shields those nets (vhi's and vlo's gate strips and phi's wiring most) is the next candidate.
+- Diagnosis before attempt 6, in scratch on attempt 4 (the supply bench's run folder, one netlist change
+  each): at tt, with either digital rail ideal and the phase couplings out, 0.65 mV (VSSD ideal) or
+  0.75 mV (VDDD ideal) against 1.70 with both on their grid, so what rings is the digital pair's common mode, which only charge
+  leaving the digital supply excites; at ss_cold the phase couplings scaled by 0.75 / 0.5 / 0.25 / 0 read
+  3.11 / 2.79 / 2.45 / 2.18 mV, so the drawing alone could not reach the row with margin; with the
+  couplings out, the gates' NMOS at w = 0.5 read 1.64 mV, the PMOS at 0.5 / 1.5 / 2 read 2.35 / 2.11 /
+  2.23, an nfet_01v8_lvt of 0.42 um 1.60 (3.08 with the couplings in); the disc pair's drain junctions
+  left out read 3.62 mV (the digital ring grows as its capacitance to the analog domain shrinks: the
+  analog excursion follows the charge, not that capacitance). In the injector bench at ss_cold a
+  standard-vt NMOS of 0.42 um read 5.5 % (both halves nearly off at levels of 0.8..1 V), the lvt one 0.04 %.
+- Fix: attempt 6 (85e527e). What is left is the same ring, from the gates' own charge at each edge (the
+  devices' overlap and channel) and what couplings the drawing keeps (doc/design.md, "The injector's edges
+  and the analog domain").
 - Run: `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot` at 84fffea (the whole
   `signoff run signoff/channel.toml` there: every other row met as before but startup_time, which is pending); attempt 5 on a copy of the tree with
   `signoff run signoff/injector.toml` and `signoff sim ... inject supply`; the scratch runs are the committed
-  deck's run folder with one netlist line changed each.
+  deck's run folder with one netlist line changed each. Attempt 6 at 85e527e: `signoff run
+  signoff/injector.toml` (SIGNOFF PASS: DRC in KLayout and Magic, LVS, injected_charge) and `signoff sim
+  signoff/channel.toml inject supply channel threshold --corner tt,ss_cold,ff_hot --samples 0` (every row
+  met: injector, function, return_rebound, threshold_range, supply_excursion); the whole `signoff run
+  signoff/channel.toml`, the mismatch samples and `make crossings` were not run with it.
