@@ -493,8 +493,10 @@ def main(argv):
         _say("excursion_mv", max(abs(x) for x in out) * 1e3)
         for rail, (level, found) in rails.items():
             _say(f"bounce_{rail}_mv", max(abs(x) for x in found) * 1e3)
-        # The pixel's own supply at its port before the edges: the grid's static drop.
+        # The pixel's own supply at its port before the edges: the grid's static drop; VSSA's rise over the
+        # bench ground moves the pixel's baseline against a threshold line referred to the periphery.
         _say("vdda_port_v", rails["vdda"][0] - rails["vssa"][0])
+        _say("vssa_port_mv", rails["vssa"][0] * 1e3)
         _say("vddd_port_v", rails["vddd"][0] - rails["vssd"][0])
     elif kind == "inject":
         values = read_pairs(where("inject.txt"))

@@ -532,6 +532,7 @@ def test_command_supply_end_to_end(tmp_path):
     assert float(values["bounce_vddd_mv"]) == pytest.approx(200, abs=0.5)
     assert float(values["bounce_vssd_mv"]) == pytest.approx(100, abs=0.5)
     assert float(values["vdda_port_v"]) == pytest.approx(1.768, abs=1e-6)
+    assert float(values["vssa_port_mv"]) == pytest.approx(12.0, abs=1e-3)
 
 
 def test_command_supply_missing_or_garbled_fails(tmp_path):
