@@ -3,9 +3,9 @@
 * feedback at its drains, so they move little and kick little into vth), a mirror gain stage to a
 * single-ended node o, an inverter on hit, and a small current steered by the output into one of the
 * pair's drains for the hysteresis.
-* Hysteresis: Ih = 0.154*Iref goes into b while hit is high and into a while it is low; the pair must
+* Hysteresis: Ih = 0.175*Iref goes into b while hit is high and into a while it is low; the pair must
 * move that much current between its sides to flip, so hyst = 2*Ih/gm1, gm1 = (1.5*Iref)/(n*kT/q) for the
-* pair in weak inversion: hyst ~ 0.205*n*kT/q, ~7 mV at 27 C, set by a current ratio and kT/q, not by a
+* pair in weak inversion: hyst ~ 0.23*n*kT/q, ~7 mV at 27 C, set by a current ratio and kT/q, not by a
 * balance of load devices (the first cut's cross-coupled loads spread it 2.2 mV sigma in 30 samples).
 * Bias: vbd is the gate of a PMOS unit (pfet_01v8 w=4 l=2, source at VDDA) carrying Iref (5 uA at tt,
 * 3.5 ss_cold, 7.1 ff_hot) from the bias block; every current here is a ratio of it: reference 1 + 1,
@@ -45,12 +45,13 @@ xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200
 xl3 a a VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 xl4 b b VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 * ---- hysteresis: xp3, a small third device of the input pair (same s, gate on in), carries a fixed share
-* of the tail at the trip point (W/L 5.5/1.5 against 100/1.5: Ih = 5.2 % of the tail; hyst 5.1..8.0 mV over the three corners and levels with 5 um, centred by 5.5); two minimum PMOS
+* of the tail at the trip point (W/L 6.2/1.5 against 100/1.5: Ih = 5.8 % of the tail; 5.5 left 4.94 mV at ss, -40 C with VDDD
+* 1.98 V over VDDA 1.62 V (make crossings); 6.2 gives 5.15..9.39 mV over the corners and crossings); two minimum PMOS
 * switches steer it into b while hit is high (hb low) and into a while hit is low. The pair must move Ih
 * between its sides to flip, so hyst = 2*Ih/gm1 = 2*(Ih/I1)*(I1/gm1): a device ratio times I/gm of the pair,
 * whatever the tail current is at that corner and vth. Its gate is on in, so its drain's steps kick the
 * CSA output (1 pF), not the shared vth line.
-xp3 h in s VDDA sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1.5 nf=1 ad=1.6 as=1.6 pd=11.58 ps=11.58 nrd=0.053 nrs=0.053 mult=1
+xp3 h in s VDDA sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1.5 nf=1 ad=1.8 as=1.8 pd=12.98 ps=12.98 nrd=0.047 nrs=0.047 mult=1
 xha a hit h VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xhb b hb h VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * ---- gain stage: each side mirrors its diode 1:1 (the same device: 7.5 uA at rest at tt), l=3 so the

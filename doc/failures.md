@@ -431,3 +431,14 @@ committed benches, on the schematics.
   signoff/channel.toml inject supply channel threshold --corner tt,ss_cold,ff_hot --samples 0` (every row
   met: injector, function, return_rebound, threshold_range, supply_excursion); the whole `signoff run
   signoff/channel.toml`, the mismatch samples and `make crossings` were not run with it.
+
+## Discriminator hysteresis under 5 mV with the supplies apart (crossing ss_cold_vddd_high)
+- What: `make crossings` at 942787e: disc_hysteresis 4.938 mV (row: 5..10 mV) at ss, -40 C, VDDA 1.62 V with
+  VDDD 1.98 V; 5.02 mV at ff_cold_high; every other crossing and CI corner met (5.24 mV at ss_cold).
+- Cause: since the discriminator's decision stage moved to the digital supply (R21), VDDD sets where the gain
+  stage trips; at VDDD over VDDA the pair trips at a less even current split, and the weak-inversion pair's
+  two trip points lie closer together. The hysteresis device's 5.5 um left no margin for it.
+- Fix: xp3 w = 5.5 -> 6.2 um (Ih 5.2 -> 5.8 % of the tail): 5.15..9.39 mV over the CI corners and the
+  crossings run with it (w = 5.8 gave 5.02..9.05 mV, too close to the floor).
+- Run: `signoff sim benches/crossings.toml disc` at the three CI corners and the seven crossings, w = 5.8, then
+  w = 6.2 at ss_cold_vddd_high, ff_hot_vddd_low, ff_cold_high and ff_hot; the final `make crossings` record.
