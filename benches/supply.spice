@@ -78,19 +78,8 @@ vid cl_vddd i_vddd dc 0
 vie 0 i_vssd dc 0
 xfire f_vdda f_vssa f_vddd f_vssd fin rvth fhit vbd disc
 xidle i_vdda i_vssa i_vddd i_vssd iin rvth ihit vbd disc
-* Starting points for the replica and its twin (as benches/disc.spice has them, at this threshold lr, the inputs
-* 30 mV under it)
-.param lr=0.68 dv={vdd-1.8}
-.nodeset v(xfire.s)={lr+0.6554-0.6242*dv+0.2793*dv*dv} v(xfire.h)={lr+0.5134-0.7294*dv+0.5926*dv*dv}
-.nodeset v(xfire.a)={0.6397-0.1094*dv+0.2006*dv*dv} v(xfire.b)={0.6182-0.1222*dv+0.1728*dv*dv}
-.nodeset v(xfire.c)={0.4103+0.9164*dv-0.3318*dv*dv} v(xfire.o)={vdd-0.1643-0.3272*dv-0.0123*dv*dv}
-.nodeset v(xfire.nb)={0.7042-0.0853*dv+0.2330*dv*dv} v(xfire.pb)={vdd-0.4928+0.9414*dv-0.4090*dv*dv}
-.nodeset v(fhit)=0 v(xfire.hb)={vddd}
-.nodeset v(xidle.s)={lr+0.6554-0.6242*dv+0.2793*dv*dv} v(xidle.h)={lr+0.5134-0.7294*dv+0.5926*dv*dv}
-.nodeset v(xidle.a)={0.6397-0.1094*dv+0.2006*dv*dv} v(xidle.b)={0.6182-0.1222*dv+0.1728*dv*dv}
-.nodeset v(xidle.c)={0.4103+0.9164*dv-0.3318*dv*dv} v(xidle.o)={vdd-0.1643-0.3272*dv-0.0123*dv*dv}
-.nodeset v(xidle.nb)={0.7042-0.0853*dv+0.2330*dv*dv} v(xidle.pb)={vdd-0.4928+0.9414*dv-0.4090*dv*dv}
-.nodeset v(ihit)=0 v(xidle.hb)={vddd}
+* The replica's threshold lr over its bias's operating point; its inputs 30 mV under it.
+.param lr=0.68
 * each hit loaded as the pixel's (cells/wireloads.spice): wire (5 fF over its VSSD strip) and a standard cell's
 * input (2 fF)
 cfw fhit f_vssd 5f

@@ -26,7 +26,7 @@ CORE = "extracted core"
 # The view of each bench's figures: what signoff/channel.toml simulates for it.
 VIEW = {
     "noise": CORE, "pulse": CORE, "linearity": CORE, "inject": CORE, "loop": CORE, "power": CORE,
-    "startup": CORE, "channel": CORE, "threshold": CORE, "dispersion": CORE,
+    "startup": CORE, "channel": CORE, "threshold": CORE, "dispersion": CORE, "precharge": CORE, "supply": CORE,
     "rcheck": "extracted feedback",
     "disc": "schematic (bias, disc)",
     "model": "model (its parameters from the extracted core)",
@@ -119,8 +119,8 @@ def table(config_path, run_folder, commit, date):
     said = verdicts(report)
     lines = [f"From `signoff run signoff/channel.toml` at commit {commit} on {date} (`bash .ci/run` on a clean",
              "clone); the view is what signoff simulates for that row's bench: " + CORE + " = the CSA, the feedback",
-             "and the injector from their extracted layouts, the bias block and the discriminator from their",
-             "schematics. Several values at one corner (levels, ramps) are given as least..greatest.", "",
+             "and the injector from their extracted layouts, the bias block, the discriminator and the decoupling",
+             "MIM from their schematics. Several values at one corner (levels, ramps) are given as least..greatest.", "",
              "| row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | view | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, figure, limit, unit in rows_of(config_path):

@@ -2,9 +2,10 @@ Design review: findings, fixes and the runs that show them
 ==========================================================
 
 One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (the first cut in transistors),
-R19..R22 (the drawn core, the model and the flow), and C1..C4 (the second reading of the plan). Severity:
+R19..R22 (the drawn core, the model and the flow), C1..C4 (the second reading of the plan) and N1, met while
+fixing R21. Severity:
 *high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
-see; *low*, a bench or a record. Results are from @RUN@ unless the line names another run; "extracted" means the
+see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of b1fba22 on 2026-12-25 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
 CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
 discriminator from their schematics; figures at tt / ss_cold / ff_hot.
 
@@ -23,31 +24,31 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - high
      - 8 sections, each a 2.5 MOhm segment bridged by its own 160 fF MIM (cells/feedback.spice)
      - loop (pm_deg), pulse (undershoot_pct)
-     - met: @PM@ deg; undershoot @US@ %
+     - met: 80.5 / 80.3 / 82.9 deg; undershoot 7.6 / 7.6 / 7.2 %
    * - R2
      - bias noise through the load mirror adds 170..500 e-
      - high
      - vbp and vcasp through 7.5 MOhm into 5.4 pF, vcasn through 2.5 MOhm into 0.53 pF
      - noise (contributors by block)
-     - met: bias @BIASN@ % of the output noise power (< 5 %)
+     - met: bias 2.3 / 2.5 / 2.1 % of the output noise power (< 5 %)
    * - R3
      - xhigh_po is noiseless in ngspice: ENC ~27 % low
      - high
      - ``set enable_noisy_r`` in signoff's [spice] init
      - rcheck (row rnoise), also on the drawn feedback (signoff/feedback.toml)
-     - met: @RN@ %
+     - met: -0.0003 (each corner) %
    * - R4
      - the loop is second order: a CR-RC model is ~35 % off in gain
      - high
      - r = tau_r/tau_f near 0.5 (CL 1 pF); the model closes the loop from AC two-ports (model/loop.py)
      - model (gain_error_pct, row model_width); tests/test_model.py (r = 1 and r = 1/4 known answers)
-     - met: model gain within @MG@ % of the transistors'; width_error_pct @MW@ %
+     - met: model gain within 0.26 / 0.08 / 1.00 % of the transistors'; width_error_pct 8.5 / 8.3 / 7.3 %
    * - R5
      - the plan's 1/f budget ~6x too small
      - medium
      - input device 20 x (7 / 1 um), 140 um^2 (cells/csa.spice)
      - noise (enc_e, contributors)
-     - 250 met: @ENC@ e-; stretch 150 missed (pending enc_stretch)
+     - 250 met: 174 / 160 / 188 e-; stretch 150 missed (pending enc_stretch)
    * - R6
      - the leakage diode follows temperature: 1.8 uA at 85 C pins `out`
      - high
@@ -65,7 +66,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - Cf from the 160 fF bridges, CL one 22 x 22 um MIM
      - loop, pulse at ss_cold and ff_hot
-     - met: peaking @PK@ ns
+     - met: peaking 257 (ss_cold) and 163 (ff_hot); phase margin 80.3 / 82.9 deg ns
    * - R9
      - test-mode changes leave tails in the counting window (count = n - 1)
      - high
@@ -77,49 +78,49 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - vth set over the baseline with the leakage on; the model prints the leakage term (doc/dispersion.md); compensation is not in this channel
      - channel at 1 nA; model (leak_e_per_na)
-     - channel met; @LEAK@ e- a nA of leakage spread
+     - channel met; 2417 / 3051 / 1956 e- a nA of leakage spread
    * - R11
      - the stock flow times typical only
      - medium
      - CORNERS = slow fast with the kit's ss and ff Liberty, HOLD_SLACK_MARGIN 0.1 ns, 5 % derate (flow/)
      - seqflow (rows logic_*)
-     - met: 0 violations; setup / hold slack @SLACK@
+     - met: 0 violations; setup / hold slack 1.01 / 0.91 ns slow, 5.29 / 0.09 ns fast
    * - R12
      - a start-up that stays on passes both start-up rows
      - medium
      - current-sensing start-up, off once the reference is alive; planted fault startup_sense_open
      - startup (isu_na, row startup_off) after every ramp, dip and the kill
-     - met: isu_na at most @ISU@ nA; the planted fault fails startup_off
+     - met: isu_na at most 0.017 nA; the planted fault fails startup_off
    * - R13
      - the threshold spreads ~610 e- rms across pixels at one vth
      - high
      - Rb as 16 long strings, larger matched copies, strong-inversion core mirror; 150 um^2 disc pair into diode loads
      - dispersion (row threshold_spread, 30 samples); disc (30 samples: rows disc_*_mismatch)
-     - met: @THR@ e- sigma (712 on the first cut); hysteresis @HYM@ mV, delay at most @DLM@ ns
+     - met: 216 e- sigma (712 on the first cut); hysteresis 5.87..8.30 mV, delay at most 58.0 ns
    * - R14
      - after a supply dip the CSA stays mis-biased for ~100 us while the start-up rows read 0
      - medium
-     - bypass switches in their own p-wells; re-arm on the supply's return; "settled" means Iref within 2 % and the baseline within 2 mV
+     - bypass switches in their own p-wells; the bypass closed again on the supply's return (since R20 by the slope detector); "settled" means Iref within 2 % and the baseline within 2 mV
      - startup runs 3..5 (dips, kill)
-     - met: @DIPS@ us
+     - met: dips and kill 6.6..11.9 us at every corner us
    * - R15
      - the disc bench biases it from an ideal 5 uA
      - low
      - the disc bench takes vbd from the bias cell
      - disc at every corner
-     - met: hysteresis @HY@ mV, delay at most @DL@ ns
+     - met: hysteresis 5.47..9.09 mV, delay at most 87.2 ns
    * - R16
      - the injector's break-before-make covers only the NMOS halves: a crowbar between the tester lines
      - low
      - each gate's chain NOR, PMOS phase, NMOS phase; each NOR waits for the other gate's NMOS phase
      - inject (crowbar_active_fc, crowbar_return_fc)
-     - schematic at most 5e-5 fC an edge; drawn @CROW@ fC an edge, through the far plate's wiring capacitance
+     - schematic at most 5e-5 fC an edge; drawn 0.07..0.12 fC an edge, through the far plate's wiring capacitance
    * - R17
      - the discriminator kicks ~6 fC into the shared vth line at each decision
      - medium
      - diode loads on the pair's drains; the hysteresis device's gate on `in`
      - disc (kick_fc, row disc_kick <= 0.5 fC)
-     - met: at most @KICK@ fC
+     - met: at most 0.10 fC
    * - R18
      - the start-up bench starts a private copy of the CSA
      - medium
@@ -135,27 +136,33 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
    * - R20
      - on the 1 ms ramp the bias filters open while the supply still rises (50.2 us at ss_cold); on the 10 us ramp `in` charges through Rf (28.7 us)
      - high
-     - @R20FIX@
-     - startup (5 runs: two ramps, two dips, the kill) at every corner and crossing; noise contributors; @R20ROW@
-     - @R20RES@
+     - the bypass holds while the supply still rises: a slope detector (0.98 pF MIM from VDDA into a diode, its 29x copy against a string of vbd copies) drives byp, and the timer runs only after it; a power-up pulse `pre` (the reference dead and 4..7 us after) closes a pre-charge switch across Rf in the CSA (nfet_01v8_lvt 0.42 / 0.15 um, drawn, pin pre); the dip re-arm of R14 is replaced by the slope detector (cells/bias.spice, cells/csa.spice, doc/design.md)
+     - startup (5 runs: two ramps, two dips, the kill) at every corner and crossing; noise contributors; precharge (the switch's off current at `in`, project row precharge_leak <= 5 pA)
+     - met: settle_us 0..9.6 / 0..11.9 / 0..10.0 us over the 5 runs, the 1 ms ramp 0 at every corner (50.2 us at ss_cold before); isu_na at most 0.017 nA; the switch off 0.0013 / 0.0007 / 0.29 pA at `in`; its share of the output noise power ~2e-10 at tt and ff_hot (the noise bench's contributors at tt and ff_hot, at commit 63ac03e); crossings: @R20X@
    * - R21
      - one VSS for the CSA input, the threshold and the digital returns: ~1.15 mV of ground bounce fires a pixel
      - high
      - VDDA/VSSA for the CSA, feedback, bias and the disc's front end, VDDD/VSSD for the injector's gate drive and the disc's output stage; the detector returned to its own far electrode in every bench
      - supply (row supply_excursion <= 2.5 mV, every corner)
-     - @R21RES@
+     - met: 1.34 / 1.44 / 1.43 mV (50.2 mV at tt on the single-VSS channel of eb6db5e, a copy outside the repository); the discriminator's decision stage and the injector's NMOS in deep n-wells on VSSD, a 5 pF MIM on the digital supply, the injector redrawn with shielded phases (doc/failures.md); crossings: @R21X@
    * - R22
      - ff_cold_high voided: starting points that could not follow temperature
      - medium
      - every corner carries temp_c (and vddd); starting points follow supply and temperature (``make nodesets``)
      - ``make crossings`` (doc/crossings.md), every row at every crossing
      - @R22RES@
+   * - N1
+     - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the pads (the bench's floor plan, static); against a threshold line referred to the periphery that is ~115 e- of threshold a mV, up to ~1800 e- along a column
+     - medium
+     - none in the channel: a matrix matter (the threshold brought to each column referred to that column's VSSA, or VSSA fed from both ends of the column); stated in the datasheet's known limits
+     - supply (vssa_port_mv, printed, no row)
+     - not met in the channel: VSSA at the port 11.0 / 6.7 / 15.4 mV over the bench ground (about 1300 / 800 / 1760 e- of threshold)
    * - C1
      - the next test pulse rides on the previous return edge's rebound
      - medium
      - T_LOW_MIN 200 cycles (4 us), T_HIGH_MIN 50 cycles
      - channel (peak_spread_pct, row return_rebound <= 1 %)
-     - met: at most @REB@ %
+     - met: at most 0.041 %
    * - C2
      - the discriminator's upper threshold range never run
      - medium

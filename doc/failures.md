@@ -442,3 +442,16 @@ committed benches, on the schematics.
   crossings run with it (w = 5.8 gave 5.02..9.05 mV, too close to the floor).
 - Run: `signoff sim benches/crossings.toml disc` at the three CI corners and the seven crossings, w = 5.8, then
   w = 6.2 at ss_cold_vddd_high, ff_hot_vddd_low, ff_cold_high and ff_hot; the final `make crossings` record.
+
+## The supply bench voided at the crossing ff_cold_high
+- What: `make crossings` at b1fba22: the supply bench at ff, -40 C, 1.98 V gave no figure: its operating
+  point went through gmin stepping and the start-up resistor RST's body printed "out of range for sqrt".
+- Cause: the bench typed starting points for its replica discriminator and the replica's idle twin, copied
+  from the disc bench as parabolas in the supply only and from the discriminator before its decision stage
+  moved to VDDD; at -40 C and 1.98 V they gave ff_hot's values, and Newton's first steps, whose errors the
+  grid's controlled sources multiply by up to 992, drove the channel's bias off.
+- Fix: the replica's typed starting points dropped (the channel's own follow supply and temperature): the
+  bench converges with no gmin stepping at tt, ss_cold, ff_hot, ff_cold_high and ss_hot_low, with the CI
+  corners' figures unchanged to the digit.
+- Run: the voided run's deck rerun by hand with and without those lines; then `signoff sim benches/crossings.toml
+  supply --corner tt,ss_cold,ff_hot,ff_cold_high,ss_hot_low`.
