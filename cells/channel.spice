@@ -1,10 +1,9 @@
 * channel: the readout channel's top level (architecture: block diagram). Not a listed cell; the benches
 * .include it. Estimated wire loads on the blocks' ports come from wireloads.spice.
-* Ports: VDDA VSSA (analog supply and return: CSA, feedback, bias, discriminator's front end; VSSA is also the
+* Ports: VDDA VSSA (analog supply and return: CSA, feedback, bias, the discriminator's pair; VSSA is also the
 * substrate), VDDD VSSD (digital: the injector's gate drive, the discriminator's loads, gain and output stages,
-* the pixel's decoupling), in (detector /
-* CSA input), out (CSA output), hit (to the sequencer), vth (threshold), vhi vlo (tester levels), sel_lo (from
-* the sequencer).
+* the pixel's decoupling), in (detector / CSA input), out (CSA output), hit (to the sequencer), vth
+* (threshold), vhi vlo (tester levels), sel_lo (from the sequencer).
 .include bias.spice
 .include csa.spice
 .include feedback.spice

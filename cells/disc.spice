@@ -9,9 +9,9 @@
 * balance of load devices (the first cut's cross-coupled loads spread it 2.2 mV sigma in 30 samples).
 * Bias: vbd is the gate of a PMOS unit (pfet_01v8 w=4 l=2, source at VDDA) carrying Iref (5 uA at tt,
 * 3.5 ss_cold, 7.1 ff_hot) from the bias block; every current here is a ratio of it: reference 1 + 1,
-* tail 3, gain stage 1, hysteresis 0.15: ~31 uA idle at tt. Supplies: the references and the tail draw on
+* tail 3, gain stage 1, hysteresis 0.17: ~31 uA idle at tt. Supplies: the references and the tail draw on
 * VDDA; the tail returns through the loads to VSSD, and the gain stage runs from VDDD to VSSD.
-* Pair bodies at VDD: the body effect raises the pair's V_SG at a low input common mode, which keeps the
+* Pair bodies at VDDA: the body effect raises the pair's V_SG at a low input common mode, which keeps the
 * pair saturated over the loads' V_GS down to vth ~0.35 V, and vanishes at a high common mode.
 .subckt disc VDDA VSSA VDDD VSSD in vth hit vbd
 * ---- bias: unit copy -> NMOS reference -> wide lvt PMOS reference for the tail

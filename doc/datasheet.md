@@ -25,8 +25,8 @@ filters' bypass while the supply rises and pre-charges the CSA's input across Rf
 
 | port | direction | what |
 |---|---|---|
-| VDDA, VSSA | supply | analog, 1.62..1.98 V: the CSA, the feedback, the bias and the discriminator's front end; VSSA is also the substrate and the reference of `in`, the threshold and the detector's return in a matrix |
-| VDDD, VSSD | supply | digital, 1.62..1.98 V, independent of VDDA: the injector's gate drive and the discriminator's output stage (their NMOS bodies on the substrate) |
+| VDDA, VSSA | supply | analog, 1.62..1.98 V: the CSA, the feedback, the bias and the discriminator's input pair and tail; VSSA is also the substrate and the reference of `in`, the threshold and the detector's return in a matrix |
+| VDDD, VSSD | supply | digital, 1.62..1.98 V, independent of VDDA: the injector's gate drive and the discriminator's loads, gain stage and output stage (their NMOS in deep n-wells on VSSD), a 5 pF MIM between them |
 | in | input | the detector (1 pF, up to 1 nA of leakage drawn out of `in`); electrons lift `out` |
 | out | output | CSA output: baseline 0.64..0.70 V over the corners (1 nA), +48..55 mV per fC; loads: the discriminator and its wiring |
 | vth | input | the threshold level, shared by the pixels; set above the baseline measured with the leakage on |
