@@ -5,8 +5,8 @@
                                                    simulating; a section whose run is not there is written as not run
 
 Runs each block's benches (rcheck for the feedback, pulse, loop and noise for the CSA, inject for the injector,
-disc for the discriminator, startup and precharge for the bias and the pre-charge switch), the linearity and
-threshold benches, the whole channel (the channel bench with the sequencer, and the model) and the supply
+disc for the discriminator, startup, startup_slow and precharge for the bias and the pre-charge switch), the
+linearity and threshold benches, the whole channel (the channel bench with the sequencer, and the model) and the supply
 bench, through `signoff sim`, so that every row judged at every corner is measured at every crossing, at:
   - the corners of benches/crossings.toml (the channel's configuration plus five crossings of process, supply,
     temperature and passives and two with the analog and digital supplies apart), on the views that
@@ -29,8 +29,8 @@ import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup", "channel", "model",
-           "precharge", "supply"]
+BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup", "startup_slow",
+           "channel", "model", "precharge", "supply"]
 CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh", "ss_cold_vddd_high",
              "ff_hot_vddd_low"]
 # name: (CI corner it copies, temperature in C, sheet resistance of its res corner in ohm/sq)

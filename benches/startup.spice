@@ -2,13 +2,15 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 * The channel top level (cells/channel.spice) with its five blocks and wire loads, the detector (1 pF, 1 nA)
 * and the tester's levels, as benches/dut.spice places them, but fed from a supply waveform instead of a
 * DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
-*   run 1: supplies ramp from 0 to {vdd} (VDDA) and {vddd} (VDDD) in 10 us;   run 2: ramp in 1 ms;
-*   run 3: 10 us ramp, then at 250 us a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
+*   run 1: supplies ramp from 0 to {vdd} (VDDA) and {vddd} (VDDD) in 10 us;   run 2: ramp in 1 ms
+*          (the 10 ms ramp is benches/startup_slow.spice);
+*   run 3: 10 us ramp, then at 1.1 ms a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
 *   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
-*          PMOS gate xbias.vpl at the supply for 1 us from 250 us: the reference dies and must come back.
-* The dips and the kill come after the bias block's bypass timer has let the filters act (the switches are
-* off 97..166 us after the 10 us ramp begins, ff_hot..ss_cold).
+*          PMOS gate xbias.vpl at the supply for 1 us from 1.1 ms: the reference dies and must come back.
+* The dips and the kill come after the bias block's bypass has let the filters act (runs 1 and 2 print when
+* it opened, open_us after the ramp's end; the bypass holds a few n*Ut/s of the slowest ramp held after any
+* ramp, doc/design.md). Steps of 100 ns at most.
 * Each run prints
 *   settle_us = the later of the two settling times below, from the supply's last rise through 90 % of {vdd}
 *               (runs 1..4) or from the release of the bench switch (run 5); 0 if both were already settled:
@@ -18,7 +20,7 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 *   isu_na    = the current the start-up draws at the end of the run (its mean over the last 9 us: the
 *               read-out copies ring by +-0.5 nA from one time step to the next, which the mean cancels);
 *   and, to show that the run ends settled, drift_mv: the baseline at the end less the baseline 100 us
-*   earlier (runs 1, 3, 4, 5) or 300 us earlier (run 2).
+*   earlier (runs 3, 4, 5) or 300 us earlier (runs 1 and 2, across the bypass's opening).
 * Run 1 also prints iref_ua, vbp, vcasp, vcasn, vbd, out at its end, and vns_mv (Rb's drop: a false point of
 * the behavioural resistor would show as volts here instead of ~80 mV).
 * Read-out: the reference current is the current in Rb (xbias.xrb0..xrb15, 16 equal strings from xbias.ns
@@ -59,32 +61,36 @@ vst stt stt2 0
 xstcopy stt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 .control
 set num_threads=1
-save v(vdda) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
+save v(vdda) v(xch.xbias.byp) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
 * ---------------- run 1: 10 us ramp ----------------
-tran 20n 300u uic
+tran 20n 1.3m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r1 when v(vdda)=$&v90 rise=last
-meas tran ifin_r1 find iref at=299u
-meas tran bfin_r1 find v(out) at=299u
-meas tran bold_r1 find v(out) at=199u
+meas tran ifin_r1 find iref at=1.299m
+meas tran bfin_r1 find v(out) at=1.299m
+meas tran bold_r1 find v(out) at=0.999m
 let ierr = abs(iref - ifin_r1) - 0.02*ifin_r1
 let berr = abs(v(out) - bfin_r1) - 2e-3
 meas tran tseti_r1 when ierr=0 cross=last
 meas tran tsetb_r1 when berr=0 cross=last
-meas tran isu_r1 avg isu from=290u to=299u
+meas tran isu_r1 avg isu from=1.29m to=1.299m
+let vhalf = 0.5*vend
+meas tran topen_r1 when v(xch.xbias.byp)=$&vhalf fall=last
 let tset = (tseti_r1 + tsetb_r1 + abs(tseti_r1 - tsetb_r1))/2
 let ds = (tset - t90_r1)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r1
 let isu_na = isu_r1
 let drift_mv = (bfin_r1 - bold_r1)*1e3
+let open_us = (topen_r1 - 10u)*1e6
 print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
+print open_us
 let iref_ua = ifin_r1
 meas tran vbp_r1 find v(xch.vbp) at=299u
 meas tran vcasp_r1 find v(xch.vcasp) at=299u
@@ -105,50 +111,54 @@ alterparam tdip=1
 alterparam vdip=0.6
 alterparam tkill=1
 reset
-tran 50n 1.4m uic
+tran 50n 2.4m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r2 when v(vdda)=$&v90 rise=last
-meas tran ifin_r2 find iref at=1.399m
-meas tran bfin_r2 find v(out) at=1.399m
-meas tran bold_r2 find v(out) at=1.099m
+meas tran ifin_r2 find iref at=2.399m
+meas tran bfin_r2 find v(out) at=2.399m
+meas tran bold_r2 find v(out) at=2.099m
 let ierr = abs(iref - ifin_r2) - 0.02*ifin_r2
 let berr = abs(v(out) - bfin_r2) - 2e-3
 meas tran tseti_r2 when ierr=0 cross=last
 meas tran tsetb_r2 when berr=0 cross=last
-meas tran isu_r2 avg isu from=1390u to=1.399m
+meas tran isu_r2 avg isu from=2.39m to=2.399m
+let vhalf = 0.5*vend
+meas tran topen_r2 when v(xch.xbias.byp)=$&vhalf fall=last
 let tset = (tseti_r2 + tsetb_r2 + abs(tseti_r2 - tsetb_r2))/2
 let ds = (tset - t90_r2)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r2
 let isu_na = isu_r2
 let drift_mv = (bfin_r2 - bold_r2)*1e3
+let open_us = (topen_r2 - 1m)*1e6
 print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 3: dip to 0.6 V at 250 us ----------------
+print open_us
+* ---------------- run 3: dip to 0.6 V at 1.1 ms ----------------
 alterparam tramp=10u
-alterparam tdip=250u
+alterparam tdip=1.1m
 alterparam vdip=0.6
 alterparam tkill=1
 reset
-tran 20n 500u uic
+tran 20n 1.35m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r3 when v(vdda)=$&v90 rise=last
-meas tran ifin_r3 find iref at=499u
-meas tran bfin_r3 find v(out) at=499u
-meas tran bold_r3 find v(out) at=399u
+meas tran ifin_r3 find iref at=1.349m
+meas tran bfin_r3 find v(out) at=1.349m
+meas tran bold_r3 find v(out) at=1.249m
 let ierr = abs(iref - ifin_r3) - 0.02*ifin_r3
 let berr = abs(v(out) - bfin_r3) - 2e-3
 meas tran tseti_r3 when ierr=0 cross=last
 meas tran tsetb_r3 when berr=0 cross=last
-meas tran isu_r3 avg isu from=490u to=499u
+meas tran isu_r3 avg isu from=1.34m to=1.349m
 let tset = (tseti_r3 + tsetb_r3 + abs(tseti_r3 - tsetb_r3))/2
 let ds = (tset - t90_r3)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -159,26 +169,26 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 4: dip to 0 V at 250 us ----------------
+* ---------------- run 4: dip to 0 V at 1.1 ms ----------------
 alterparam tramp=10u
-alterparam tdip=250u
+alterparam tdip=1.1m
 alterparam vdip=0
 alterparam tkill=1
 reset
-tran 20n 500u uic
+tran 20n 1.35m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r4 when v(vdda)=$&v90 rise=last
-meas tran ifin_r4 find iref at=499u
-meas tran bfin_r4 find v(out) at=499u
-meas tran bold_r4 find v(out) at=399u
+meas tran ifin_r4 find iref at=1.349m
+meas tran bfin_r4 find v(out) at=1.349m
+meas tran bold_r4 find v(out) at=1.249m
 let ierr = abs(iref - ifin_r4) - 0.02*ifin_r4
 let berr = abs(v(out) - bfin_r4) - 2e-3
 meas tran tseti_r4 when ierr=0 cross=last
 meas tran tsetb_r4 when berr=0 cross=last
-meas tran isu_r4 avg isu from=490u to=499u
+meas tran isu_r4 avg isu from=1.34m to=1.349m
 let tset = (tseti_r4 + tsetb_r4 + abs(tseti_r4 - tsetb_r4))/2
 let ds = (tset - t90_r4)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -189,25 +199,25 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 5: reference killed for 1 us at 250 us ----------------
+* ---------------- run 5: reference killed for 1 us at 1.1 ms ----------------
 alterparam tramp=10u
 alterparam tdip=1
 alterparam vdip=0.6
-alterparam tkill=250u
+alterparam tkill=1.1m
 reset
-tran 20n 500u uic
+tran 20n 1.35m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-meas tran ifin_r5 find iref at=499u
-meas tran bfin_r5 find v(out) at=499u
-meas tran bold_r5 find v(out) at=399u
+meas tran ifin_r5 find iref at=1.349m
+meas tran bfin_r5 find v(out) at=1.349m
+meas tran bold_r5 find v(out) at=1.249m
 let ierr = abs(iref - ifin_r5) - 0.02*ifin_r5
 let berr = abs(v(out) - bfin_r5) - 2e-3
 meas tran tseti_r5 when ierr=0 cross=last
 meas tran tsetb_r5 when berr=0 cross=last
-meas tran isu_r5 avg isu from=490u to=499u
+meas tran isu_r5 avg isu from=1.34m to=1.349m
 let tset = (tseti_r5 + tsetb_r5 + abs(tseti_r5 - tsetb_r5))/2
-let ds = (tset - 251.01e-6)*1e6
+let ds = (tset - 1.10101e-3)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r5
 let isu_na = isu_r5

@@ -105,8 +105,8 @@ xmn5 cx vcn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 p
 * ---------------- vcasp: PMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MN6: half an NMOS unit on n1, Iref/2 out of the branch.
 xmn6 cpi n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
-* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1), well at VDDA as the CSA's.
-xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1, lvt as it), well at VDDA as the CSA's.
+xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
 * load's saturation voltage), so the output swings to VDDA - 0.445 V at ss_cold with the load and the
 * PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture).
@@ -158,38 +158,46 @@ xmdet sdb vbd n1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.121
 xmst vpl sd sst VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 * RST: MST's source resistor; its drop shows MST's current (benches/startup.spice reads it).
 xrst sst VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
-* Bypass timer (R20): the bypass holds while the reference is dead (MPC), while the supply still rises
+* Bypass timer (R20, R24): the bypass holds while the reference is dead (MPC), while the supply still rises
 * (MPQ, from the slope detector below) and then for the timer: MNB1-2 (two long copies on n1, 10..30 nA)
-* discharge CB; the switches open 87..156 us after a 10 us ramp ends and 62..134 us after a 1 ms ramp
-* ends (ff_hot..ss_cold; startup bench). At rest byp = 0, no current. doc/design.md: the sizing.
+* discharge CB. At rest byp = 0, no current. doc/design.md: the sizing.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* CB: 0.82 pF to VDDA: the timer (1.46 pF before the slope detector held the ramp itself).
+* CB: 0.82 pF to VDDA: the timer.
 xcb byp VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
-* Slope detector (R20): a rise of VDDA at s drives CD*s through MD; MH (29 units of MD) pulls q down
-* against the MQ string while its copy of CD*s beats it, which a 1 ms ramp does by 1.9..3.3x (ff_hot..
-* ss_cold), and MPQ then holds byp at VDDA. A supply level could not say when the ramp has ended (it ends
-* at 1.62 to 1.98 V) and would draw current at rest; the slope can, and draws none at a constant supply.
-* CD: 0.98 pF from VDDA: 1.7..1.8 nA on a 1 ms ramp, hundreds of nA on a 10 us ramp or a dip's return.
+* Slope detector (R20, R24): a rise of VDDA at s drives CD*s through MD; MH pulls q down against the MQ
+* string while its copy of CD*s beats it, and MPQ then holds byp at VDDA. Sized for the slowest ramp held,
+* 0 to VDDA in 10 ms; the hold ends some n*Ut/s after the ramp (doc/design.md).
+* CD: 0.98 pF from VDDA: 0.17..0.18 nA on a 10 ms ramp, hundreds of nA on a 10 us ramp or a dip's return.
 xcd VDDA g sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
-* MD: the diode that takes CD*s; after a ramp its current decays as 1/t, so q rises 36..78 us later.
+* MD: the diode that takes CD*s; after a ramp its current decays as 1/t (weak inversion).
 xmd g g VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
-* MH: 29 fingers of MD's w=1: 30..37 times MD's current at 2 nA (weak inversion), over the corners.
-xmh q g VSSA VSSA sky130_fd_pr__nfet_01v8 w=29 l=1 nf=29 ad=4.205 as=4.35 pd=37.41 ps=38.7 nrd=0.01 nrs=0.01 mult=1
-* MQ1-5: q's pull-up, a string of five long copies on vbd: 20..27 nA (a PMOS copy on vbd spreads 1.4x
-* over the corners, an NMOS one on n1 3.3x, which would stretch the hold at ss_cold).
+* MH: 96 fingers of MD's w=1, so a 10 ms ramp's copy beats the MQ string at every corner (29 held 2 ms).
+xmh q g VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=1 nf=96 ad=13.92 as=14.4 pd=123.8 ps=128.2 nrd=0.003 nrs=0.003 mult=1
+* MQ1-10: q's pull-up, ten long PMOS copies on vbd in series: ~10..14 nA, half the five's (a PMOS copy on
+* vbd spreads 1.4x over the corners, an NMOS one on n1 3.3x).
 xmq1 q1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmq2 q2 vbd q1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmq3 q3 vbd q2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmq4 q4 vbd q3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmq5 q vbd q4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq5 q5 vbd q4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq6 q6 vbd q5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq7 q7 vbd q6 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq8 q8 vbd q7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq9 q9 vbd q8 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmq10 q vbd q9 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * MPQ: holds byp at VDDA while q is low (the supply rising), against MNB's 10..30 nA.
 xmpq byp q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* MRG: once byp has fallen below n1 - V_T it drains CD's charge into the timer: g to 0, MH off, no tail
-* current (MH's 1/t tail would flow through MQ for milliseconds). While byp is low it also sinks what a
-* slow rise drives through CD: only a fast rise (> 17..70 mV/us, a dip's return) closes the bypass again.
-xmrg g n1 byp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MRG: once the bypass has opened it sinks 19..61 nA from g to VSSA through MRS: g to 0, MH off, no tail
+* current through MQ, and a slow rise no longer closes the bypass; only a fast rise (a dip's return) does.
+xmrg rg n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MRS: MRG's switch, open while byp is high. MRG once drained g into byp: a follower to n1 - V_T from byp
+* while byp was high, and at ff_hot MH's copy of it held q low long after a ramp (R24).
+xmrs g nbyp rg VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MBP, MBN: nbyp, byp inverted; long, for a small crowbar while byp falls on the timer; none at rest.
+xmbp nbyp byp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmbn nbyp byp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 *
 * ---------------- pre-charge pulse (R20): high while the reference is dead and 4..7 us after ----------------
 * pre closes the CSA's switch across Rf, so `in` does not charge through Rf into ~2 pF after a fast ramp

@@ -16,8 +16,10 @@ xmin n1 in VSSA VSSA sky130_fd_pr__nfet_01v8 w=140 l=1 nf=20 ad=21.0 as=23.1 pd=
 * W/L = 80 as at w=40 l=0.5 (8 fingers of 10), so its V_GS at 100 uA stays near the input's.
 xmcn out vcasn n1 VSSA sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
 * PMOS cascode: l=1 for the same reason (the resistance looking up); W/L = 80 as at w=40 l=0.5, wide
-* enough that its V_SG leaves the output room to swing to VDDA - 0.45 V.
-xmcp out vcasp n2 VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
+* enough that its V_SG leaves the output room to swing to VDDA - 0.45 V. lvt (R24): with the standard
+* flavour's V_SG (~1.3 V at ss_cold) its replica in the bias block ran out of headroom, vcasp sat at
+* 0.1 V, the load's V_SD followed VDDA, and the baseline moved 5.5 mV over the top 10 % of a slow ramp.
+xmcp out vcasp n2 VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=12.0 as=13.5 pd=93.2 ps=104.8 nrd=0.0035 nrs=0.0035 mult=1
 * Load: 20 copies of the bias block's PMOS unit (w=4 l=2) on vbp, 100 uA. Long L and strong inversion
 * (low gm/I) keep its current noise, which adds directly at the input, well below the input device's.
 xmld n2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=12.0 as=13.2 pd=103.0 ps=113.3 nrd=0.004 nrs=0.004 mult=1

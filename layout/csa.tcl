@@ -8,7 +8,7 @@
 #          substrate guard ring; VSSA bus on the lower half of its columns, n1 bus on the upper half
 #   xmcn   NMOS cascode, 8 fingers of w = 10, l = 1, in its own guard ring (to VSSA); gate bar vcasn to the left
 #   out    between the cascodes, and over to the top plate of CL
-#   xmcp   PMOS cascode, 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDDA); gate bar vcasp left
+#   xmcp   PMOS cascode (lvt), 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDDA); gate bar vcasp left
 #   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDDA), n-tap ring, one n-well with
 #          the cascode's; n2 bus on the lower half of its columns, VDDA bus on the upper half; vbp on top
 #   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSSA
@@ -60,7 +60,7 @@ drc off
 snap internal
 device csa_min sky130_fd_pr__nfet_01v8 {w 7 l 1 nf 22 topc 0 botc 1 viagl 100 viagr 100}
 device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 8 topc 0 botc 1 viagr 100}
-device csa_mcp sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 8 topc 1 botc 0 viagr 100}
+device csa_mcp sky130_fd_pr__pfet_01v8_lvt {w 10 l 1 nf 8 topc 1 botc 0 viagr 100}
 device csa_mld sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
 device csa_cl  sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 device csa_msw sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0}
