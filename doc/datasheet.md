@@ -189,12 +189,14 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   for the channel before the split, a copy of commit eb6db5e outside the repository).
 - **Supplies apart.** The crossings with VDDA 1.62 V and VDDD 1.98 V (ss, -40 C) and the reverse (ff, 85 C)
   meet every row (doc/crossings.md).
-- **Start-up (R20).** While the supply rises a slope detector holds the bias filters' bypass closed, and the
-  timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes a
-  switch across Rf so that `in` does not charge through 20 MOhm. settle_us (Iref within 2 % and the baseline
-  within 2 mV, from 90 % of the supply) over 10 us and 1 ms ramps, dips to 0.6 V and to 0 V and a killed
-  reference: 0..9.6 / 0..11.9 / 0..10.0 us (row startup_time, <= 20 us). The detector holds the bypass on the 1 ms
-  ramp with a margin of 1.9..3.3 over the corners (doc/design.md); slower ramps were not run. The switch leaks 0.0013 / 0.0007 / 0.29 pA at `in` when off (row precharge_leak).
+- **Start-up (R20, R24).** While the supply rises a slope detector holds the bias filters' bypass closed, and
+  the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes a
+  switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in 10 us,
+  1 ms (benches/startup.spice) and 10 ms (benches/startup_slow.spice), VDDA and VDDD together, plus dips to
+  0.6 V and to 0 V and a killed reference; the bypass holds to the end of each ramp and opens 370..790 us after
+  it (slower ramps were not run; the detector is sized for 10 ms, doc/design.md). settle_us (Iref within 2 %
+  and the baseline within 2 mV, from 90 % of the supply): rows startup_time and startup_time_slow, <= 20 us.
+  The switch leaks at `in` when off (row precharge_leak).
 - **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.0 / 6.7 /
   15.4 mV above the pads at rest, and its baseline with it: against a threshold line referred to the
   periphery that is about 1300 / 800 / 1760 e- of threshold between the near and the far end of a column.

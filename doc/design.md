@@ -28,33 +28,62 @@ while the supply moves and nothing once it stops.
 
 ### The slope detector
 
-CD (0.98 pF; 1.10 / 0.87 pF at cap high / low) from VDDA into the NMOS diode MD carries CD*s: on the bench's
-1 ms ramps s = 1.62 / 1.8 / 1.98 mV/us, so 1.79 / 1.77 / 1.71 nA at ss_cold / tt / ff_hot. MH, 29 fingers of
-MD's w=1, copies it 37.3 / 32.8 / 30.1 times (at 2 nA in MD, weak inversion) and pulls q down against the
-string MQ1-5, five w=0.42 l=20 PMOS copies on vbd in series: 20.5 / 21.3 / 27.1 nA. The margin while a 1 ms
-ramp rises is therefore 3.3 / 2.7 / 1.9. While q is low MPQ holds byp at VDDA against the timer's sink MNB1-2
-(9.6 / 17.7 / 29.8 nA).
+CD (0.98 pF; 1.10 / 0.87 pF at cap high / low) from VDDA into the NMOS diode MD carries CD*s. MH, 96 fingers
+of MD's w=1, copies it into q against MQ1-10, ten w=0.42 l=20 PMOS copies on vbd in series (10.4 / 10.6 /
+13.3 nA at ss_cold / tt / ff_hot, q held at 0 V; scratch). While the copy wins, q is low and MPQ holds byp at
+VDDA against the timer's sink MNB1-2 (9.6 / 17.7 / 29.8 nA). A PMOS copy on vbd spreads 1.4x over the
+corners, an NMOS copy on n1 3.3x, hence the string.
+
+### Why the hold after a ramp is some hundreds of us (design review R24)
 
 After a ramp nothing but MD drains g, and in weak inversion C dV/dt = -I0 exp(V/(n Ut)) gives
-I(t) = n Ut CD / (t + t0): the copy falls as 1/t, and q rises when it drops below the string's current, that is
-after about (margin - 1) n Ut / s on a slow ramp and 29 CD n Ut / I_q after a fast one. Measured (scratch, the
-start-up bench's runs): q rises 36..57 us after a 1 ms ramp ends and 60..78 us after a 10 us ramp ends. The
-tail grows with the margin, so the margin must not spread over the corners more than the ramp's current does
-(1.05x). A threshold from NMOS copies on n1 (w=0.42 l=8: 18.7 / 35.3 / 60.9 nA) spreads 3.3x; sized for a
-margin of 2 at ff_hot it gave ~6 at ss_cold and held the bypass more than 300 us after a 10 us ramp. PMOS
-copies on vbd spread 1.4x (w=0.42 l=20: 104 / 110 / 142 nA), hence the string.
+I(t) = n Ut CD / (t + t0): the copy falls as 1/t whatever the ramp was, and q rises when it drops below the
+string's current I_q, k*n Ut*CD/I_q after the ramp (k the copy's ratio). To hold the slowest ramp s_min, the
+copy must beat the string while that ramp rises: k*CD*s_min = M*I_q with a margin M > 1. Together, the hold
+after any faster ramp is M*n Ut/s_min: to know that the supply has stopped at a slope as low as s_min, the
+detector has to see it not rise by M*n Ut, and no sizing of one diode does better. For 0 V to 1.62 V in 10 ms
+(0.162 mV/us) n Ut/s_min is about 170 us at -40 C and 270 us at 85 C (n about 1.4).
 
-Once the timer has run and byp has fallen below n1 - V_T, MRG (gate n1, source byp) drains g into the timer:
-MH turns off and no tail current flows through MQ. The drain holds byp near 35 mV and takes 50..150 us after
-the switches open; CD's charge flows meanwhile from VDDA into the timer's sink (5.6 nA at the end of run 1
-at ss_cold, 299 us, where g is at 0.12 V; done by ~320 us), a current that isu_na, which reads RSU and RST,
-does not see. While byp is low MRG also sinks up to 19..61 nA from g, so
-a slow rise no longer closes the bypass; a dip's return (> 17..70 mV/us) still does, which is why the dip
-re-arm of R14 could go.
+The first sizing (MH 29 fingers, five MQ: 20.5 / 21.3 / 27.1 nA) held a 1 ms ramp by 1.9..3.3x, released
+60..78 us after a 10 us ramp, and gave up on slower ramps: at ss_cold byp fell at 3.35 ms of a 4 ms ramp
+(VDDA 1.36 V) and at 7.20 ms of a 10 ms ramp (1.17 V); settle_us 166 and 422 us (scratch: the start-up bench's
+channel with the drawn blocks extracted, one ramp). With MH 96 fingers and ten MQ the 10 ms ramp is held to
+its end at every corner: q rises 225 / 416 / 514 us after it (ff_hot / tt / ss_cold, scratch), a margin of
+about 2 at ff_hot, where n Ut is largest and the string strongest. Scratch sizings on the way: MH 64 with ten
+MQ let q rise at ff_hot while the 10 ms ramp still rose (at 8.46 ms; the bypass opened 57 us after its end);
+MD at w=0.42 (a copy of 276) held for ~900 us after a 10 us ramp at ss_cold, its
+margin spread widely over the corners.
 
-The timer after the hold is CB (0.82 pF) discharged by MNB1-2; the switches open (byp below vbp + 0.5 V)
-87 / 113 / 156 us after a 10 us ramp ends and 62 / 90 / 134 us after a 1 ms ramp ends (ff_hot / tt /
-ss_cold), before the bench's dips and kill at 250 us.
+The cost is the hold after a fast ramp: the bypass opens 640..790 us after a 10 us or 1 ms ramp ends (start-up
+bench, open_us) instead of 60..160 us, and the start-up bench's dips and kill moved from 250 us to 1.1 ms. After a
+dip's return the bypass is closed again for as long; the filters' noise reduction waits, the bias does not.
+
+### MRG's switch
+
+MRG (gate n1) drained g into byp once the bypass had opened. While byp was high it worked the other way, as a
+follower from byp holding g at n1 - V_T: about 0.23 V at ff_hot, where MD passes nanoamperes. With 29 fingers
+the copy of that stayed under the string; with 96 it held q low for good at ff_hot (scratch: g 0.227 V and q
+0.04 V 500 us after a 10 ms ramp), and with the sink switched but still into byp, byp fell at 700 us, fed g
+from its intermediate level and came back (relaxation). MRG now sinks to VSSA through MRS, whose gate nbyp is
+byp inverted (MBP, MBN, w=0.42 l=4, no current at rest): open while byp is high, so that only CD drives g;
+closed once byp falls, so that g drains, MH turns off and q and the opening complete each other. While byp is
+low, MRG sinks 19..61 nA from g as before: a slow rise does not close the bypass again, a dip's return does.
+
+At rest g is at 0 and MH leaks 0.005 / 0.004 / 0.19 nA (tt / ss_cold / ff_hot) through the MQ string (q held
+at the supply, scratch): the detector draws no more than that.
+
+### The baseline on a slow ramp: the PMOS cascode in lvt
+
+With the hold through a 10 ms ramp, the baseline at ss_cold still left its 2 mV band at 9.38 ms (VDDA 1.52 V),
+5.5 mV below its final value at 90 % of the supply (scratch). The CSA's PMOS cascode and its replica MP7 in
+the bias block were pfet_01v8, whose V_SG is about 1.3 V at ss_cold: MP7 with MP8's 0.21 V needed more than
+VDDA left MN6, which went into triode; vcasp sat at 0.095 V, and the cascode's source, and with it the load's
+V_SD, followed VDDA. The load's current rose with the supply, and so did the input's V_GS (`in` +6.1 mV from 9
+to 10 ms). On a 1 ms ramp the baseline's own lag (Rf Ct d`in`/dt) had hidden it. With both in
+pfet_01v8_lvt (the same W/L), vcasp is 0.148 / 0.287 / 0.416 V (ss_cold / tt / ff_hot, start-up bench, run 1),
+the replica sets the load's V_SD again, and the baseline moves 1.5 mV over the top 10 % of the ramp at
+ss_cold. Where the replica had room (tt, ff_hot) the CSA's operating point is the same: the cascode's source sits
+MP8's V_SD below VDDA in either flavour.
 
 ### The pre-charge
 
@@ -83,19 +112,24 @@ device's gate bar, it adds 0.19 fF from `in` to `out` to the extracted CSA (0.21
 
 ### Result
 
-`signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot --samples 0` (drawn CSA, feedback and
-injector extracted; bias and discriminator schematics):
+`signoff sim signoff/channel.toml startup startup_slow --corner tt,ss_cold,ff_hot --samples 0` (drawn CSA,
+feedback and injector extracted; bias and discriminator schematics), settle_us in us (rows startup_time and
+startup_time_slow: 20 us):
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1: 10 us ramp | 8.07 | 11.49 | 4.78 |
+| 1: 10 us ramp | 7.75 | 10.96 | 4.45 |
 | 2: 1 ms ramp | 0 | 0 | 0 |
-| 3: dip to 0.6 V | 8.36 | 10.38 | 6.60 |
-| 4: dip to 0 V | 9.64 | 10.77 | 7.61 |
-| 5: kill | 7.27 | 11.87 | 9.98 |
+| 3: dip to 0.6 V | 8.39 | 10.45 | 6.41 |
+| 4: dip to 0 V | 9.52 | 10.86 | 7.44 |
+| 5: kill | 7.40 | 11.87 | 10.10 |
+| 10 ms ramp (startup_slow) | 0 | 0 | 0 |
 
-settle_us in us (row: 20). ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 / 0.017 nA. The
-crossings of `make crossings` were not run with this change.
+The bypass opens 789 / 763 / 673 us after the 10 us ramp ends, 760 / 736 / 642 us after the 1 ms ramp and
+527 / 533 / 368 us after the 10 ms ramp (open_us; row startup_hold_slow: after the ramp's end). ibias_ua 5.16
+/ 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 / 0.017 nA. Before R24 (the same benches at 10 us, 1 ms and
+dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the 10 ms ramp was not run. The crossings are in
+doc/crossings.md.
 
 ## The injector's edges and the analog domain (design review R21)
 

@@ -455,3 +455,34 @@ committed benches, on the schematics.
   corners' figures unchanged to the digit.
 - Run: the voided run's deck rerun by hand with and without those lines; then `signoff sim benches/crossings.toml
   supply --corner tt,ss_cold,ff_hot,ff_cold_high,ss_hot_low`.
+
+## The bias filters let go while a slow supply ramp still rose (R24)
+- What: at ss_cold, VDDA and VDDD from 0 to 1.62 V in 4 ms: byp fell at 3.35 ms (VDDA 1.36 V), settle_us
+  165.6 us; in 10 ms: byp fell at 7.20 ms (1.17 V), settle_us 422 us (row startup_time: 20 us).
+- Cause: the slope detector's copy of CD*s beat the MQ string by 1.9..3.3x on a 1 ms ramp and fell below it on
+  ramps slower than ~2 ms (ff_hot) to ~3.3 ms (ss_cold); the filters then lagged vbd while it still moved.
+- Fix: MH 29 -> 96 fingers and MQ five -> ten in series (10.4..13.3 nA): the 10 ms ramp is held to its end at
+  every corner (doc/design.md: the hold after a ramp is M n Ut / s_min, 370..790 us now); a bench of its own,
+  benches/startup_slow.spice, with rows startup_time_slow, startup_hold_slow and startup_off_slow.
+- Run: scratch decks from the start-up bench's run folder (the channel with the drawn blocks extracted, one
+  ramp, the bias cell edited) at 4 and 10 ms; then `signoff sim signoff/channel.toml startup startup_slow`.
+
+## MRG fed g while the bypass held (R24)
+- What: with MH at 96 fingers (MD's w=1) or at 116 fingers over a w=0.42 MD, q stayed low after a 10 ms ramp
+  at ff_hot: g stopped at 0.227 V, q 0.04 V 500 us after the ramp, byp never fell. With MRG behind a switch but
+  still draining into byp, byp fell at 700 us after a 10 us ramp, rose again and fell again 400 us later.
+- Cause: MRG (gate n1, drain g, source byp) conducted from byp into g as a follower to n1 - V_T whenever g sat
+  below that, with byp high or half way down; at ff_hot's low V_T that kept MD at nanoamperes, which MH's larger
+  copy turned into more than the string's current.
+- Fix: MRG sinks to VSSA through MRS, gated by nbyp (byp inverted by MBP, MBN): open while byp is high.
+- Run: scratch decks as above at ff_hot, 10 us and 10 ms ramps.
+
+## The baseline followed VDDA at ss_cold on a slow ramp (R24)
+- What: with the bypass held through a 10 ms ramp at ss_cold, the baseline left its 2 mV band at 9.38 ms
+  (VDDA 1.52 V): 5.5 mV between 90 % of the supply and the ramp's end, settle_us 376 us.
+- Cause: the PMOS cascode's replica (MP7 pfet_01v8 over MP8) needed more than VDDA at ss_cold; MN6 went into
+  triode and vcasp sat at 0.095 V, so the load's V_SD and current followed VDDA. On a 1 ms ramp the baseline's
+  own lag through Rf Ct hid it.
+- Fix: the CSA's PMOS cascode and MP7 in pfet_01v8_lvt (the layout's cascode too; signoff/csa.toml passes): vcasp
+  0.148 V at ss_cold, the baseline 1.5 mV over the top 10 % of the ramp, settle_us 0.
+- Run: scratch decks as above, ss_cold, 10 ms; then `signoff sim signoff/channel.toml startup_slow`.
