@@ -15,7 +15,8 @@ printing a stale or made-up value.
     channel    miscounts, peak_spread_pct                 from channel.dat (count, done) and channel.txt (cases)
     threshold  range_miss                                 from threshold.txt and thr_Q.dat (hit)
     loop       pm_deg, ugf_mhz                            from loop_v.dat and loop_i.dat (Middlebrook)
-    supply     excursion_mv, each rail's bounce_*_mv      from supply.dat (v(out), the pixel's rails) and supply.txt
+    supply     excursion_mv, each rail's bounce_*_mv, static drop at the port and its pads' and column's parts
+                                                          from supply.dat (v(out), the rails at source, pad, port) and supply.txt
 """
 
 import math
@@ -379,6 +380,14 @@ def excursions(time, volts, t_base, edges, t_end):
     return baseline, found
 
 
+def grid_parts(source, pad, port, supply):
+    """(pads' part, column's part) of a rail's static drop in V, from its levels at the source, the pad and the
+    pixel's port: a supply falls from source to port, a return rises; either way a positive part leaves the
+    pixel less supply."""
+    sign = 1 if supply else -1
+    return sign * (source - pad), sign * (pad - port)
+
+
 def fired(time, hit, t_from, t_to, high):
     """Whether hit crosses half of the logic high level inside [t_from, t_to]."""
     time, hit = np.asarray(time, float), np.asarray(hit, float)
@@ -487,6 +496,11 @@ def main(argv):
         window = (one(values, "t_base"), edges, one(values, "t_end"))
         _, out = excursions(time, column(table, "v(out)"), *window)
         rails = {rail: excursions(time, column(table, f"v(px_{rail})"), *window) for rail in ("vdda", "vssa", "vddd", "vssd")}
+        # Each rail's static drop in the pads' part (source to pad, shared by the matrix) and the column's (pad to
+        # the far pixel's port, zero at the column's near end): stated, judged by no row (design review R26).
+        level = lambda node: excursions(time, column(table, f"v({node})"), *window)[0]
+        parts = {rail: grid_parts(level(f"src_{rail}") if rail.startswith("vdd") else 0.0, level(f"pad_{rail}"),
+                                  rails[rail][0], rail.startswith("vdd")) for rail in rails}
         for k, edge in enumerate(edges):
             print(f"edge at {edge * 1e6:g} us: out {out[k] * 1e3:+.3f} mV; "
                   + ", ".join(f"{rail} {found[1][k] * 1e3:+.2f} mV" for rail, found in rails.items()))
@@ -498,6 +512,9 @@ def main(argv):
         _say("vdda_port_v", rails["vdda"][0] - rails["vssa"][0])
         _say("vssa_port_mv", rails["vssa"][0] * 1e3)
         _say("vddd_port_v", rails["vddd"][0] - rails["vssd"][0])
+        for rail, (pads, line) in parts.items():
+            _say(f"{rail}_pads_mv", pads * 1e3)
+            _say(f"{rail}_column_mv", line * 1e3)
     elif kind == "inject":
         values = read_pairs(where("inject.txt"))
         waveform = read_table(where("inject.dat"))

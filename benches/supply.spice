@@ -24,8 +24,9 @@ supply: output excursion at the matrix's digital edges with no charge injected, 
 * Edges: sel_lo rises at 3 us (the active edge) and falls at 5 us (the return edge), 1 ns through 100 Ohm; the
 * other pixels' outputs rise through their threshold at 7 us and fall back from 8 us (hits rise and fall).
 * benches/measure.py (kind supply) prints excursion_mv, the largest |v(out) - baseline| from each edge to the
-* next (baseline: the mean over the 1 us before the first edge), each rail's bounce at the pixel's port, and the
-* supplies left at the port (the grid's static drop).
+* next (baseline: the mean over the 1 us before the first edge), each rail's bounce at the pixel's port, the
+* supplies left at the port (the grid's static drop), and each rail's static drop in two parts: the pads' (source to
+* pad) and the column's (pad to the far pixel's port).
 .include ../cells/channel.spice
 .include detector.spice
 .include fixture.spice
@@ -110,7 +111,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(out) v(hit) v(px_vdda) v(px_vssa) v(px_vddd) v(px_vssd) v(fhit) v(sel_lo) i(v.xdet.vleak)
+save v(out) v(hit) v(px_vdda) v(px_vssa) v(px_vddd) v(px_vssd) v(fhit) v(sel_lo) i(v.xdet.vleak) v(pad_vdda) v(pad_vssa) v(pad_vddd) v(pad_vssd) v(src_vdda) v(src_vddd)
 op
 let ileak_na = i(v.xdet.vleak)*1e9
 print ileak_na
@@ -119,7 +120,7 @@ alter @v.xlev.vst[dc] = $&vth_set
 * the edges' mV on 1.8 V rails: reltol 1e-4 (the default's spikes read up to 15 % off)
 option reltol=1e-4
 tran 1n 11u 0 2n
-wrdata supply.dat v(out) v(px_vdda) v(px_vssa) v(px_vddd) v(px_vssd) v(hit) v(fhit) v(sel_lo)
+wrdata supply.dat v(out) v(px_vdda) v(px_vssa) v(px_vddd) v(px_vssd) v(hit) v(fhit) v(sel_lo) v(pad_vdda) v(pad_vssa) v(pad_vddd) v(pad_vssd) v(src_vdda) v(src_vddd)
 echo t_base = 2e-6 > supply.txt
 echo edge = 3e-6 >> supply.txt
 echo edge = 5e-6 >> supply.txt

@@ -503,12 +503,17 @@ def test_excursions_garbled_fails():
         measure.excursions(t, v, 2e-6, SUPPLY_EDGES, 7e-6)
 
 
-def write_supply(folder, rails=("vdda", "vssa", "vddd", "vssd"), t_end=7e-6):
+def write_supply(folder, rails=("vdda", "vssa", "vddd", "vssd"), t_end=7e-6, nodes=("px", "pad", "src")):
     t = np.linspace(0, 7e-6, 3501)
+    # Static levels (V): VDDA 1.8 at the source, 1.795 at the pad, 1.78 at the port; VSSA 0.004 at the pad,
+    # 0.012 at the port; VDDD 1.8 at source, pad and port; VSSD 0.001 at the pad and at the port.
     columns = {"v(out)": 0.65 + bump(t, 3.2e-6, 1.5e-3) + bump(t, 5.3e-6, -2.5e-3),
                "v(px_vdda)": 1.78 + bump(t, 3.01e-6, -4e-3, 2e-9), "v(px_vssa)": 0.012 + bump(t, 5.01e-6, 3e-3, 2e-9),
-               "v(px_vddd)": 1.8 - bump(t, 3.2e-6, 0.2), "v(px_vssd)": bump(t, 5.2e-6, 0.1)}
-    names = ["v(out)"] + [f"v(px_{rail})" for rail in rails]
+               "v(px_vddd)": 1.8 - bump(t, 3.2e-6, 0.2), "v(px_vssd)": 0.001 + bump(t, 5.2e-6, 0.1),
+               "v(pad_vdda)": 1.795 + bump(t, 3.01e-6, -1e-3, 2e-9), "v(pad_vssa)": 0.004 + bump(t, 5.01e-6, 1e-3, 2e-9),
+               "v(pad_vddd)": np.full_like(t, 1.8), "v(pad_vssd)": np.full_like(t, 0.001),
+               "v(src_vdda)": np.full_like(t, 1.8), "v(src_vddd)": np.full_like(t, 1.8)}
+    names = ["v(out)"] + [f"v({node}_{rail})" for node in nodes for rail in rails if f"v({node}_{rail})" in columns]
     with open(folder / "supply.dat", "w") as stream:
         stream.write(" time " + " ".join(names) + "\n")
         for k, x in enumerate(t):
@@ -533,12 +538,34 @@ def test_command_supply_end_to_end(tmp_path):
     assert float(values["bounce_vssd_mv"]) == pytest.approx(100, abs=0.5)
     assert float(values["vdda_port_v"]) == pytest.approx(1.768, abs=1e-6)
     assert float(values["vssa_port_mv"]) == pytest.approx(12.0, abs=1e-3)
+    # Each rail's static drop split at the pad; a supply's and a return's both positive when they cost supply.
+    assert float(values["vdda_pads_mv"]) == pytest.approx(5.0, abs=1e-3)
+    assert float(values["vdda_column_mv"]) == pytest.approx(15.0, abs=1e-3)
+    assert float(values["vssa_pads_mv"]) == pytest.approx(4.0, abs=1e-3)
+    assert float(values["vssa_column_mv"]) == pytest.approx(8.0, abs=1e-3)
+    assert float(values["vssd_pads_mv"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(values["vssd_column_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(values["vddd_pads_mv"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_grid_parts_signs_of_a_supply_and_a_return():
+    # A supply falls from source through pad to port; a return rises from the bench ground.
+    assert measure.grid_parts(1.8, 1.795, 1.78, supply=True) == pytest.approx((5e-3, 15e-3), abs=1e-12)
+    assert measure.grid_parts(0.0, 0.004, 0.012, supply=False) == pytest.approx((4e-3, 8e-3), abs=1e-12)
+    # A pad that sits beyond the port reads as a negative column part, not as its size.
+    assert measure.grid_parts(0.0, 0.012, 0.004, supply=False) == pytest.approx((12e-3, -8e-3), abs=1e-12)
 
 
 def test_command_supply_missing_or_garbled_fails(tmp_path):
     write_supply(tmp_path, rails=("vdda", "vssa", "vddd"))
     done = run_supply(tmp_path)
     assert done.returncode == 1 and "Error:" in done.stdout and "excursion_mv" not in done.stdout
+    write_supply(tmp_path, nodes=("px", "src"))          # no pad levels: no split, so the run fails
+    done = run_supply(tmp_path)
+    assert done.returncode == 1 and "Error:" in done.stdout and "_column_mv" not in done.stdout
+    write_supply(tmp_path, nodes=("px", "pad"))          # no source levels of the supplies
+    done = run_supply(tmp_path)
+    assert done.returncode == 1 and "Error:" in done.stdout and "_pads_mv" not in done.stdout
     write_supply(tmp_path, t_end=9e-6)
     done = run_supply(tmp_path)
     assert done.returncode == 1 and "excursion_mv" not in done.stdout
