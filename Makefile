@@ -6,7 +6,7 @@
 #   make seqflow    the sequencer through the stock OpenROAD flow on sky130hd (flow/seqflow.sh), slacks at slow and fast
 #   make model      the model bench at the three CI corners (model/: .noise -> S-curve, width against ENC)
 #   make scurve     rtl/tb_scurve.svh, the sequencer bench's S-curve, from the model bench at tt
-#   make dispersion doc/dispersion.md: the untrimmed threshold dispersion (mismatch and leakage) after make test
+#   make dispersion doc/dispersion.md: the untrimmed threshold dispersion (mismatch, leakage, ground) after make test
 #   make scurves    doc/scurves.md: the model's S-curves at tt, ss_cold, ff_hot over the threshold range (0.5..3 fC)
 #   make linearity  doc/linearity.md: the linearity measurement on a dense grid of charges, 0.25..16 fC
 #   make plots      the datasheet's plots (doc/plots.py -> doc/plot_*.png, doc/plots.txt) from pulse, noise and model runs
@@ -76,7 +76,7 @@ scurve: rtl layout
 	$(PYTHON) -m model.svh $(MODEL_TT) $$(git rev-parse --short HEAD) > build/tb_scurve.svh
 	mv build/tb_scurve.svh rtl/tb_scurve.svh
 
-# From the dispersion bench's 30 mismatch samples and the model at tt of a whole sign-off run (make test).
+# From the dispersion bench's 30 mismatch samples, the model and the supply bench at tt of a whole sign-off run (make test).
 RUN ?= build/signoff/channel
 dispersion:
 	$(PYTHON) -m model.dispersion $(RUN) $$(git rev-parse --short HEAD) > build/dispersion.md

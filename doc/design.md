@@ -149,3 +149,26 @@ plate short of its level (5.5 % in the injector bench); the lvt one conducts (0.
 0.008 / 0.016 / 0.009 %. The channel's inject, channel and threshold benches at the three corners meet their
 rows (injector 0.066 % at worst). The crossings of `make crossings`, the mismatch samples and the whole
 channel sign-off were not run with this change.
+
+## The threshold's ground term (design review R26)
+
+The CSA holds `in` a gate-source voltage above VSSA and `out` sits Rf times the leakage above `in`, so a
+pixel's baseline moves with its own VSSA one for one. The threshold comes on a line that carries no current,
+at the potential of the point it is referred to; a mV between the two moves the threshold by 1 mV over the
+charge gain, 1e-15 / (G q) electrons with G in mV/fC. Referring vth to a column's VSSA at the column's head
+removes the pads' part only: the line still sits at the head's potential while the pixels' VSSA rises along
+the column.
+
+Along a column of length L fed from one end, every pixel drawing alike, the line at a distance x from the head
+carries the current of the pixels beyond x, and VSSA rises as r I (x - x^2 / 2L) / L with r the line's
+resistance and I the column's current: 2u - u^2 of the far pixel's rise r I / 2 (u = x / L), which is the half
+line at the column's current that the supply bench draws. Over u from 0 to 1, 2u - u^2 has mean 2/3 and mean
+square 8/15, so the pixels of a column, and of a matrix whose columns are alike, spread by sqrt(8/15 - 4/9) =
+2/sqrt(45) = 0.298 of the far pixel's column drop rms. A line fed from both ends holds the largest rise to a
+quarter. The pads' rise is common to every pixel: it moves every threshold alike against a vth referred
+outside the pads, by an amount that follows the matrix's current.
+
+At tt (`signoff sim signoff/channel.toml dispersion model supply pulse --corner tt --samples 30` at 6f6100a,
+extracted core): a mV is 120.5 e- (the model's gain_tran_mv_fc 51.78; the pulse bench's 51.89 gives 120.3);
+VSSA sits 3.58 mV over the bench ground at the pads and rises 7.41 mV more along the column, 893 e- from the
+near to the far pixel and 266 e- rms over the matrix, against 216 e- rms of mismatch (doc/dispersion.md).
