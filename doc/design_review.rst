@@ -2,8 +2,8 @@ Design review: findings, fixes and the runs that show them
 ==========================================================
 
 One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (the first cut in transistors),
-R19..R22 (the drawn core, the model and the flow), C1..C4 (the second reading of the plan) and N1, met while
-fixing R21. Severity:
+R19..R22 (the drawn core, the model and the flow), R26 (the start-up hold, the supplies apart and the starting
+points), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
 *high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
 see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of b1fba22 on 2026-12-25 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
 CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
@@ -151,10 +151,16 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - every corner carries temp_c (and vddd); starting points follow supply and temperature (``make nodesets``)
      - ``make crossings`` (doc/crossings.md), every row at every crossing
      - @R22RES@
-   * - N1
-     - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the pads (the bench's floor plan, static); against a threshold line referred to the periphery that is ~115 e- of threshold a mV, up to ~1800 e- along a column
+   * - R26
+     - the supply bench's floor plan (32 x 32 pixels at 150 um pitch, every column fed from one edge), every corner: the far pixel's VSSA ~11 mV over the bench ground at tt, ~7 mV of it along the column, ~800 e- of threshold from the near to the far pixel against ~215 e- rms of mismatch; the dispersion record stated mismatch and leakage only
      - medium
-     - none in the channel: a matrix matter (the threshold brought to each column referred to that column's VSSA, or VSSA fed from both ends of the column); stated in the datasheet's known limits
+     - the supply bench prints each rail's static drop in the pads' part and the column's (vssa_pads_mv, vssa_column_mv; vdda, vddd, vssd the same); doc/dispersion.md states every term (mismatch at one vth, e- a nA of leakage, e- a mV of VSSA against the vth line's reference from the model's gain, the floor plan's near-to-far gradient and the pads' offset) and their sum over leakage and ground spreads; the datasheet states what a matrix's grid must hold; in a later design, a threshold referred to the pixel's own baseline
+     - supply (the drops printed, no row); dispersion and model at tt (``make dispersion``)
+     - stated, not judged: at tt 120.5 e- a mV (the model's 51.78 mV/fC); VSSA 3.58 mV at the pads (432 e-) and 7.41 mV along the column (893 e- near to far, 266 e- rms over the matrix) against 216 e- rms of mismatch; the ground term at or below the mismatch term needs at most 6.0 mV along a column; at ss_cold / ff_hot 4.36 / 10.26 mV along the column (576 / 1169 e-, pulse bench's gain); runs ``signoff sim signoff/channel.toml dispersion model supply pulse --corner tt --samples 30`` and ``signoff sim signoff/channel.toml supply pulse --corner ss_cold,ff_hot --samples 0`` at 6f6100a, extracted
+   * - N1
+     - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the bench ground (the bench's floor plan, static; about a third of it at the pads, the rest along the column); against a threshold line referred to the periphery that is ~115 e- of threshold a mV, up to ~1800 e- at the far pixel
+     - medium
+     - none in the channel: a matrix matter. Referring vth to a column's VSSA takes out the pads' part only: the rise runs along the column, and the vth line carries no current. The remedy is a supply grid that holds VSSA's rise along a column and from the pads to what the datasheet states ("What a matrix's supply grid must hold", from R26's figures; VSSA fed from both ends of a column holds the largest rise to a quarter), and, in a later design, a threshold referred to the pixel's own baseline; stated in the datasheet's known limits
      - supply (vssa_port_mv, printed, no row)
      - not met in the channel: VSSA at the port 11.0 / 6.7 / 15.4 mV over the bench ground (about 1300 / 800 / 1760 e- of threshold)
    * - C1

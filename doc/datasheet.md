@@ -147,16 +147,53 @@ fitted low-pass and trip offset).
 
 ## Threshold dispersion (untrimmed)
 
-One vth serves every pixel and there is no trim. The dispersion bench holds vth fixed in each of 30
-fixed-seed mismatch samples at tt and prints each sample's threshold in electrons at the CSA input with its
-parts (baseline and discriminator offset); the model prints the leakage term, the loop's DC transimpedance
-(Rf) over the gain, in electrons a nA of leakage spread (design review R10). doc/dispersion.md
-(`make dispersion`, generated from the rows table's run) has both terms and their sum for leakage spreads of
-0.1..1 nA. At tt: 216 e- rms from mismatch (its baseline part 150, its discriminator-offset part 172), and
-2417 e- for each nA of leakage spread between pixels (3051 at ss_cold, 1956 at ff_hot): with 0.1 nA rms of
-leakage spread the untrimmed dispersion is 324 e- rms, with 1 nA 2427 e- rms. Leakage dominates above about
-0.09 nA of spread; leakage compensation is not in this channel. Any change of the netlist draws every sample
-anew, so the mismatch sigma moves by ~13 % from run to run (197 e- in the run before the supplies were split).
+One vth serves every pixel and there is no trim. The threshold in electrons spreads by three terms:
+mismatch at one vth, the pixels' leakage, and the offset between a pixel's VSSA and the reference of the vth
+line (design review R26). The dispersion bench holds vth fixed in each of 30 fixed-seed mismatch samples at tt
+and prints each sample's threshold in electrons at the CSA input with its parts (baseline and discriminator
+offset); the model prints the leakage term, the loop's DC transimpedance (Rf) over the gain, in electrons a nA
+of leakage spread (R10); a pixel's baseline rides on its own VSSA while the vth line carries no current, so a
+mV between them is 1 mV over the charge gain. doc/dispersion.md (`make dispersion`) has every term and their
+sum for leakage spreads of 0.1..1 nA and ground spreads of 0.5..2 mV rms. At tt (`signoff sim
+signoff/channel.toml dispersion model supply pulse --corner tt --samples 30` at 6f6100a, extracted core;
+mismatch and leakage read as in the clean-clone run of the rows table): 216 e- rms from mismatch (its baseline
+part 150, its discriminator-offset part 172), 2417 e- for each nA of leakage spread between pixels (3051 at
+ss_cold, 1956 at ff_hot, the rows table's run), and 120.5 e- for each mV of VSSA against the vth line's
+reference (1 mV over the model's 51.78 mV/fC). With 0.1 nA rms of leakage spread and no ground spread the
+untrimmed dispersion is 324 e- rms, with 1 nA 2427 e- rms. Leakage dominates above about 0.09 nA of spread;
+leakage compensation is not in this channel. Any change of the netlist draws every sample anew, so the
+mismatch sigma moves by ~13 % from run to run (197 e- in the run before the supplies were split).
+
+### What a matrix's supply grid must hold
+
+Two parts of VSSA's static rise move a pixel's threshold against a vth line referred to the periphery: the
+pads' part, common to every pixel, and the column's, which grows from the near to the far pixel. In the supply
+bench's floor plan (benches/supply.spice: 32 x 32 pixels at 150 um pitch, every column fed from one edge,
+every pixel drawing alike; extracted core), at rest:
+
+| corner | VSSA at the pads (mV) | along the column, near to far pixel (mV) | e- a mV | pads (e-) | near to far (e-) | over the matrix (e- rms) |
+|---|---|---|---|---|---|---|
+| tt | 3.58 | 7.41 | 120.5 | 432 | 893 | 266 |
+| ss_cold | 2.37 | 4.36 | 132.2 | 313 | 576 | 172 |
+| ff_hot | 5.19 | 10.26 | 113.9 | 591 | 1169 | 348 |
+
+tt from the run above (e- a mV from the model's gain_tran_mv_fc); ss_cold and ff_hot from `signoff sim
+signoff/channel.toml supply pulse --corner ss_cold,ff_hot --samples 0` at 6f6100a (e- a mV from the pulse
+bench's gain_mv_fc, 47.20 and 54.78 mV/fC). Along a column fed from one end VSSA rises as 2u - u^2 of the far
+pixel's column drop (u, the distance from the head over the column's length), which spreads the pixels'
+thresholds by 2/sqrt(45) = 0.298 of it rms (doc/design.md).
+
+- **Along a column.** For the ground term to stay at or below the mismatch term at tt (216 e- rms, that is
+  1.79 mV rms of VSSA), VSSA's static rise from a column's head to its far pixel must stay within 6.0 mV; within
+  3.0 mV for half the mismatch term (mismatch and ground together then 12 % over mismatch alone). The bench's
+  floor plan has 7.41 mV at tt and 10.26 mV at ff_hot: mismatch and ground together 343 e- rms at tt with no
+  leakage spread (doc/dispersion.md). VSSA fed from both ends of each column holds the largest rise to a quarter
+  (1.9 mV at tt); wider lines lower it in proportion. Referring vth to each column's VSSA at its head takes out
+  the pads' part only: the rise is along the column, and the vth line carries no current.
+- **From the pads.** The pads' rise moves every threshold alike (432 e- at tt) and spreads no pixel from
+  another; a vth set from the matrix's own S-curves takes it in at rest. It follows the matrix's current, and
+  each mV of change moves every threshold by 120.5 e- at tt: kept within the mismatch term, the pads' rise
+  must change by at most 1.79 mV between the conditions that one vth serves.
 
 ## Pulse, linearity and noise
 
@@ -195,11 +232,13 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   within 2 mV, from 90 % of the supply) over 10 us and 1 ms ramps, dips to 0.6 V and to 0 V and a killed
   reference: 0..9.6 / 0..11.9 / 0..10.0 us (row startup_time, <= 20 us). The detector holds the bypass on the 1 ms
   ramp with a margin of 1.9..3.3 over the corners (doc/design.md); slower ramps were not run. The switch leaks 0.0013 / 0.0007 / 0.29 pA at `in` when off (row precharge_leak).
-- **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.0 / 6.7 /
-  15.4 mV above the pads at rest, and its baseline with it: against a threshold line referred to the
-  periphery that is about 1300 / 800 / 1760 e- of threshold between the near and the far end of a column.
-  The matrix should bring the threshold to each column referred to that column's VSSA, or feed VSSA from both
-  ends (doc/design_review.rst, N1).
+- **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 10.99 / 6.72
+  / 15.45 mV above the bench ground at rest (vssa_port_mv, the runs at 6f6100a named under "What a matrix's
+  supply grid must hold"), 3.58 / 2.37 / 5.19 mV of it at the pads and 7.41 / 4.36 / 10.26 mV along the
+  column, and its baseline with it: against a threshold line referred to the periphery that is 1325 / 889 /
+  1760 e- of threshold at the far pixel, 893 / 576 / 1169 e- of it between the near and the far end of a
+  column. What the grid must hold is under "Threshold dispersion (untrimmed)" (doc/design_review.rst, N1 and
+  R26).
 
 ## Test mode, as a tester uses it
 
@@ -302,8 +341,8 @@ block, the discriminator and the decoupling MIM are not drawn.
 - The extracted core carries Magic's second count of each MIM's plates (see "Test charge scale"); the
   tester's Cinj is the kit model's, and silicon's gain is a few per cent above the extracted figures
   (signoff/pending, mim_excess).
-- A threshold gradient along a column from VSSA's static drop, for the matrix to handle (see "Supplies,
-  start-up and the pixel matrix").
+- A threshold gradient along a column from VSSA's static drop, for the matrix's grid to hold (see "What a
+  matrix's supply grid must hold"): the threshold is referred to a vth line, not to the pixel's own baseline.
 - The bias block, the discriminator and the decoupling MIM are simulated from schematics; the routes between
   blocks are estimated wire loads (cells/wireloads.spice).
 - The whole list is signoff/pending, which CI prints.
