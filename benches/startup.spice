@@ -4,10 +4,10 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 * DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
 *   run 1: supplies ramp from 0 to {vdd} (VDDA) and {vddd} (VDDD) in 10 us;   run 2: ramp in 1 ms
 *          (the 10 ms ramp is benches/startup_slow.spice);
-*   run 3: 10 us ramp, then at 1.1 ms a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
+*   run 3: 10 us ramp, then at 1.4 ms a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
 *   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
-*          PMOS gate xbias.vpl at the supply for 1 us from 1.1 ms: the reference dies and must come back.
+*          PMOS gate xbias.vpl at the supply for 1 us from 1.4 ms: the reference dies and must come back.
 * The dips and the kill come after the bias block's bypass has let the filters act (runs 1 and 2 print when
 * it opened, open_us after the ramp's end; the bypass holds a few n*Ut/s of the slowest ramp held after any
 * ramp, doc/design.md). Steps of 100 ns at most.
@@ -63,20 +63,20 @@ xstcopy stt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 set num_threads=1
 save v(vdda) v(xch.xbias.byp) i(vrb) i(vsu) i(vst) v(out) v(xch.vbp) v(xch.vcasp) v(xch.vcasn) v(xch.vbd) v(xch.xbias.ns)
 * ---------------- run 1: 10 us ramp ----------------
-tran 20n 1.3m 0 100n uic
+tran 20n 1.6m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r1 when v(vdda)=$&v90 rise=last
-meas tran ifin_r1 find iref at=1.299m
-meas tran bfin_r1 find v(out) at=1.299m
-meas tran bold_r1 find v(out) at=0.999m
+meas tran ifin_r1 find iref at=1.599m
+meas tran bfin_r1 find v(out) at=1.599m
+meas tran bold_r1 find v(out) at=1.299m
 let ierr = abs(iref - ifin_r1) - 0.02*ifin_r1
 let berr = abs(v(out) - bfin_r1) - 2e-3
 meas tran tseti_r1 when ierr=0 cross=last
 meas tran tsetb_r1 when berr=0 cross=last
-meas tran isu_r1 avg isu from=1.29m to=1.299m
+meas tran isu_r1 avg isu from=1.59m to=1.599m
 let vhalf = 0.5*vend
 meas tran topen_r1 when v(xch.xbias.byp)=$&vhalf fall=last
 let tset = (tseti_r1 + tsetb_r1 + abs(tseti_r1 - tsetb_r1))/2
@@ -139,26 +139,26 @@ print ibias_ua
 print isu_na
 print drift_mv
 print open_us
-* ---------------- run 3: dip to 0.6 V at 1.1 ms ----------------
+* ---------------- run 3: dip to 0.6 V at 1.4 ms ----------------
 alterparam tramp=10u
-alterparam tdip=1.1m
+alterparam tdip=1.4m
 alterparam vdip=0.6
 alterparam tkill=1
 reset
-tran 20n 1.35m 0 100n uic
+tran 20n 1.65m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r3 when v(vdda)=$&v90 rise=last
-meas tran ifin_r3 find iref at=1.349m
-meas tran bfin_r3 find v(out) at=1.349m
-meas tran bold_r3 find v(out) at=1.249m
+meas tran ifin_r3 find iref at=1.649m
+meas tran bfin_r3 find v(out) at=1.649m
+meas tran bold_r3 find v(out) at=1.549m
 let ierr = abs(iref - ifin_r3) - 0.02*ifin_r3
 let berr = abs(v(out) - bfin_r3) - 2e-3
 meas tran tseti_r3 when ierr=0 cross=last
 meas tran tsetb_r3 when berr=0 cross=last
-meas tran isu_r3 avg isu from=1.34m to=1.349m
+meas tran isu_r3 avg isu from=1.64m to=1.649m
 let tset = (tseti_r3 + tsetb_r3 + abs(tseti_r3 - tsetb_r3))/2
 let ds = (tset - t90_r3)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -169,26 +169,26 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 4: dip to 0 V at 1.1 ms ----------------
+* ---------------- run 4: dip to 0 V at 1.4 ms ----------------
 alterparam tramp=10u
-alterparam tdip=1.1m
+alterparam tdip=1.4m
 alterparam vdip=0
 alterparam tkill=1
 reset
-tran 20n 1.35m 0 100n uic
+tran 20n 1.65m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 meas tran t90_r4 when v(vdda)=$&v90 rise=last
-meas tran ifin_r4 find iref at=1.349m
-meas tran bfin_r4 find v(out) at=1.349m
-meas tran bold_r4 find v(out) at=1.249m
+meas tran ifin_r4 find iref at=1.649m
+meas tran bfin_r4 find v(out) at=1.649m
+meas tran bold_r4 find v(out) at=1.549m
 let ierr = abs(iref - ifin_r4) - 0.02*ifin_r4
 let berr = abs(v(out) - bfin_r4) - 2e-3
 meas tran tseti_r4 when ierr=0 cross=last
 meas tran tsetb_r4 when berr=0 cross=last
-meas tran isu_r4 avg isu from=1.34m to=1.349m
+meas tran isu_r4 avg isu from=1.64m to=1.649m
 let tset = (tseti_r4 + tsetb_r4 + abs(tseti_r4 - tsetb_r4))/2
 let ds = (tset - t90_r4)*1e6
 let settle_us = (ds + abs(ds))/2
@@ -199,25 +199,25 @@ print settle_us
 print ibias_ua
 print isu_na
 print drift_mv
-* ---------------- run 5: reference killed for 1 us at 1.1 ms ----------------
+* ---------------- run 5: reference killed for 1 us at 1.4 ms ----------------
 alterparam tramp=10u
 alterparam tdip=1
 alterparam vdip=0.6
-alterparam tkill=1.1m
+alterparam tkill=1.4m
 reset
-tran 20n 1.35m 0 100n uic
+tran 20n 1.65m 0 100n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
-meas tran ifin_r5 find iref at=1.349m
-meas tran bfin_r5 find v(out) at=1.349m
-meas tran bold_r5 find v(out) at=1.249m
+meas tran ifin_r5 find iref at=1.649m
+meas tran bfin_r5 find v(out) at=1.649m
+meas tran bold_r5 find v(out) at=1.549m
 let ierr = abs(iref - ifin_r5) - 0.02*ifin_r5
 let berr = abs(v(out) - bfin_r5) - 2e-3
 meas tran tseti_r5 when ierr=0 cross=last
 meas tran tsetb_r5 when berr=0 cross=last
-meas tran isu_r5 avg isu from=1.34m to=1.349m
+meas tran isu_r5 avg isu from=1.64m to=1.649m
 let tset = (tseti_r5 + tsetb_r5 + abs(tseti_r5 - tsetb_r5))/2
-let ds = (tset - 1.10101e-3)*1e6
+let ds = (tset - 1.40101e-3)*1e6
 let settle_us = (ds + abs(ds))/2
 let ibias_ua = ifin_r5
 let isu_na = isu_r5

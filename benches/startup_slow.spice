@@ -1,7 +1,7 @@
 startup_slow: the channel's start-up on the slowest supply ramp held, 0 V to the supply in 10 ms (design review R24)
 * The start-up bench's channel (cells/channel.spice, detector, tester levels; benches/startup.spice) from all
 * nodes at 0 V, `tran ... uic`, no .op, with VDDA and VDDD ramped together from 0 to {vdd} and {vddd} in 10 ms:
-* a regulator's soft start at the long end of its 1..10 ms range. The run goes on 1 ms past the ramp's end, so
+* a regulator's soft start at the long end of its 1..10 ms range. The run goes on 1.5 ms past the ramp's end, so
 * that the bias block's bypass opens (its filters take over) inside it.
 * Prints, as the start-up bench does (its header has the read-out copies and the definitions):
 *   settle_us = the later of the reference current's last exit from +-2 % and the baseline's last exit from
@@ -38,21 +38,21 @@ xstcopy stt2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 set num_threads=1
 save v(vdda) i(vrb) i(vsu) i(vst) v(out) v(xch.xbias.byp)
 * 200 ns steps at most: the ramp moves 32..40 uV a step
-tran 200n 11m 0 200n uic
+tran 200n 11.5m 0 200n uic
 let iref = 16*i(vrb)*1e6
 let isu = (i(vsu) + i(vst))*1e9
 let vend = v(vdda)[length(v(vdda))-1]
 let v90 = 0.9*vend
 let vhalf = 0.5*vend
 meas tran t90_s when v(vdda)=$&v90 rise=last
-meas tran ifin_s find iref at=10.999m
-meas tran bfin_s find v(out) at=10.999m
-meas tran bold_s find v(out) at=10.699m
+meas tran ifin_s find iref at=11.499m
+meas tran bfin_s find v(out) at=11.499m
+meas tran bold_s find v(out) at=11.199m
 let ierr = abs(iref - ifin_s) - 0.02*ifin_s
 let berr = abs(v(out) - bfin_s) - 2e-3
 meas tran tseti_s when ierr=0 cross=last
 meas tran tsetb_s when berr=0 cross=last
-meas tran isu_s avg isu from=10.99m to=10.999m
+meas tran isu_s avg isu from=11.49m to=11.499m
 meas tran topen_s when v(xch.xbias.byp)=$&vhalf fall=last
 let tset = (tseti_s + tsetb_s + abs(tseti_s - tsetb_s))/2
 let ds = (tset - t90_s)*1e6

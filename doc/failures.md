@@ -486,3 +486,28 @@ committed benches, on the schematics.
 - Fix: the CSA's PMOS cascode and MP7 in pfet_01v8_lvt (the layout's cascode too; signoff/csa.toml passes): vcasp
   0.148 V at ss_cold, the baseline 1.5 mV over the top 10 % of the ramp, settle_us 0.
 - Run: scratch decks as above, ss_cold, 10 ms; then `signoff sim signoff/channel.toml startup_slow`.
+
+## The bypass opened at 0.93 V of a 10 ms ramp at ff, -40 C (R24, crossing ff_cold_high)
+- What: `signoff sim benches/crossings.toml startup_slow` at ff_cold_high (ff, -40 C, 1.98 V): no bypass opening
+  after the ramp (open_us unmeasured); byp had fallen at 3.5 ms (VDDA 0.69 V) and for good at 4.70 ms (0.93 V).
+- Cause: at VDDA ~0.6..0.7 V and -40 C the standard PMOS MPQ (gate q at 0 V) barely conducts, and the timer's
+  MNB, on a reference already alive, pulled byp down; nbyp then closed MRS, MRG drained g, and the detector
+  was off for the rest of the ramp.
+- Fix: MPQ in pfet_01v8_lvt (same size): the 10 ms ramp held to its end at ff_cold_high (bypass open 611 us
+  after it), ss_hot_low (998 us) and ff_hot_low.
+- Run: scratch decks from that run's folder (the bias cell edited), 10 ms ramp at ff_cold_high, ss_hot_low,
+  ff_hot_low; then the crossings' start-up runs of the final circuit (doc/crossings.md).
+
+## Threshold spread 277 e- on a redraw of the mismatch samples (row threshold_spread)
+- What: the whole sign-off after the start-up changes above: threshold_spread 276.6 e- rms (row: 250) in its 30
+  samples, against 216 e- before. Run again with 100 samples: 228 e- (the circuit before the change: 196 e-),
+  the baseline's part 124 e- and the discriminator's 177 e- in both; only the correlation of the two parts
+  differed (+0.13 against -0.19; +0.41 in the first 30 samples).
+- Cause: any change of the netlist redraws every sample, and the 30-sample sigma of a ~230 e- spread moves by
+  ~13 % from draw to draw: the row had no margin for a redraw. The parts themselves did not move.
+- Fix: the discriminator's input pair at 300 um^2 a device (was 150; two fingers of 100 um) and the hysteresis
+  device in proportion (12.4 um gave 4.90 mV of hysteresis at ss_cold, the pair's gm/I having risen; 13.4 um
+  gives 5.27..8.36 mV): the disc's offset 1.19 mV sigma in 30 samples (1.54 before), its part of the spread
+  149 e-.
+- Run: `signoff run signoff/channel.toml`; `signoff sim signoff/channel.toml dispersion --corner tt --samples 100`
+  on this circuit and on the one before; `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`.
