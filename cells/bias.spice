@@ -187,9 +187,16 @@ xmq7 q7 vbd q6 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218
 xmq8 q8 vbd q7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmq9 q9 vbd q8 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmq10 q vbd q9 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* MPQ: holds byp at VDDA while q is low (the supply rising), against MNB's 10..30 nA. lvt: at ff, -40 C a
+* MQI1, MQI2: q buffered to qh by two inverters, so MPQ's gate sits at a rail: q rises slowly at the end of
+* the hold (the 1/t tail) and stops below VDDA, where an lvt MPQ on q itself still held byp at ff_hot (R24).
+* Long first stage, for a small crowbar while q crosses; none at rest.
+xmqi1p qn q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmqi1n qn q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmqi2p qh qn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmqi2n qh qn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MPQ: holds byp at VDDA while qh is low (the supply rising), against MNB's 10..30 nA. lvt: at ff, -40 C a
 * pfet_01v8 here lost to MNB at VDDA ~0.65 V on the 10 ms ramp, and the bypass opened for good (R24).
-xmpq byp q VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmpq byp qh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * MRG: once the bypass has opened it sinks 19..61 nA from g to VSSA through MRS: g to 0, MH off, no tail
 * current through MQ, and a slow rise no longer closes the bypass; only a fast rise (a dip's return) does.
 xmrg rg n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1

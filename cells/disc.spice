@@ -29,13 +29,12 @@ xt1 s pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=
 xt2 s pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.007 nrs=0.007 mult=1
 xt3 s pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.007 nrs=0.007 mult=1
 * ---- input pair: lvt for headroom at ss_cold (V_SG ~0.6 V at -40 C; the pfet_01v8's ~1 V would not fit
-* a 0.9 V input at 1.62 V). W*L = 300 um^2 each for matching: this kit's lvt PMOS gave 1.69 mV sigma of
-* V_GS at 30 um^2 (40 samples at 5 uA), so ~0.54 mV here and ~0.76 mV across the pair (1.07 at 150 um^2,
-* which left the threshold spread at 228 e- in 100 samples); its offset is most of the disc's part of the
-* threshold spread (R13). W/L = 133 at 7.5 uA: weak inversion, highest gm for the hysteresis ratio. Two
-* fingers, so the drains' junctions stay as at one 100 um finger. Separate instances, one mismatch draw each.
-xp1 a in s VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=2 ad=29 as=58 pd=200.58 ps=401.16 nrd=0.0015 nrs=0.0015 mult=1
-xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=2 ad=29 as=58 pd=200.58 ps=401.16 nrd=0.0015 nrs=0.0015 mult=1
+* a 0.9 V input at 1.62 V). W*L = 150 um^2 each for matching: this kit's lvt PMOS gave 1.69 mV sigma of
+* V_GS at 30 um^2 (40 samples at 5 uA), so ~0.76 mV here and ~1.07 mV across the pair; its offset is the
+* disc's part of the threshold spread (R13). W/L = 67 at 7.5 uA: weak inversion, highest gm for the
+* hysteresis ratio. Separate instances, one mismatch draw each.
+xp1 a in s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.003 nrs=0.003 mult=1
+xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.003 nrs=0.003 mult=1
 * ---- loads: NMOS diodes, W/L = 8 (moderate inversion, V_GS ~0.5 V at 7.5 uA), so that the pair keeps its
 * V_SD at vth ~0.35 V; W*L = 72 um^2 each for matching (nfet_01v8: ~0.37 mV sigma there; their mismatch
 * reaches the input times gm_load/gm_pair ~0.7). On VSSD with the gain stage's NMOS, in a deep n-well whose
@@ -46,13 +45,13 @@ xp2 b vth s VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=2 ad=29 as=58 pd=200
 xl3 a a VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 xl4 b b VSSD VSSD sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 mult=1
 * ---- hysteresis: xp3, a small third device of the input pair (same s, gate on in), carries a fixed share
-* of the tail at the trip point (W/L 12.4/1.5 against 200/1.5: Ih = 5.8 % of the tail; 5.5 against 100 left 4.94 mV at
-* ss, -40 C with VDDD 1.98 V over VDDA 1.62 V (make crossings), 6.2 gave 5.15..9.39 mV); two minimum PMOS
+* of the tail at the trip point (W/L 6.2/1.5 against 100/1.5: Ih = 5.8 % of the tail; 5.5 left 4.94 mV at ss, -40 C with VDDD
+* 1.98 V over VDDA 1.62 V (make crossings); 6.2 gives 5.15..9.39 mV over the corners and crossings); two minimum PMOS
 * switches steer it into b while hit is high (hb low) and into a while hit is low. The pair must move Ih
 * between its sides to flip, so hyst = 2*Ih/gm1 = 2*(Ih/I1)*(I1/gm1): a device ratio times I/gm of the pair,
 * whatever the tail current is at that corner and vth. Its gate is on in, so its drain's steps kick the
 * CSA output (1 pF), not the shared vth line.
-xp3 h in s VDDA sky130_fd_pr__pfet_01v8_lvt w=13.4 l=1.5 nf=1 ad=3.89 as=3.89 pd=27.38 ps=27.38 nrd=0.022 nrs=0.022 mult=1
+xp3 h in s VDDA sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1.5 nf=1 ad=1.8 as=1.8 pd=12.98 ps=12.98 nrd=0.047 nrs=0.047 mult=1
 xha a hit h VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xhb b hb h VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * ---- gain stage: each side mirrors its diode 1:1 (the same device: 7.5 uA at rest at tt), l=3 so the
