@@ -109,8 +109,10 @@ xmn6 cpi n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=2
 xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 * MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
 * load's saturation voltage), so the output swings to VDDA - 0.445 V at ss_cold with the load and the
-* PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture).
-xmp8 cy cpi VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
+* PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture). lvt as MP7 (R24): with MP7
+* alone in lvt, MP8's overdrive fell by the flavours' V_T difference, the load got more V_SD, the output less
+* room, and the linearity row read 1.0 % (0.06 % before).
+xmp8 cy cpi VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
 *
 * ---------------- R2 filters: >= 5 MOhm into >= 5 pF on the load side ----------------
 * 3 x l=340 segments (7.5 MOhm; 6.4 at res low) into a 52x52 um MIM (5.4 pF; 4.8 at cap low), bottom

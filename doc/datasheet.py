@@ -26,7 +26,8 @@ CORE = "extracted core"
 # The view of each bench's figures: what signoff/channel.toml simulates for it.
 VIEW = {
     "noise": CORE, "pulse": CORE, "linearity": CORE, "inject": CORE, "loop": CORE, "power": CORE,
-    "startup": CORE, "channel": CORE, "threshold": CORE, "dispersion": CORE, "precharge": CORE, "supply": CORE,
+    "startup": CORE, "startup_slow": CORE, "channel": CORE, "threshold": CORE, "dispersion": CORE, "precharge": CORE,
+    "supply": CORE,
     "rcheck": "extracted feedback",
     "disc": "schematic (bias, disc)",
     "model": "model (its parameters from the extracted core)",

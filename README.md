@@ -13,8 +13,8 @@ pair; VSSA is also the substrate and the reference of `in`) and a digital one (V
 drive and the discriminator's decision and output stage, their NMOS in deep n-wells on VSSD, and a 5 pF MIM
 decoupling them), so that the matrix's digital edges do not move the CSA input against the detector's far
 electrode (design review R21). At power-up the bias block holds its filters' bypass closed while the supply
-still rises (a slope detector) and pulses `pre`, which closes a switch across Rf in the CSA so that `in` does not
-charge through 20 MOhm (R20).
+still rises (a slope detector, sized for ramps from 10 us to 10 ms: R24) and pulses `pre`, which closes a switch
+across Rf in the CSA so that `in` does not charge through 20 MOhm (R20).
 
 The CSA, the feedback network and the injector are drawn in Magic from the kit's device generators
 (layout/, one script a block), pass DRC (KLayout and Magic) and LVS in their own sign-off configurations
@@ -94,7 +94,8 @@ simulates builds the sequencer and the drawn blocks first.
   impedances); measure.py turns each deck's data into its figures; nodeset*.spice are generated starting
   points for operating points (nodeset.py, from the runs of nodesets.toml); dispersion.spice (the threshold in
   electrons at one vth, per mismatch sample); supply.spice (the matrix's digital edges through the supplies'
-  grid); precharge.spice (the pre-charge switch's leakage); csa_gain.spice and injector.spice (the drawn
+  grid); startup.spice and startup_slow.spice (start-up from ramps of 10 us, 1 ms and 10 ms, dips and a killed
+  reference); precharge.spice (the pre-charge switch's leakage); csa_gain.spice and injector.spice (the drawn
   blocks' own rows); crossings.toml and crossings.py (`make crossings`); records.toml and linearity_full.spice
   (`make linearity`).
 - rtl/: tm_sequencer.sv, the d_cosim wrapper tm_cosim.sv, the self-checking bench tb_tm_sequencer.sv and its

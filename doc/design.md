@@ -34,6 +34,12 @@ of MD's w=1, copies it into q against MQ1-10, ten w=0.42 l=20 PMOS copies on vbd
 VDDA against the timer's sink MNB1-2 (9.6 / 17.7 / 29.8 nA). A PMOS copy on vbd spreads 1.4x over the
 corners, an NMOS copy on n1 3.3x, hence the string.
 
+q reaches MPQ through two inverters (MQI1, MQI2; the first with l=4 for a small crowbar while q crosses), so
+MPQ's gate sits at a rail. At the end of the hold q rises with the 1/t tail and stops below VDDA, where the
+string's current meets MH's leakage: an lvt MPQ on q itself still conducted there at ff_hot and the bypass never
+opened. MPQ is lvt because at ff, -40 C a standard PMOS with its gate at 0 V lost to MNB at VDDA ~0.65 V on the
+10 ms ramp (the reference alive, the supply far from its end), and the bypass opened for good at 0.93 V.
+
 ### Why the hold after a ramp is some hundreds of us (design review R24)
 
 After a ramp nothing but MD drains g, and in weak inversion C dV/dt = -I0 exp(V/(n Ut)) gives
@@ -48,15 +54,17 @@ The first sizing (MH 29 fingers, five MQ: 20.5 / 21.3 / 27.1 nA) held a 1 ms ram
 60..78 us after a 10 us ramp, and gave up on slower ramps: at ss_cold byp fell at 3.35 ms of a 4 ms ramp
 (VDDA 1.36 V) and at 7.20 ms of a 10 ms ramp (1.17 V); settle_us 166 and 422 us (scratch: the start-up bench's
 channel with the drawn blocks extracted, one ramp). With MH 96 fingers and ten MQ the 10 ms ramp is held to
-its end at every corner: q rises 225 / 416 / 514 us after it (ff_hot / tt / ss_cold, scratch), a margin of
-about 2 at ff_hot, where n Ut is largest and the string strongest. Scratch sizings on the way: MH 64 with ten
+its end at every corner and crossing (startup_slow, open_us; the table below); q rose through 0.9 V 225 /
+416 / 514 us after it (ff_hot / tt / ss_cold; scratch, before the inverters below), a margin of about 2 at
+ff_hot, where n Ut is largest and the string strongest. Scratch sizings on the way: MH 64 with ten
 MQ let q rise at ff_hot while the 10 ms ramp still rose (at 8.46 ms; the bypass opened 57 us after its end);
 MD at w=0.42 (a copy of 276) held for ~900 us after a 10 us ramp at ss_cold, its
 margin spread widely over the corners.
 
-The cost is the hold after a fast ramp: the bypass opens 640..790 us after a 10 us or 1 ms ramp ends (start-up
-bench, open_us) instead of 60..160 us, and the start-up bench's dips and kill moved from 250 us to 1.1 ms. After a
-dip's return the bypass is closed again for as long; the filters' noise reduction waits, the bias does not.
+The cost is the hold after a fast ramp: the bypass opens several hundred us after a 10 us or 1 ms ramp ends
+(start-up bench, open_us; the table below) instead of 60..160 us, and the start-up bench's dips and kill moved
+from 250 us to 1.4 ms, after the latest opening at every corner and crossing. After a dip's return the bypass is
+closed again for as long; the filters' noise reduction waits, the bias does not.
 
 ### MRG's switch
 

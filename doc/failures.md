@@ -503,11 +503,38 @@ committed benches, on the schematics.
   samples, against 216 e- before. Run again with 100 samples: 228 e- (the circuit before the change: 196 e-),
   the baseline's part 124 e- and the discriminator's 177 e- in both; only the correlation of the two parts
   differed (+0.13 against -0.19; +0.41 in the first 30 samples).
-- Cause: any change of the netlist redraws every sample, and the 30-sample sigma of a ~230 e- spread moves by
-  ~13 % from draw to draw: the row had no margin for a redraw. The parts themselves did not move.
-- Fix: the discriminator's input pair at 300 um^2 a device (was 150; two fingers of 100 um) and the hysteresis
-  device in proportion (12.4 um gave 4.90 mV of hysteresis at ss_cold, the pair's gm/I having risen; 13.4 um
-  gives 5.27..8.36 mV): the disc's offset 1.19 mV sigma in 30 samples (1.54 before), its part of the spread
-  149 e-.
+- Cause: any change of the netlist redraws every sample, and the 30-sample sigma of a ~200..230 e- spread moves
+  by ~13 % from draw to draw: the row has little margin for a redraw. The parts themselves did not move.
+- Tried: the discriminator's input pair at 300 um^2 a device (two fingers of 100 um) and the hysteresis device
+  in proportion (12.4 um gave 4.90 mV of hysteresis at ss_cold; 13.4 um 5.27..8.36 mV): the disc's offset 1.19
+  mV sigma in 30 samples (1.54 before), 247 e- in all; but the supply bench's operating point then failed at
+  every CI corner (gmin stepping, a resistor body "out of range for sqrt"; the same deck with the 150 um^2
+  disc converges directly). Not taken: the disc keeps its 150 um^2 pair, and the final circuit's draw reads
+  242 e- (`signoff sim signoff/channel.toml supply dispersion --corner tt --samples 30`). The margin stays
+  thin; the pair's sizing for a smaller spread goes with the discriminator's drawing.
 - Run: `signoff run signoff/channel.toml`; `signoff sim signoff/channel.toml dispersion --corner tt --samples 100`
-  on this circuit and on the one before; `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`.
+  on this circuit and on the one before; `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`;
+  `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot`.
+
+## An lvt MPQ held the bypass at ff_hot (R24)
+- What: with MPQ in pfet_01v8_lvt on q, the bypass never opened at ff_hot, ff_hot_low, ff_rchigh and
+  ff_hot_vddd_low, after any ramp (open_us unmeasured; the whole sign-off's startup and startup_slow voided).
+- Cause: at the end of the hold q rises with the 1/t tail and stops below VDDA, where the string's current
+  equals MH's leakage; the lvt MPQ's threshold at 85 C left it conducting there against MNB.
+- Fix: q buffered by two inverters (MQI1, MQI2) onto MPQ's gate, which then sits at a rail: the bypass opens
+  575 / 661 us after a 10 us ramp at ff_hot / ff_hot_low and 268 / 297 / 274 us after the 10 ms ramp at ff_hot /
+  ff_cold_high / ss_cold_rclow (scratch, the bias cell edited).
+- Run: `signoff run signoff/channel.toml` and `signoff sim benches/crossings.toml startup startup_slow` at the
+  seven crossings; the scratch decks above.
+
+## The baseline followed VDDA at ss_cold_rclow on the 10 ms ramp (R24, crossing)
+- What: `signoff sim benches/crossings.toml startup_slow` at ss_cold_rclow (ss, -40 C, 1.62 V, res and cap
+  low): settle_us 111.9 us (row startup_time_slow: 20 us); the reference settled before 90 %, the baseline did
+  not: 2.8 mV between 90 % of the supply (1.458 V) and the ramp's end.
+- Cause: Iref is 5.0 uA there (res low), 41 % over ss_cold's, and the PMOS cascode's replica (MP8, MP7, MN6)
+  runs out of room below ~1.5 V: vcasp sits at 0.03..0.08 V and the load's V_SD follows VDDA, as at ss_cold
+  before the lvt cascode. 90 % of the ramp lies below the specified 1.62 V.
+- Tried: (1) the lvt cascode and MP7 (above): ss_cold 376 -> 0 us, ss_cold_rclow 112 us; (2) the CSA's cascode
+  and MP7 twice as wide (scratch): 109 us; (3) MP8 twice as wide (scratch): vcasp 0.05 V at 1.458 V, the baseline
+  still 2.8 mV from its end value; not taken, as it moves the load's V_SD at every corner.
+- Run: the crossings' start-up runs; scratch decks from that run's folder (`in`, vcasp, cy, n2 saved).
