@@ -49,7 +49,61 @@ layout/png.py and layout/injector_png.py).
 
 ## Results
 
-@RESULTS@
+From `bash .ci/run` on a clean clone of commit 738d269 on 2026-12-26 (empty HOME, CI=true, nothing beside
+the clone; 44.8 min on this machine): `signoff run signoff/channel.toml` measured every row at every corner and
+ended SIGNOFF FAIL on one project row, threshold_spread (265.4 e- in its 30 samples against 250), which
+signoff/pending now lists (signoff's verdict where everything that failed is pending is SIGNOFF OPEN); the
+planted faults were caught (3 of 3). csa.toml,
+feedback.toml and injector.toml, run in the same clone after it, each end SIGNOFF PASS. doc/datasheet.md has
+every row at every corner (its table written from the same figures by doc/datasheet.py). View: "extracted"
+means the CSA, the feedback and the injector simulated from their extracted layouts (Magic, capacitance) with
+the bias block, the discriminator and the decoupling MIM from their schematics, which is what
+signoff/channel.toml simulates; signoff's report says so, and its row lines read "on the schematic" for that
+reason. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and
+cap low), VDDD equal to VDDA.
+
+| row | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| ENC at 1 pF, 1 nA (noise.enc_e) | <= 250 e- (stretch 150) | 174.8 | 160.5 | 188.6 | extracted |
+| peak charge gain (pulse.gain_mv_fc) | >= 30 mV/fC | 52.0 | 47.4 | 54.9 | extracted |
+| peaking time (pulse.peaking_ns) | 80..400 ns | 203 | 254 | 162 | extracted |
+| linearity 0.5..8 fC (linearity.inl_pct) | <= 2 % | 0.043 | 0.029 | 0.15 | extracted |
+| injector against current pulse at 2 fC (inject.gain_error_pct) | <= 5 % | 0.005 | 0.067 | 0.006 | extracted |
+| loop phase margin, 1 pF detector (loop.pm_deg) | >= 55 deg | 80.9 | 80.8 | 83.1 | extracted |
+| idle power, both supplies (power.p_mw) | <= 0.6 mW at tt | 0.318 | | | extracted |
+| model's S-curve width against the ENC (model.width_error_pct) | <= 15 % | 8.7 | 9.1 | 7.6 | model |
+| whole channel with the sequencer, miscounts (channel.miscounts) | 0 | 0 | 0 | 0 | extracted |
+| the same with mismatch, 10 fixed-seed samples | 0 at tt | 0 (all 10) | | | extracted |
+| start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..9.5 | 0..11.9 | 0..10.1 | extracted |
+| the same on a 10 ms ramp (startup_slow.settle_us, project row) | <= 20 us | 0 | 0 | 0 | extracted |
+| bypass opening after the 10 ms ramp's end (startup_slow.open_us, project row) | >= 0 us | 386 | 479 | 221 | extracted |
+| output excursion at the matrix's digital edges (supply.excursion_mv, project row) | <= 2.5 mV | 1.35 | 1.45 | 1.46 | extracted |
+| pre-charge switch's leakage at `in` (precharge.iin_pa, project row) | <= 5 pA | 0.001 | 0.0007 | 0.29 | extracted |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 265 (missed) | | | extracted |
+| sequencer bench / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
+| routed violations; setup / hold slack slow, fast (seqflow) | 0; >= 0 ns | 0; 1.01 / 0.91, 5.29 / 0.09 | | | routed, sky130hd |
+
+The model's figures: S-curve width 159.6 / 145.9 / 174.2 e- against the ENC of 174.8 / 160.5 / 188.6 e-; its
+pulse gain within 0.27 / 0.10 / 1.01 % of the transistors'. The untrimmed threshold dispersion's terms at tt
+(doc/dispersion.md, the same run): 265 e- of mismatch in this draw (228 e- in a run of 100 samples), 2413 e- a
+nA of leakage spread, 120.3 e- a mV of VSSA against the threshold line's reference, and in the supply bench's
+floor plan 902 e- from the near to the far pixel of a column; the datasheet says what a matrix's grid must hold.
+The planted faults are caught: a logic slip (logic_bench), a start-up sense left open (startup_off), CL drawn a
+tenth of its width (model_width), and a bridge MIM's plate left off `in` in the feedback's layout (LVS of
+signoff/feedback.toml).
+
+Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
+Magic, LVS matched; areas 2791 um^2 (CSA, its PMOS cascode now lvt), 3848 um^2 (feedback), 327 um^2
+(injector). The crossings of the ranges that CI leaves out, the supplies apart
+and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at 738d269): every
+row met at every crossing but the 10 ms ramp at ss_cold_rclow (88.9 us against 20; signoff/pending); the
+records too long for CI, doc/scurves.md and doc/linearity.md, date from before the supplies were split and were
+not run again.
+
+Open (the whole list is signoff/pending, which CI prints): threshold_spread in this draw; the stretch ENC of
+150 e- (missed at every corner); the 10 ms ramp at the crossing ss_cold_rclow; Magic's second count of each
+MIM's plates in every extracted figure (a 'tool:' row; the tester's Cinj in the datasheet is the kit model's,
+`make mim`).
 
 ## Set-up and use
 

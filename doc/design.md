@@ -88,10 +88,14 @@ the bias block were pfet_01v8, whose V_SG is about 1.3 V at ss_cold: MP7 with MP
 VDDA left MN6, which went into triode; vcasp sat at 0.095 V, and the cascode's source, and with it the load's
 V_SD, followed VDDA. The load's current rose with the supply, and so did the input's V_GS (`in` +6.1 mV from 9
 to 10 ms). On a 1 ms ramp the baseline's own lag (Rf Ct d`in`/dt) had hidden it. With both in
-pfet_01v8_lvt (the same W/L), vcasp is 0.148 / 0.287 / 0.416 V (ss_cold / tt / ff_hot, start-up bench, run 1),
-the replica sets the load's V_SD again, and the baseline moves 1.5 mV over the top 10 % of the ramp at
-ss_cold. Where the replica had room (tt, ff_hot) the CSA's operating point is the same: the cascode's source sits
-MP8's V_SD below VDDA in either flavour.
+pfet_01v8_lvt (the same W/L), vcasp was 0.148 / 0.287 / 0.416 V (ss_cold / tt / ff_hot, start-up bench, run 1)
+and the baseline moved 1.5 mV over the top 10 % of the ramp at ss_cold. MP8, the triode device above MP7 whose
+gate is the same node, had to follow: with MP7 alone in lvt, MP8's overdrive fell by the two flavours' V_T
+difference, its V_SD and so the load's grew, and the output's room above the baseline shrank (linearity 1.0 %
+at every corner, 0.06 % before; the whole sign-off at 7e1c15b). With MP8 in lvt too the branch sits one V_T
+lower as a whole: vcasp 0.44 / 0.63 / 0.79 V, linearity 0.03 / 0.04 / 0.15 % (ss_cold / tt / ff_hot), and the
+slow ramp settles at every CI corner. At the crossing ss_cold_rclow (Iref 41 % over ss_cold's) the branch
+still runs out of room below ~1.5 V and the 10 ms ramp reads 88.9 us (doc/failures.md).
 
 ### The pre-charge
 
@@ -120,24 +124,23 @@ device's gate bar, it adds 0.19 fF from `in` to `out` to the extracted CSA (0.21
 
 ### Result
 
-`signoff sim signoff/channel.toml startup startup_slow --corner tt,ss_cold,ff_hot --samples 0` (drawn CSA,
-feedback and injector extracted; bias and discriminator schematics), settle_us in us (rows startup_time and
-startup_time_slow: 20 us):
+`bash .ci/run` on a clean clone of 738d269 (`signoff run signoff/channel.toml`; drawn CSA, feedback and injector
+extracted; bias and discriminator schematics), settle_us in us (rows startup_time and startup_time_slow: 20 us):
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1: 10 us ramp | 7.75 | 10.96 | 4.45 |
+| 1: 10 us ramp | 7.75 | 11.0 | 4.44 |
 | 2: 1 ms ramp | 0 | 0 | 0 |
-| 3: dip to 0.6 V | 8.39 | 10.45 | 6.41 |
-| 4: dip to 0 V | 9.52 | 10.86 | 7.44 |
-| 5: kill | 7.40 | 11.87 | 10.10 |
+| 3: dip to 0.6 V | 8.38 | 10.4 | 6.44 |
+| 4: dip to 0 V | 9.50 | 10.9 | 7.44 |
+| 5: kill | 7.37 | 11.9 | 10.1 |
 | 10 ms ramp (startup_slow) | 0 | 0 | 0 |
 
-The bypass opens 789 / 763 / 673 us after the 10 us ramp ends, 760 / 736 / 642 us after the 1 ms ramp and
-527 / 533 / 368 us after the 10 ms ramp (open_us; row startup_hold_slow: after the ramp's end). ibias_ua 5.16
-/ 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 / 0.017 nA. Before R24 (the same benches at 10 us, 1 ms and
-dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the 10 ms ramp was not run. The crossings are in
-doc/crossings.md.
+The bypass opens 648 / 708 / 524 us after the 10 us ramp ends, 620 / 682 / 493 us after the 1 ms ramp and 386 /
+479 / 221 us after the 10 ms ramp (open_us; row startup_hold_slow: after the ramp's end). vcasp 0.63 / 0.44 /
+0.79 V with MP7, MP8 and the cascode in lvt. ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 /
+0.016 nA. Before R24 (10 us and 1 ms ramps, dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the
+10 ms ramp was not run. The crossings are in doc/crossings.md.
 
 ## The injector's edges and the analog domain (design review R21)
 

@@ -509,9 +509,10 @@ committed benches, on the schematics.
   in proportion (12.4 um gave 4.90 mV of hysteresis at ss_cold; 13.4 um 5.27..8.36 mV): the disc's offset 1.19
   mV sigma in 30 samples (1.54 before), 247 e- in all; but the supply bench's operating point then failed at
   every CI corner (gmin stepping, a resistor body "out of range for sqrt"; the same deck with the 150 um^2
-  disc converges directly). Not taken: the disc keeps its 150 um^2 pair, and the final circuit's draw reads
-  242 e- (`signoff sim signoff/channel.toml supply dispersion --corner tt --samples 30`). The margin stays
-  thin; the pair's sizing for a smaller spread goes with the discriminator's drawing.
+  disc converges directly). Not taken: the disc keeps its 150 um^2 pair. The next two draws read 242 e- (at
+  7e1c15b, `signoff sim signoff/channel.toml supply dispersion --corner tt --samples 30`) and 265.4 e- (the
+  clean-clone run at 738d269, MP8 in lvt): the row is missed in the final draw and stands in signoff/pending;
+  the pair's sizing for a smaller spread goes with the discriminator's drawing.
 - Run: `signoff run signoff/channel.toml`; `signoff sim signoff/channel.toml dispersion --corner tt --samples 100`
   on this circuit and on the one before; `signoff sim signoff/channel.toml disc --corner tt,ss_cold,ff_hot`;
   `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot`.
@@ -536,5 +537,19 @@ committed benches, on the schematics.
   before the lvt cascode. 90 % of the ramp lies below the specified 1.62 V.
 - Tried: (1) the lvt cascode and MP7 (above): ss_cold 376 -> 0 us, ss_cold_rclow 112 us; (2) the CSA's cascode
   and MP7 twice as wide (scratch): 109 us; (3) MP8 twice as wide (scratch): vcasp 0.05 V at 1.458 V, the baseline
-  still 2.8 mV from its end value; not taken, as it moves the load's V_SD at every corner.
-- Run: the crossings' start-up runs; scratch decks from that run's folder (`in`, vcasp, cy, n2 saved).
+  still 2.8 mV from its end value; not taken, as it moves the load's V_SD at every corner; (4) MP8 in lvt as
+  well (taken, for the linearity below): 88.9 us.
+- Run: the crossings' start-up runs; scratch decks from that run's folder (`in`, vcasp, cy, n2 saved);
+  `signoff sim benches/crossings.toml startup_slow` on a copy of the tree with MP8 in lvt (the circuit of
+  738d269).
+- Open: signoff/pending (crossings).
+
+## Linearity 1.0 % with only MP7 in lvt (R24)
+- What: the whole sign-off at 7e1c15b: linearity 0.997 / 0.967 / 0.981 % at tt / ss_cold / ff_hot (row: 2 %;
+  0.06 / 0.01 / 0.18 % before); the gain at 8 fC 3 % under the gain at 1 fC at tt.
+- Cause: MP8's gate is MP7's drain (cpi); with MP7 in lvt and MP8 standard, MP8's overdrive fell by the
+  flavours' V_T difference, its V_SD grew, the load's V_SD with it, and the PMOS cascode's source, the output's
+  ceiling, came down.
+- Fix: MP8 in pfet_01v8_lvt too: 0.043 / 0.029 / 0.153 % (clean-clone run at 738d269).
+- Run: `signoff run signoff/channel.toml` at 7e1c15b; `signoff sim signoff/channel.toml linearity pulse` on a copy
+  of the tree with MP8 in lvt.
