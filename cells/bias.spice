@@ -1,4 +1,4 @@
-* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14, R20).
+* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14, R20, R24, R27).
 * NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.17 uA at tt (3.55 at ss_cold, 7.32 at
 * ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
 * and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
@@ -162,7 +162,7 @@ xmst vpl sd sst VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 xrst sst VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 * Bypass timer (R20, R24): the bypass holds while the reference is dead (MPC), while the supply still rises
 * (MPQ, from the slope detector below) and then for the timer: MNB1-2 (two long copies on n1, 10..30 nA)
-* discharge CB. At rest byp = 0, no current. doc/design.md: the sizing.
+* discharge CB. At rest the keeper (MKS, MKN, below) holds byp at 0 V. doc/design.md: the sizing.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
@@ -208,6 +208,12 @@ xmrs g nbyp rg VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 
 * MBP, MBN: nbyp, byp inverted; long, for a small crowbar while byp falls on the timer; none at rest.
 xmbp nbyp byp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmbn nbyp byp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MKS, MKN: byp's keeper (R27). Once byp falls through MBP/MBN's threshold, nbyp closes MKS, and MKN (an n1
+* copy) sinks 0.36/0.65/1.08 uA (ss_cold/tt/ff_hot, byp at 0.5 V): 15x MPQ's largest off current in 200
+* samples at ff_hot (lvt, 11..70 nA at 85 C), which MNB's 10..30 nA alone did not hold. Off while byp is
+* high, so the timer is MNB's alone; off with the reference, so MPC still raises byp.
+xmks byp nbyp kn VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xmkn kn n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 *
 * ---------------- pre-charge pulse (R20): high while the reference is dead and 4..7 us after ----------------
 * pre closes the CSA's switch across Rf, so `in` does not charge through Rf into ~2 pF after a fast ramp

@@ -3,7 +3,7 @@ Design review: findings, fixes and the runs that show them
 
 One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (the first cut in transistors),
 R19..R22 (the drawn core, the model and the flow), R24..R26 (the start-up hold, the supplies apart and the
-starting points), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
+starting points), R27 (the bypass at rest), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
 *high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
 see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of 738d269 on 2026-12-26 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
 CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
@@ -169,6 +169,12 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - the supply bench prints each rail's static drop in the pads' part and the column's (vssa_pads_mv, vssa_column_mv; vdda, vddd, vssd the same); doc/dispersion.md states every term (mismatch at one vth, e- a nA of leakage, e- a mV of VSSA against the vth line's reference from the model's gain, the floor plan's near-to-far gradient and the pads' offset) and their sum over leakage and ground spreads; the datasheet states what a matrix's grid must hold; in a later design, a threshold referred to the pixel's own baseline
      - supply (the drops printed, no row); dispersion and model at tt (``make dispersion``)
      - stated, not judged: at tt 120.3 e- a mV (the model's 51.88 mV/fC); VSSA 3.63 mV at the pads (436 e-) and 7.50 mV along the column (902 e- near to far, 269 e- rms over the matrix) against 265 e- rms of mismatch in this draw; the ground term at or below the mismatch term needs at most 7.4 mV along a column; at ss_cold / ff_hot 4.46 / 10.37 mV along the column (587 / 1179 e-, the pulse bench's gain); doc/dispersion.md and the datasheet from the same run, extracted
+   * - R27
+     - the bypass rested closed in mismatch samples at ff_hot: ENC up to 496 e-
+     - high
+     - a keeper on byp (MKS, MKN: an n1 copy)
+     - noise (row enc_mismatch_hot)
+     - met: 188.2..189.1 e- in 100 samples at ff_hot
    * - N1
      - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the bench ground (the bench's floor plan, static; about a third of it at the pads, the rest along the column); against a threshold line referred to the periphery that is ~114..132 e- of threshold a mV, up to ~1800 e- at the far pixel
      - medium

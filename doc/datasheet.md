@@ -240,7 +240,10 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   startup_hold_slow), then the filters act (slower ramps were not run; the detector is sized for 10 ms,
   doc/design.md). settle_us (Iref within 2 % and the baseline within 2 mV, from 90 % of the supply): rows
   startup_time and startup_time_slow, <= 20 us. At the crossing ss_cold_rclow the 10 ms ramp reads 88.9 us
-  (signoff/pending, crossings). The switch leaks at `in` when off (row precharge_leak).
+  (signoff/pending, crossings). The switch leaks at `in` when off (row precharge_leak). At rest a keeper
+  holds byp at VSSA against the off current of the hold's lvt PMOS: byp 0.7..4.6 mV over 200 mismatch samples
+  at ff_hot (scratch .op of the channel), and ENC 188.2..189.1 e- over 100 samples there (row enc_mismatch_hot,
+  `signoff sim signoff/channel.toml noise --corner ff_hot --samples 100`; R27).
 - **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.13 / 6.88
   / 15.61 mV above the bench ground at rest (vssa_port_mv, the clean-clone run of the rows table), 3.63 / 2.42 /
   5.25 mV of it at the pads and 7.50 / 4.46 / 10.37 mV along the column, and its baseline with it: against a

@@ -80,6 +80,23 @@ low, MRG sinks 19..61 nA from g as before: a slow rise does not close the bypass
 At rest g is at 0 and MH leaks 0.005 / 0.004 / 0.19 nA (tt / ss_cold / ff_hot) through the MQ string (q held
 at the supply, scratch): the detector draws no more than that.
 
+### The bypass at rest: the keeper (design review R27)
+
+At rest byp must sit low, or the switches xsbp and xsbc (sources on vbp and vcasp, 0.28..0.79 V) short the
+filter resistors and the bias lines' noise reaches the load and the PMOS cascode. MPQ (lvt, 0.42 / 0.5, gate
+at VDDA) is off then, but it leaks: 27.6 nA at ff_hot and 11..70 nA over 200 mismatch samples, 68 nA at fs
+(1.98 V, 85 C) and 33..144 nA over its samples. MNB1-2, sized as the timer's 10..30 nA, cannot hold byp
+against that, and a leakage against a bias-sized current is no margin at all at 85 C.
+
+The keeper makes it a latch. Once the timer has taken byp through MBP/MBN's threshold, nbyp closes MKS and MKN,
+an NMOS copy on n1 (w=2 l=1), sinks 0.36 / 0.65 / 1.08 uA (ss_cold / tt / ff_hot; 0.92 uA at fs, 85 C; byp
+held at 0.5 V, scratch): 15x the largest off current in the ff_hot samples, 6x in the fs ones. byp then rests
+at 0.7..4.6 mV over 200 samples at ff_hot and 2.4..11 mV at fs, 85 C (scratch .op of the channel). While
+byp is high nbyp is low and the keeper is off, so the timer and the hold are MNB's and MPQ's as before
+(startup and startup_slow unchanged: open_us 386 / 479 / 221 us after the 10 ms ramp). With a dead reference
+n1 is at 0 and the keeper sinks nothing, so MPC still raises byp. A supply ramp or a dip's return lifts byp
+through CB and MPQ, and the keeper lets go once byp crosses the threshold (the start-up bench's dips).
+
 ### The baseline on a slow ramp: the PMOS cascode in lvt
 
 With the hold through a 10 ms ramp, the baseline at ss_cold still left its 2 mV band at 9.38 ms (VDDA 1.52 V),

@@ -553,3 +553,17 @@ committed benches, on the schematics.
 - Fix: MP8 in pfet_01v8_lvt too: 0.043 / 0.029 / 0.153 % (clean-clone run at 738d269).
 - Run: `signoff run signoff/channel.toml` at 7e1c15b; `signoff sim signoff/channel.toml linearity pulse` on a copy
   of the tree with MP8 in lvt.
+
+## ENC up to 496 e- at ff_hot in mismatch samples: the bypass rested closed (R27)
+- What: at ff_hot, over 200 fixed-seed mismatch samples of the whole channel, byp rested above 0.3 V in 74 and
+  up to 1.50 V (nominal devices 0.11 V); the row enc_mismatch_hot (ENC in each of 100 samples at ff_hot)
+  read 188.1..349.8 e-, two samples over 250. Gain and peaking did not move: the excess was noise, the bias
+  lines' through the filters' bypass switches.
+- Cause: at rest byp was held low only by MNB1-2 (the timer's sink, saturated near 26 nA at ff_hot) against
+  MPQ's off current (lvt, 26..30 nA at 85 C with nominal devices, 11..70 nA over the samples). No bench read
+  the bypass at rest, and every mismatch run was at tt, where both are negligible.
+- Fix: a keeper on byp (MKS on nbyp, MKN an n1 copy sinking 0.36..1.08 uA) that closes once the timer has
+  taken byp low: byp 0.7..4.6 mV over 200 samples at ff_hot, enc_mismatch_hot 188.2..189.1 e-. A first cut
+  with MKN at w=1 (0.59 uA at ff_hot, 8x the worst sample) was doubled for margin at the fs corner.
+- Run: `signoff sim signoff/channel.toml noise --corner ff_hot --samples 100` before and after the keeper; a
+  scratch .op bench of the channel over 200 samples at ff_hot and at fs, 1.98 V, 85 C.
