@@ -8,7 +8,7 @@ Runs each block's benches (rcheck for the feedback, pulse, loop and noise for th
 disc for the discriminator, startup, startup_slow and precharge for the bias and the pre-charge switch), the
 linearity and threshold benches, the whole channel (the channel bench with the sequencer, and the model) and the supply
 bench, through `signoff sim`, so that every row judged at every corner is measured at every crossing, at:
-  - the corners of benches/crossings.toml (the channel's configuration plus five crossings of process, supply,
+  - the corners of benches/crossings.toml (the channel's configuration plus seven crossings of process, supply,
     temperature and passives and two with the analog and digital supplies apart), on the views that
     signoff/channel.toml names (extracted where a block is drawn);
   - the two CI extremes, ss_cold and ff_hot, with the res_xhigh_po temperature coefficient that ngspice drops
@@ -31,8 +31,8 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BENCHES = ["rcheck", "pulse", "loop", "noise", "inject", "linearity", "threshold", "disc", "startup", "startup_slow",
            "channel", "model", "precharge", "supply"]
-CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh", "ss_cold_vddd_high",
-             "ff_hot_vddd_low"]
+CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_hot_low", "ss_cold_rclow", "ff_rchigh", "ss_hot_low_rclow",
+             "ff_hot_low_rclow", "ss_cold_vddd_high", "ff_hot_vddd_low"]
 # name: (CI corner it copies, temperature in C, sheet resistance of its res corner in ohm/sq)
 TC_CORNERS = {"ss_cold_tc": ("ss_cold", -40.0, 2300.0), "ff_hot_tc": ("ff_hot", 85.0, 1700.0)}
 XHIGH = re.compile(r"(sky130_fd_pr__res_xhigh_po_0p35\b[^\n]*?\bl=)([0-9.]+)")
