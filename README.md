@@ -101,7 +101,8 @@ records too long for CI, doc/scurves.md and doc/linearity.md, date from before t
 not run again.
 
 Open (the whole list is signoff/pending, which CI prints): threshold_spread in this draw; the stretch ENC of
-150 e- (missed at every corner); the 10 ms ramp at the crossing ss_cold_rclow; Magic's second count of each
+150 e- (missed at every corner); the 10 ms ramp at the crossing ss_cold_rclow; linearity at 85 C and 1.62 V
+(up to 3.28 % against 2 at ss with passives low: the 8 fC peak takes the PMOS cascode out of saturation); Magic's second count of each
 MIM's plates in every extracted figure (a 'tool:' row; the tester's Cinj in the datasheet is the kit model's,
 `make mim`).
 

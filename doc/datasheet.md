@@ -353,6 +353,10 @@ block, the discriminator and the decoupling MIM are not drawn.
   250 (228 e- in 100 samples); the discriminator's offset is the larger part (signoff/pending).
 - The start-up on a 10 ms ramp at ss, -40 C, 1.62 V with resistors and capacitors low: the baseline settles
   88.9 us after 90 % of the supply, against 20 (signoff/pending, crossings).
+- Linearity at 85 C and 1.62 V on 0.5 fC and every 1 fC from 1 to 8 fC: 2.27 / 3.28 % at ss with passives
+  typical / low, 1.64 / 2.66 % at ff, against 2 % (row linearity_hot_low of benches/crossings.toml, `signoff
+  sim benches/crossings.toml linearity` at 985ebd2, extracted core): the 8 fC peak takes the PMOS cascode out
+  of saturation (signoff/pending, crossings; doc/failures.md).
 - The extracted core carries Magic's second count of each MIM's plates (see "Test charge scale"); the
   tester's Cinj is the kit model's, and silicon's gain is a few per cent above the extracted figures
   (signoff/pending, mim_excess).
