@@ -1,4 +1,4 @@
-startup: the channel's start-up from a dead supply, dips and a killed reference (design review R12, R14, R18)
+startup: the channel's start-up from a dead supply, dips and the core's PMOS gate held at the supply (design review R12, R14, R18)
 * The channel top level (cells/channel.spice) with its five blocks and wire loads, the detector (1 pF, 1 nA)
 * and the tester's levels, as benches/dut.spice places them, but fed from a supply waveform instead of a
 * DC source and with no starting point: every run is `tran ... uic` from all nodes at 0 V, no .op.
@@ -7,7 +7,7 @@ startup: the channel's start-up from a dead supply, dips and a killed reference 
 *   run 3: 10 us ramp, then at 1.4 ms a dip to 0.6 V (0.5 us edges, 2 us at 0.6 V) and back;
 *   run 4: the same dip down to 0 V: the reference dies and the start-up acts again;
 *   run 5: 10 us ramp, then at constant supply a bench switch (a kit PMOS from the supply) holds the core's
-*          PMOS gate xbias.vpl at the supply for 1 us from 1.4 ms: the reference dies and must come back.
+*          PMOS gate xbias.vpl at the supply for 1 us from 1.4 ms: the reference is disturbed (it is not stopped).
 * The dips and the kill come after the bias block's bypass has let the filters act (runs 1 and 2 print when
 * it opened, open_us after the ramp's end; the bypass holds a few n*Ut/s of the slowest ramp held after any
 * ramp, doc/design.md). Steps of 100 ns at most.

@@ -149,8 +149,8 @@ simulates builds the sequencer and the drawn blocks first.
   impedances); measure.py turns each deck's data into its figures; nodeset*.spice are generated starting
   points for operating points (nodeset.py, from the runs of nodesets.toml); dispersion.spice (the threshold in
   electrons at one vth, per mismatch sample); supply.spice (the matrix's digital edges through the supplies'
-  grid); startup.spice and startup_slow.spice (start-up from ramps of 10 us, 1 ms and 10 ms, dips and a killed
-  reference); precharge.spice (the pre-charge switch's leakage); csa_gain.spice and injector.spice (the drawn
+  grid); startup.spice and startup_slow.spice (start-up from ramps of 10 us, 1 ms and 10 ms, dips and the
+  core's PMOS gate held at the supply for 1 us); precharge.spice (the pre-charge switch's leakage); csa_gain.spice and injector.spice (the drawn
   blocks' own rows); crossings.toml and crossings.py (`make crossings`); records.toml and linearity_full.spice
   (`make linearity`).
 - rtl/: tm_sequencer.sv, the d_cosim wrapper tm_cosim.sv, the self-checking bench tb_tm_sequencer.sv and its

@@ -232,18 +232,21 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
 - **Supplies apart.** The crossings with VDDA 1.62 V and VDDD 1.98 V (ss, -40 C) and the reverse (ff, 85 C)
   meet every row (doc/crossings.md).
 - **Start-up (R20, R24).** While the supply rises a slope detector holds the bias filters' bypass closed, and
-  the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes a
-  switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in 10 us,
-  1 ms (benches/startup.spice) and 10 ms (benches/startup_slow.spice), VDDA and VDDD together, plus dips to
-  0.6 V and to 0 V and a killed reference; the bypass holds to the end of each ramp and opens 493..708 us after
-  the 10 us and 1 ms ramps and 221 / 386 / 479 us after the 10 ms ramp (ff_hot / tt / ss_cold; open_us, row
-  startup_hold_slow), then the filters act (slower ramps were not run; the detector is sized for 10 ms,
+  the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes
+  a switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in
+  10 us, 1 ms (benches/startup.spice) and 10 ms (benches/startup_slow.spice), VDDA and VDDD together, plus dips to
+  0.6 V and to 0 V and the core's PMOS gate held at the supply for 1 us (this disturbs the reference but does
+  not stop it, and the start-up does not act); the bypass holds to the end of each ramp and opens 493..708 us
+  after the 10 us and 1 ms ramps and 221 / 386 / 479 us after the 10 ms ramp (ff_hot / tt / ss_cold; open_us,
+  row startup_hold_slow), then the filters act (slower ramps were not run; the detector is sized for 10 ms,
   doc/design.md). settle_us (Iref within 2 % and the baseline within 2 mV, from 90 % of the supply): rows
   startup_time and startup_time_slow, <= 20 us. At the crossing ss_cold_rclow the 10 ms ramp reads 88.9 us
-  (signoff/pending, crossings). The switch leaks at `in` when off (row precharge_leak). At rest a keeper
-  holds byp at VSSA against the off current of the hold's lvt PMOS: byp 0.7..4.6 mV over 200 mismatch samples
-  at ff_hot (scratch .op of the channel), and ENC 188.2..189.1 e- over 100 samples there (row enc_mismatch_hot,
-  `signoff sim signoff/channel.toml noise --corner ff_hot --samples 100`; R27).
+  (signoff/pending, crossings). A reference stopped at a steady supply is not restarted by the start-up at ss,
+  -40 C, 1.62 V. It comes back through leakage after milliseconds. Any rise of the supply restarts it. The
+  switch leaks at `in` when off (row precharge_leak). At rest a keeper holds byp at VSSA against the off
+  current of the hold's lvt PMOS: byp 0.7..4.6 mV over 200 mismatch samples at ff_hot (scratch .op of the
+  channel), and ENC 188.2..189.1 e- over 100 samples there (row enc_mismatch_hot, `signoff sim
+  signoff/channel.toml noise --corner ff_hot --samples 100`; R27).
 - **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.13 / 6.88
   / 15.61 mV above the bench ground at rest (vssa_port_mv, the clean-clone run of the rows table), 3.63 / 2.42 /
   5.25 mV of it at the pads and 7.50 / 4.46 / 10.37 mV along the column, and its baseline with it: against a
