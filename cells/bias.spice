@@ -1,28 +1,29 @@
-* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12, R13, R14, R20, R24, R27).
+* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12-R14, R20, R24, R27, R28).
 * NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.17 uA at tt (3.55 at ss_cold, 7.32 at
 * ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
 * and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
-* at the unit's current density, its load 20 PMOS units (pfet_01v8 w=4 l=2) on vbp.
-* Ports: VDDA VSSA; vbp: gate voltage of the PMOS unit carrying Iref, RC-filtered (CSA load); vcasp,
-* vcasn: the CSA's cascode gates, both RC-filtered; vbd: the same gate voltage as vbp, unfiltered
-* (discriminator's current sources; gates only); pre: high at power-up, closes the CSA's pre-charge switch.
-* Supply current 20.5 uA at tt (13.9 ss_cold, 29.5 ff_hot; .op of the block alone): core 2*Iref, vbd
-* branch Iref, vcasn and vcasp branches Iref/2 each; the start-up draws leakage only once the reference
-* is alive.
+* at the unit's current density, its load 20 PMOS fingers of w=8 l=2 (twice the PMOS unit's W/L) on vbp.
+* Ports: VDDA VSSA; vbp: gate voltage of that wide PMOS carrying Iref, RC-filtered (CSA load); vcasp,
+* vcasn: the CSA's cascode gates, both RC-filtered; vbd: the PMOS unit's (w=4 l=2) gate voltage at Iref,
+* unfiltered (discriminator's current sources and the start-up's copies; gates only); pre: high at
+* power-up, closes the CSA's pre-charge switch.
+* Supply current 5*Iref: core 2*Iref, vbd and vbe branches Iref each, vcasn and vcasp branches Iref/2
+* each; the start-up draws leakage only once the reference is alive.
 * Matching (design review R13): the pixel's threshold at one vth moves with the CSA's baseline, which is
 * the input device's V_GS at the current that vbp sets, and with the gain. Each device below that sets
 * that current carries its share of the baseline's spread: the baseline's shift for one sigma of its
 * threshold (the kit's Pelgrom coefficients; Rb: its body mismatch), from .op runs of the channel at tt
 * with that one device shifted. Sum of squares 0.84 mV (4.7 mV with the first cut's sizes, where Rb was
 * 3.2 mV of it, M1 2.2, MP1 and MP2 1.5 each, MND 1.3, MPD 0.8); the CSA's own input device adds 0.29
-* of it and its load 0.17. benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with
+* of it and its load 0.17. These figures predate the vbe branch (R28), where MNE and MPE took MND's and
+* MPD's place in setting the load's current (MNE as MND, MPE at twice MPD's area; not run again). benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with
 * the first cut's sizes), gain 0.40 % (1.8 %); the baseline's part of the threshold 146 e- (660 e-). Any
 * change of the netlist redraws every sample, so a sigma of 30 samples moves by ~13 % from run to run.
 .subckt bias VDDA VSSA vbp vcasp vcasn vbd pre
 *
 * ---------------- beta multiplier core ----------------
 * M1: the reference NMOS unit, diode-connected; n1 is the gate of every NMOS copy. W*L = 112 um^2
-* (sigma_Vt 0.31 mV): 0.53 mV of baseline per sigma, through Iref and through MND's copy (it was 2.2 mV
+* (sigma_Vt 0.31 mV): 0.53 mV of baseline per sigma, through Iref and through MND's (now MNE's) copy (it was 2.2 mV
 * at w=7 l=1). W/L = 7 as the CSA's finger, so both sit at one current density.
 xm1 n1 n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
 * M2: K = 8 units as separate instances (one mismatch draw each), Iref/8 each (weak inversion);
@@ -69,16 +70,13 @@ xmp1 n1 vpl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 
 xmp2 vpl vpl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 mult=1
 *
 * ---------------- vbd: the PMOS unit's gate at Iref ----------------
-* MND: NMOS unit copy on n1 pulls Iref through MPD; 0.31 mV of baseline per sigma (1.3 mV at w=7 l=1).
+* MND: NMOS unit copy on n1 pulls Iref through MPD (0.31 mV of baseline per sigma while vbd set the load).
 xmnd vbd n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
 * MPD: the pfet_01v8 unit (w=4 l=2) as a 3 x 3 composite, three strings of three units in series (W/L = 2
-* as the load's unit, 72 um^2), diode-connected: vbd is the unit's gate voltage at Iref. Its mismatch is
-* 0.26 mV of baseline (0.8 mV for one unit). The strings need 13 mV more V_SG than one unit at the same
-* current (the units nearer vbd run with a source below VDDA; DC sweep, all three corners within 2 mV), so
-* the load's 20 units carry 21.0 * I(M1) (108.5 uA at tt) against 19.1 * I(M1) with one unit, which left
-* the CSA's fingers below the unit's current density (the load runs at 0.2..0.4 V of V_SD).
-* Outside the core's loop, so the 5 pF that the bypass hangs on vbd during start-up does not slow the
-* reference.
+* as one unit, 72 um^2), diode-connected: vbd is the unit's gate voltage at Iref. The strings need 13 mV
+* more V_SG than one unit at the same current (the units nearer vbd run with a source below VDDA; DC sweep,
+* all three corners within 2 mV), so a copy of one unit carries ~1.05 * Iref (the load's 21.0 * I(M1)
+* while vbd set it).
 xmpda1 pda1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 xmpda2 pda2 vbd pda1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 xmpda3 vbd vbd pda2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
@@ -88,6 +86,25 @@ xmpdb3 vbd vbd pdb2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xmpdc1 pdc1 vbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 xmpdc2 pdc2 vbd pdc1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
 xmpdc3 vbd vbd pdc2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+*
+* ---------------- vbe: the CSA load's gate, a PMOS of twice the unit's W/L at Iref (R28) ----------------
+* At the unit's W/L the load needed 0.33 V of V_SD at 85 C (BSIM vdsat; ss, 1.62 V, res and cap low), which
+* with the PMOS cascode's left no room above an 8 fC peak; at twice the W/L, 0.24 V. vbd stays the unit's,
+* so the discriminator and the start-up keep their currents.
+* MNE: NMOS unit copy on n1, Iref through MPE (as MND).
+xmne vbe n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 mult=1
+* MPE: w=8 l=2 as MPD's 3 x 3 composite (W/L = 4, 144 um^2), diode-connected: the load's 20 fingers of
+* w=8 l=2 carry 20.3 / 20.9 / 21.3 * I(M1) at ss_cold / tt / ff_hot (.op, schematic). Outside the core's
+* loop, so the 5 pF that the bypass hangs on vbe during start-up does not slow the reference.
+xmpea1 pea1 vbe VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpea2 pea2 vbe pea1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpea3 vbe vbe pea2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpeb1 peb1 vbe VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpeb2 peb2 vbe peb1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpeb3 vbe vbe peb2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpec1 pec1 vbe VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpec2 pec2 vbe pec1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
+xmpec3 vbe vbe pec2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 mult=1
 *
 * ---------------- vcn: NMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MP3: half an lvt core device, Iref/2 into the branch.
@@ -105,19 +122,19 @@ xmn5 cx vcn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.232 as=0.232 p
 * ---------------- vcasp: PMOS cascode gate (self-biased low-voltage cascode, Iref/2) ----------------
 * MN6: half an NMOS unit on n1, Iref/2 out of the branch.
 xmn6 cpi n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 mult=1
-* MP7: 1/40 replica of the CSA's PMOS cascode (w=80 l=1, lvt as it), well at VDDA as the CSA's.
-xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
-* MP8: W/L = 0.21 in triode; its V_SD is what the CSA's load gets (0.21 V at ss_cold, just above the
-* load's saturation voltage), so the output swings to VDDA - 0.445 V at ss_cold with the load and the
-* PMOS cascode saturated (output resistance >= 50 % of its peak, private fixture). lvt as MP7 (R24): with MP7
-* alone in lvt, MP8's overdrive fell by the flavours' V_T difference, the load got more V_SD, the output less
-* room, and the linearity row read 1.0 % (0.06 % before).
-xmp8 cy cpi VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult=1
+* MP7: 1/40 replica of the CSA's PMOS cascode (w=160 l=1, lvt as it), well at VDDA as the CSA's.
+xmp7 cpi cpi cy VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+* MP8: W/L = 0.42 in triode; its V_SD is what the CSA's load gets: 0.23 / 0.32 / 0.42 V at ss_cold / tt /
+* ff_hot, 1.65x the load's vdsat at each (.op, schematic). Less V_SD starves the load at ss_cold (at 1.3x,
+* w=1.3: open-loop gain 71.6 dB against 74.9), more takes the room above the peak at 85 C (R28). lvt as MP7
+* (R24): with MP7 alone in lvt, MP8's overdrive fell by the flavours' V_T difference, the load got more V_SD,
+* the output less room, and the linearity row read 1.0 % (0.06 % before).
+xmp8 cy cpi VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
 *
-* ---------------- R2 filters: >= 5 MOhm into >= 5 pF on the load side ----------------
+* ---------------- R2 filters: >= 5 MOhm into >= 5 pF on the load side (vbe -> vbp, cpi -> vcasp) ----------------
 * 3 x l=340 segments (7.5 MOhm; 6.4 at res low) into a 52x52 um MIM (5.4 pF; 4.8 at cap low), bottom
 * plate on VDDA, the load's source: pole 3.9 kHz at tt, 5.2 kHz at res/cap low.
-xrp1 vbd rp1 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
+xrp1 vbe rp1 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xrp2 rp1 rp2 VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xrp3 rp2 vbp VSSA sky130_fd_pr__res_xhigh_po_0p35 l=340 mult=1
 xcp vbp VDDA sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
@@ -135,7 +152,7 @@ xcc vcasp VDDA sky130_fd_pr__cap_mim_m3_1 w=52 l=52 mult=1
 * vbp 107 mV high after the dip, restored only through the 7.5 MOhm filter (40 us). The p-well's diode to
 * the deep n-well points to VDDA and stays reverse-biased (the filtered nodes never rise above VDDA); its
 * few fF beside 5.4 pF are not drawn here. Minimum size, little charge into the 5 pF.
-xsbp vbd byp vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+xsbp vbe byp vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xsbc cpi byp vcasp vcasp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 *
 * ---------------- R12 start-up: senses the reference current ----------------

@@ -8,8 +8,8 @@
 #          substrate guard ring; VSSA bus on the lower half of its columns, n1 bus on the upper half
 #   xmcn   NMOS cascode, 8 fingers of w = 10, l = 1, in its own guard ring (to VSSA); gate bar vcasn to the left
 #   out    between the cascodes, and over to the top plate of CL
-#   xmcp   PMOS cascode (lvt), 8 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDDA); gate bar vcasp left
-#   xmld   PMOS load, 22 fingers of w = 4, l = 2 (20 + a dummy at each end on VDDA), n-tap ring, one n-well with
+#   xmcp   PMOS cascode (lvt), 16 fingers of w = 10, l = 1, in an n-well with its n-tap ring (to VDDA); gate bar vcasp left
+#   xmld   PMOS load, 22 fingers of w = 8, l = 2 (20 + a dummy at each end on VDDA), n-tap ring, one n-well with
 #          the cascode's; n2 bus on the lower half of its columns, VDDA bus on the upper half; vbp on top
 #   CL     22 x 22 um MIM right of the stack: top plate (the schematic's first terminal) on out, bottom on VSSA
 #   xmsw   pre-charge switch (nfet_01v8_lvt 0.42 / 0.15) under the left end of the input's gate bar, beside
@@ -60,8 +60,8 @@ drc off
 snap internal
 device csa_min sky130_fd_pr__nfet_01v8 {w 7 l 1 nf 22 topc 0 botc 1 viagl 100 viagr 100}
 device csa_mcn sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 8 topc 0 botc 1 viagr 100}
-device csa_mcp sky130_fd_pr__pfet_01v8_lvt {w 10 l 1 nf 8 topc 1 botc 0 viagr 100}
-device csa_mld sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
+device csa_mcp sky130_fd_pr__pfet_01v8_lvt {w 10 l 1 nf 16 topc 1 botc 0 viagr 100}
+device csa_mld sky130_fd_pr__pfet_01v8 {w 8 l 2 nf 22 topc 1 botc 0 viagl 100 viagr 100}
 device csa_cl  sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 device csa_msw sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0}
 load csa
@@ -69,8 +69,8 @@ load csa
 #   name  nf pitch y      columns' m1      gate pads' m1      pad half width
 mos min  22 1.29  0.0    {-3.345 3.655}   {-3.735 -3.505}    0.48
 mos mcn   8 1.29  10.93  {-4.845 5.155}   {-5.235 -5.005}    0.48
-mos mcp   8 1.29  23.6   {-5.18 4.82}     {5.025 5.255}      0.48
-mos mld  22 2.29  33.0   {-2.18 1.82}     {2.025 2.255}      0.98
+mos mcp  16 1.29  23.6   {-5.18 4.82}     {5.025 5.255}      0.48
+mos mld  22 2.29  35.0   {-4.18 3.82}     {4.025 4.255}      0.98
 
 # ---- input device: in at the bottom; VSSA on the lower half of the columns, n1 on the upper
 place csa_min 0 0
@@ -99,30 +99,30 @@ at 5.73 -1.6 0.28 0.28; sky130::via2_draw
 
 # ---- PMOS cascode: out at the bottom, n2 on top; vcasp to the left
 place csa_mcp 0 23.6
-bus mcp {1 3 5 7} -4.4 -3.4
+bus mcp [odd 1 15] -4.4 -3.4
 rect m2 -0.4 14.43 0.4 20.2                   ;# out: the NMOS cascode's drain bus up to this drain bus
-bus mcp {0 2 4 6 8} 3.0 4.0
-gatebar mcp 0 7
+bus mcp [odd 0 16] 3.0 4.0
+gatebar mcp 0 15
 rect m1 -8.0 28.625 -4.5 28.855
 at -7.8 28.74 0.2 0.2; label vcasp c m1
-at 5.73 28.0 0.26 0.26; sky130::via1_draw     ;# its n-tap ring to the VDDA bus, in metal 3 over the n2 bus
-at 5.73 28.0 0.28 0.28; sky130::via2_draw
-rect m3 5.53 27.8 5.93 34.1
-at 5.73 33.9 0.28 0.28; sky130::via2_draw
+at 10.89 28.0 0.26 0.26; sky130::via1_draw    ;# its n-tap ring to the VDDA bus, in metal 3 over the n2 bus
+at 10.89 28.0 0.28 0.28; sky130::via2_draw
+rect m3 10.69 27.8 11.09 38.1
+at 10.89 37.9 0.28 0.28; sky130::via2_draw
 
 # ---- PMOS load: n2 on the lower half of the columns, VDDA on the upper; vbp out at the top
-place csa_mld 0 33.0
-rect nwell -5.995 29.0 5.995 30.5             ;# one n-well with the PMOS cascode's
-bus mld [odd 2 20] -1.9 -1.1
+place csa_mld 0 35.0
+rect nwell -11.155 29.0 11.155 30.5             ;# one n-well with the PMOS cascode's
+bus mld [odd 2 20] -3.9 -3.1
 rect m2 -0.4 26.6 0.4 31.9                    ;# n2: the PMOS cascode's source bus up to this drain bus
-bus mld [concat 0 [odd 1 21] 22] 0.4 1.4 -25.9 25.9
-foreach x {-25.76 25.76} { at $x 33.9 0.26 0.26; sky130::via1_draw }
+bus mld [concat 0 [odd 1 21] 22] 2.4 3.4 -25.9 25.9
+foreach x {-25.76 25.76} { at $x 37.9 0.26 0.26; sky130::via1_draw }
 gatebar mld 1 20
 dummy mld 0 0
 dummy mld 21 22
-rect m1 -0.5 35.025 0.5 36.5
-at 0 36.2 0.2 0.2; label vbp c m1
-at -25.76 33.0 0.2 0.2; label VDDA c m1
+rect m1 -0.5 39.025 0.5 40.5
+at 0 40.2 0.2 0.2; label vbp c m1
+at -25.76 35.0 0.2 0.2; label VDDA c m1
 
 # ---- CL right of the stack: top plate on out (metal 4), bottom plate on VSSA (metal 3 down to the VSSA bus)
 place csa_cl 28.5 9.0
