@@ -49,13 +49,14 @@ layout/png.py and layout/injector_png.py).
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 738d269 on 2026-12-26 (empty HOME, CI=true, nothing beside
-the clone; 44.8 min on this machine): `signoff run signoff/channel.toml` measured every row at every corner and
-ended SIGNOFF FAIL on one project row, threshold_spread (265.4 e- in its 30 samples against 250), which
-signoff/pending now lists (signoff's verdict where everything that failed is pending is SIGNOFF OPEN); the
-planted faults were caught (3 of 3). csa.toml,
-feedback.toml and injector.toml, run in the same clone after it, each end SIGNOFF PASS. doc/datasheet.md has
-every row at every corner (its table written from the same figures by doc/datasheet.py). View: "extracted"
+From `bash .ci/run` on a clean clone of commit b7b57c6 on 2026-12-26 (empty HOME, CI=true, nothing beside
+the clone; 88 min on this machine with `make crossings` running beside it): `signoff run signoff/channel.toml`
+measured every row at every corner, met them all, threshold_spread included (232.6 e- in this draw), and
+ended SIGNOFF FAIL only because signoff/pending still listed threshold_spread, under which nothing failed; the
+row was taken out of signoff/pending after that run. The planted faults were caught (3 of 3). csa.toml,
+feedback.toml and injector.toml did not run in that clone (`set -e` stopped the loop): `signoff run
+signoff/csa.toml` in the work tree with b7b57c6's CSA ended SIGNOFF PASS; the feedback and the injector have
+not changed since 738d269, whose clean clone ended SIGNOFF PASS for both. doc/datasheet.md has every row at every corner (its table written from the same figures by doc/datasheet.py). View: "extracted"
 means the CSA, the feedback and the injector simulated from their extracted layouts (Magic, capacitance) with
 the bias block, the discriminator and the decoupling MIM from their schematics, which is what
 signoff/channel.toml simulates; signoff's report says so, and its row lines read "on the schematic" for that
@@ -64,45 +65,47 @@ cap low), VDDD equal to VDDA.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| ENC at 1 pF, 1 nA (noise.enc_e) | <= 250 e- (stretch 150) | 174.8 | 160.5 | 188.6 | extracted |
-| peak charge gain (pulse.gain_mv_fc) | >= 30 mV/fC | 52.0 | 47.4 | 54.9 | extracted |
-| peaking time (pulse.peaking_ns) | 80..400 ns | 203 | 254 | 162 | extracted |
-| linearity 0.5..8 fC (linearity.inl_pct) | <= 2 % | 0.043 | 0.029 | 0.15 | extracted |
-| injector against current pulse at 2 fC (inject.gain_error_pct) | <= 5 % | 0.005 | 0.067 | 0.006 | extracted |
-| loop phase margin, 1 pF detector (loop.pm_deg) | >= 55 deg | 80.9 | 80.8 | 83.1 | extracted |
-| idle power, both supplies (power.p_mw) | <= 0.6 mW at tt | 0.318 | | | extracted |
-| model's S-curve width against the ENC (model.width_error_pct) | <= 15 % | 8.7 | 9.1 | 7.6 | model |
+| ENC at 1 pF, 1 nA (noise.enc_e) | <= 250 e- (stretch 150) | 176.9 | 162.5 | 190.8 | extracted |
+| the same in 100 fixed-seed mismatch samples at ff_hot (project row enc_mismatch_hot) | <= 250 e- | | | 190.4..191.3 | extracted |
+| peak charge gain (pulse.gain_mv_fc) | >= 30 mV/fC | 51.5 | 46.8 | 54.5 | extracted |
+| peaking time (pulse.peaking_ns) | 80..400 ns | 206 | 258 | 164 | extracted |
+| linearity 0.5 fC and 1..8 fC in 1 fC steps (linearity.inl_pct) | <= 2 % | 0.079 | 0.011 | 0.23 | extracted |
+| injector against current pulse at 2 fC (inject.gain_error_pct) | <= 5 % | 0.005 | 0.065 | 0.005 | extracted |
+| loop phase margin, 1 pF detector (loop.pm_deg) | >= 55 deg | 80.5 | 80.8 | 82.7 | extracted |
+| idle power, both supplies (power.p_mw) | <= 0.6 mW at tt | 0.325 | | | extracted |
+| model's S-curve width against the ENC (model.width_error_pct) | <= 15 % | 8.9 | 8.5 | 7.8 | model |
 | whole channel with the sequencer, miscounts (channel.miscounts) | 0 | 0 | 0 | 0 | extracted |
 | the same with mismatch, 10 fixed-seed samples | 0 at tt | 0 (all 10) | | | extracted |
-| start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..9.5 | 0..11.9 | 0..10.1 | extracted |
+| start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..9.0 | 0..12.4 | 0..9.7 | extracted |
 | the same on a 10 ms ramp (startup_slow.settle_us, project row) | <= 20 us | 0 | 0 | 0 | extracted |
 | bypass opening after the 10 ms ramp's end (startup_slow.open_us, project row) | >= 0 us | 386 | 479 | 221 | extracted |
-| output excursion at the matrix's digital edges (supply.excursion_mv, project row) | <= 2.5 mV | 1.35 | 1.45 | 1.46 | extracted |
+| output excursion at the matrix's digital edges (supply.excursion_mv, project row) | <= 2.5 mV | 1.35 | 1.47 | 1.49 | extracted |
 | pre-charge switch's leakage at `in` (precharge.iin_pa, project row) | <= 5 pA | 0.001 | 0.0007 | 0.29 | extracted |
-| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 265 (missed) | | | extracted |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 233 | | | extracted |
 | sequencer bench / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
 | routed violations; setup / hold slack slow, fast (seqflow) | 0; >= 0 ns | 0; 1.01 / 0.91, 5.29 / 0.09 | | | routed, sky130hd |
 
-The model's figures: S-curve width 159.6 / 145.9 / 174.2 e- against the ENC of 174.8 / 160.5 / 188.6 e-; its
-pulse gain within 0.27 / 0.10 / 1.01 % of the transistors'. The untrimmed threshold dispersion's terms at tt
-(doc/dispersion.md, the same run): 265 e- of mismatch in this draw (228 e- in a run of 100 samples), 2413 e- a
-nA of leakage spread, 120.3 e- a mV of VSSA against the threshold line's reference, and in the supply bench's
-floor plan 902 e- from the near to the far pixel of a column; the datasheet says what a matrix's grid must hold.
+The model's figures: S-curve width 161.1 / 148.7 / 175.9 e- against the ENC of 176.9 / 162.5 / 190.8 e-; its
+pulse gain within 0.26 / 0.08 / 1.00 % of the transistors'. The untrimmed threshold dispersion's terms at tt
+(doc/dispersion.md, the same run): 233 e- of mismatch in this draw (its 30-sample sigma moves by ~13 % with
+every change of the netlist: 216, 277, 242, 265 and 233 e- in the last five draws), 2434 e- a nA of leakage
+spread, 121.4 e- a mV of VSSA against the threshold line's reference, and in the supply bench's floor plan 935
+e- from the near to the far pixel of a column; the datasheet says what a matrix's grid must hold.
 The planted faults are caught: a logic slip (logic_bench), a start-up sense left open (startup_off), CL drawn a
 tenth of its width (model_width), and a bridge MIM's plate left off `in` in the feedback's layout (LVS of
 signoff/feedback.toml).
 
 Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
-Magic, LVS matched; areas 2791 um^2 (CSA, its PMOS cascode now lvt), 3848 um^2 (feedback), 327 um^2
-(injector). The crossings of the ranges that CI leaves out, the supplies apart
-and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at 738d269): every
-row met at every crossing but the 10 ms ramp at ss_cold_rclow (88.9 us against 20; signoff/pending); the
-records too long for CI, doc/scurves.md and doc/linearity.md, date from before the supplies were split and were
+Magic, LVS matched; areas 3057 um^2 (CSA, its load at twice the unit's W/L and its lvt PMOS cascode twice as
+wide, R28), 3848 um^2 (feedback), 327 um^2 (injector). The crossings of the ranges that CI leaves out, the supplies apart
+and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at b7b57c6): every
+row met at every crossing, the 10 ms ramp at ss_cold_rclow and linearity at 85 C and 1.62 V (row
+linearity_hot_low, at most 1.52 %) included, except supply_excursion at ss_cold_vddd_high, where the supply
+bench found no operating point (signoff/pending); the records too long for CI, doc/scurves.md and doc/linearity.md, date from before the supplies were split and were
 not run again.
 
-Open (the whole list is signoff/pending, which CI prints): threshold_spread in this draw; the stretch ENC of
-150 e- (missed at every corner); the 10 ms ramp at the crossing ss_cold_rclow; linearity at 85 C and 1.62 V
-(up to 3.28 % against 2 at ss with passives low: the 8 fC peak takes the PMOS cascode out of saturation); Magic's second count of each
+Open (the whole list is signoff/pending, which CI prints): the stretch ENC of 150 e- (missed at every
+corner); the supply bench's operating point at the crossing ss_cold_vddd_high; Magic's second count of each
 MIM's plates in every extracted figure (a 'tool:' row; the tester's Cinj in the datasheet is the kit model's,
 `make mim`).
 

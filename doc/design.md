@@ -112,7 +112,8 @@ difference, its V_SD and so the load's grew, and the output's room above the bas
 at every corner, 0.06 % before; the whole sign-off at 7e1c15b). With MP8 in lvt too the branch sits one V_T
 lower as a whole: vcasp 0.44 / 0.63 / 0.79 V, linearity 0.03 / 0.04 / 0.15 % (ss_cold / tt / ff_hot), and the
 slow ramp settles at every CI corner. At the crossing ss_cold_rclow (Iref 41 % over ss_cold's) the branch
-still runs out of room below ~1.5 V and the 10 ms ramp reads 88.9 us (doc/failures.md).
+still ran out of room below ~1.5 V and the 10 ms ramp read 88.9 us (doc/failures.md); with MP8 at w=1 (R28) it
+reads 0 us there (`make crossings` at b7b57c6).
 
 ### The pre-charge
 
@@ -158,6 +159,33 @@ The bypass opens 648 / 708 / 524 us after the 10 us ramp ends, 620 / 682 / 493 u
 0.79 V with MP7, MP8 and the cascode in lvt. ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 /
 0.016 nA. Before R24 (10 us and 1 ms ramps, dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the
 10 ms ramp was not run. The crossings are in doc/crossings.md.
+
+## The output's room above the peak: load and PMOS cascode (design review R28)
+
+Electrons lift `out` from its baseline, the input device's V_GS (0.63..0.71 V over the corners), by up to
+8 fC times the gain. Above the peak the PMOS side must keep two devices saturated: the load, whose V_SD MP8
+sets, and the PMOS cascode, whose source n2 sits at VDDA less the load's V_SD (MP7 and the cascode run at one
+current density, so their V_SG cancel). The room is VDDA - baseline - swing, and it is smallest at 85 C and
+1.62 V with res and cap low: 1.62 - 0.666 - 8 x 0.055 = 0.51 V. There the load at the PMOS unit's W/L had a
+vdsat of 0.33 V and the cascode at W/L = 80 one of 0.26 V (BSIM vdsat at the operating point, schematic): the
+sum did not fit, and the 8 fC point fell 3.3 % below the line. The constant-gm bias raises the current with
+temperature while the mobility falls, so both vdsat grow by 60..75 % from -40 to 85 C.
+
+MP8 cannot trade between corners: its V_SD is 1.65..1.7x the load's vdsat at every corner, so a wider MP8
+gives room at 85 C only by taking the load's at -40 C, where the open-loop gain (70 dB, signoff/csa.toml) then
+fails (doc/failures.md). The saturation voltages themselves had to come down:
+
+- the load at twice the unit's W/L, 20 fingers of w=8 l=2: vdsat 0.24 V at 85 C, 1.62 V, res and cap low
+  (0.13 / 0.18 / 0.24 V at ss_cold / tt / ff_hot). Its gate voltage comes from a branch of its own, MNE and
+  MPE (MPD's composite of the wide device) at Iref, filtered into vbp as before; vbd stays the unit's for the
+  discriminator's sources and the start-up's copies. Its current noise rises with its gm (sqrt(2) at one
+  current); with the wider cascode below, ENC is 1.2 % higher at each CI corner.
+- the PMOS cascode twice as wide, 16 fingers of w=10 (MP7 w=4): vdsat 0.19 V there.
+- MP8 w=1 (W/L 0.42): the load at 1.65x its vdsat, 0.23 / 0.32 / 0.42 V of V_SD at ss_cold / tt / ff_hot.
+
+Schematic (scratch): linearity 1.46 % at ss_hot_low_rclow, the worst of the four hot, low crossings, and the
+open-loop gain 74.9 dB at ss_cold (76.3 dB before). Extracted: 1.54 % (`signoff sim benches/crossings.toml
+linearity` on the tree of b7b57c6). The CSA grew from 2791 to 3057 um^2.
 
 ## The injector's edges and the analog domain (design review R21)
 

@@ -542,7 +542,8 @@ committed benches, on the schematics.
 - Run: the crossings' start-up runs; scratch decks from that run's folder (`in`, vcasp, cy, n2 saved);
   `signoff sim benches/crossings.toml startup_slow` on a copy of the tree with MP8 in lvt (the circuit of
   738d269).
-- Open: signoff/pending (crossings).
+- Since: with MP8 at w=1 for R28 (the load at 1.65x its vdsat) the 10 ms ramp reads 0 us at ss_cold_rclow
+  (`make crossings` at b7b57c6).
 
 ## Linearity 1.0 % with only MP7 in lvt (R24)
 - What: the whole sign-off at 7e1c15b: linearity 0.997 / 0.967 / 0.981 % at tt / ss_cold / ff_hot (row: 2 %;
@@ -568,28 +569,28 @@ committed benches, on the schematics.
 - Run: `signoff sim signoff/channel.toml noise --corner ff_hot --samples 100` before and after the keeper; a
   scratch .op bench of the channel over 200 samples at ff_hot and at fs, 1.98 V, 85 C.
 
-## Linearity over 2 % at 85 C and 1.62 V: no room above the 8 fC peak (R28, crossing; open)
+## Linearity over 2 % at 85 C and 1.62 V: no room above the 8 fC peak (R28, crossing)
 - What: `signoff sim benches/crossings.toml linearity` (0.5 fC and every 1 fC from 1 to 8 fC) at 85 C, 1.62 V:
   2.27 / 3.28 / 1.64 / 2.66 % at ss_hot_low / ss_hot_low_rclow / ff_hot_low / ff_hot_low_rclow (row
   linearity_hot_low: 2 %). The residuals bow down above ~6 fC.
 - Cause: at ss_hot_low_rclow the baseline is 0.666 V and the 8 fC peak would reach 1.107 V (54.9 mV/fC),
-  which leaves 0.51 V for the load and the PMOS cascode together; their saturation voltages there are 0.33 and
-  0.26 V (BSIM vdsat at the operating point; 0.19 and 0.14 V at ss_cold): the sum exceeds the room whatever
+  which leaves 0.51 V for the load and the PMOS cascode together; their saturation voltages there were 0.33
+  and 0.26 V (BSIM vdsat at the operating point; 0.19 and 0.14 V at ss_cold): more than the room, whatever
   MP8 sets. At the peak the cascode sat at V_SD 0.125 V and its g_ds rose 25x (scratch transient, 8 fC).
-  MP8's V_SD is 1.7x the load's vdsat at every corner, so MP8 cannot give hot room without taking it from
-  the load at cold.
-- Tried (schematic views, scratch copies of the tree): (1) MP8 w 0.5 -> 0.75: n2 +0.11 V, 3.32 %, the load
-  nearer triode; (2) the PMOS cascode twice as wide with MP7 and MP8 w = 1.0 / 1.2: 2.22 / 1.92 %, open-loop
-  gain 69.4 / 66.3 dB at ss_cold (signoff/csa.toml's open_loop_gain: 70 dB), the load out of saturation at
-  cold; (3) the cascode three times as wide, MP7 w = 6, MP8 w = 1.5: 1.33 %, open-loop gain 64.8 dB at
-  ss_cold, the gain row's figure 3.5..5 % lower, the load at V_SD = vdsat; (4) the input device and every NMOS
-  copy on n1 in lvt (baseline 0.10 V lower): 1.5 % at ss_hot_low_rclow, but the charge gain 11 % lower at ff_hot
-  (the NMOS cascode's room taken) and no operating point at ff_hot_low. None taken.
-- What a mend needs: lower saturation voltages on the PMOS side (a load of twice the unit's W/L from its own
-  vbp branch, and a wider cascode), or a lower baseline with the NMOS side's room rebalanced; a redraw of the
-  CSA either way.
+  MP8's V_SD is a fixed multiple of the load's vdsat at every corner, so it cannot give hot room without
+  taking it from the load at cold.
+- Tried (schematic views, scratch copies of the tree): (1) MP8 w 0.5 -> 0.75: 3.32 %, the load nearer triode;
+  (2) the PMOS cascode twice as wide with MP7 and MP8 w = 1.0 / 1.2: 2.22 / 1.92 %, open-loop gain 69.4 / 66.3
+  dB at ss_cold (signoff/csa.toml's open_loop_gain: 70 dB), the load out of saturation at cold; (3) three
+  times as wide, MP7 w = 6, MP8 w = 1.5: 1.33 %, 64.8 dB; (4) the input device and every NMOS copy on n1 in
+  lvt (baseline 0.10 V lower): 1.5 %, but the charge gain 11 % lower at ff_hot and no operating point at
+  ff_hot_low.
+- Fix: the load at twice the unit's W/L (20 fingers of w=8 l=2) on its own branch vbe (MNE, MPE), vbd left to
+  the discriminator and the start-up; the cascode twice as wide (MP7 w=4); MP8 w=1 (the load at 1.65x its
+  vdsat). Schematic: 1.46 % at ss_hot_low_rclow, open-loop gain 74.9 dB at ss_cold (MP8 w=1.3: 1.13 %,
+  71.6 dB). Extracted (the CSA redrawn): 1.54 %.
 - Run: on each copy, `signoff sim` of benches/crossings.toml with two scratch benches added (an operating
   point and an 8 fC transient saving the cascode's and the load's vdsat and g_ds) for linearity, loop and those
   two, `--schematic`, at the four hot, low corners and ss_cold, tt, ff_hot, ss_cold_rclow; `signoff sim
-  signoff/csa.toml csa_gain --schematic` at tt, ss_cold, ff_hot.
-- Open: signoff/pending (crossings, linearity_hot_low).
+  signoff/csa.toml csa_gain --schematic` at tt, ss_cold, ff_hot; `signoff sim benches/crossings.toml
+  linearity` on the tree of b7b57c6.
