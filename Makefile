@@ -51,6 +51,7 @@ nodesets: rtl layout
 	$(PYTHON) benches/nodeset.py $(NODESET_RUNS) > benches/nodeset.spice
 	$(PYTHON) benches/nodeset.py --blocks $(NODESET_RUNS) > benches/nodeset_blocks.spice
 	$(PYTHON) benches/nodeset.py --bias $(NODESET_RUNS) > benches/nodeset_bias.spice
+	$(PYTHON) benches/nodeset.py --replicas $(NODESET_RUNS) > benches/nodeset_replicas.spice
 
 layout: $(LAYOUT)
 

@@ -3,8 +3,9 @@
     python3 benches/nodeset.py TT SS_COLD FF_HOT TT_COLD TT_HOT > benches/nodeset.spice
     python3 benches/nodeset.py --blocks TT SS_COLD FF_HOT TT_COLD TT_HOT > benches/nodeset_blocks.spice
     python3 benches/nodeset.py --bias TT SS_COLD FF_HOT TT_COLD TT_HOT > benches/nodeset_bias.spice
+    python3 benches/nodeset.py --replicas TT SS_COLD FF_HOT TT_COLD TT_HOT > benches/nodeset_replicas.spice
     (`make nodesets` runs the channel bench at the three CI corners and at tt, 1.8 V, -40 and 85 C
-    (benches/nodesets.toml), nominal devices, and writes all three)
+    (benches/nodesets.toml), nominal devices, and writes all four)
 
 Each argument is a run.log; its temperature is read from the `.temp` line of the run.sp beside it. Reads the
 "Initial Transient Solution" table of each run and keeps the nets that survive a block's extraction: the
@@ -21,9 +22,13 @@ temperatures, and k the node's slope in temperature between the two runs at tt a
 temp_c = T(vdd), so the start is that corner's own operating point; at a crossing whose temperature is not the
 CI corners' at its supply (ff at -40 C and 1.98 V) the slope carries it there (doc/failures.md). The nets of
 the digital supply (hit, sel_lo, the injector's gate drive, the discriminator's hb) are fitted as a share of
-vddd and written times {vddd}, so they follow the digital supply where a crossing moves it apart.
+vddd and written times {vddd}, and the discriminator's gain stage on VDDD (c, one V_SG under it, and o) as a
+distance under vddd written {vddd-(...)}, so they follow the digital supply where a crossing moves it apart.
 With --blocks the names lose their xch. prefix (benches that wire the blocks themselves: loop); with --bias
-only the bias block's nodes and its outputs are kept (benches that place the bias block alone).
+only the bias block's nodes and its outputs are kept (benches that place the bias block alone); with
+--replicas the discriminator's own nodes are written for the supply bench's two discriminators xfire and xidle,
+at rest as the channel's is (without them, Newton's first steps at ss, -40 C with VDDD 1.98 V over VDDA 1.62 V
+failed and gmin stepping drove a resistor body out of range).
 """
 
 import os
@@ -32,6 +37,7 @@ import sys
 
 PORTS = {"in", "out", "hit", "vth", "vhi", "vlo", "sel_lo"}
 BIAS_OUTPUTS = {"vbp", "vcasp", "vcasn", "vbd"}
+REPLICAS = ("xfire", "xidle")
 TYPICAL = 1.8
 
 
@@ -62,12 +68,19 @@ def kept(name, mode):
     short = name.removeprefix("xch.")
     if mode == "bias" and not (short.startswith("xbias.") or short in BIAS_OUTPUTS):
         return None
+    if mode == "replicas" and not short.startswith("xdisc."):
+        return None
     return short
 
 
 def digital(name):
     """A net of the digital supply: hit, sel_lo, the injector's gate drive (not its far plate), the disc's hb."""
     return name in ("hit", "sel_lo", "xch.xdisc.hb") or (name.startswith("xch.xinj.") and name != "xch.xinj.fp")
+
+
+def under_vddd(name):
+    """A net held a distance under the digital supply: the discriminator's PMOS mirror on VDDD (c) and its output o."""
+    return name in ("xch.xdisc.c", "xch.xdisc.o")
 
 
 def parabola(points):
@@ -106,12 +119,14 @@ def nodesets(runs, mode="channel"):
         short = kept(name, mode)
         if short is None or any(name not in t for t in tables[1:]):
             continue
-        share = digital(name)
-        value = [t[name] / t["vddd"] if share else t[name] for t in tables]
+        share, under = digital(name), under_vddd(name)
+        value = [t[name] / t["vddd"] if share else t["vddd"] - t[name] if under else t[name] for t in tables]
         fit = parabola([(v - TYPICAL, y) for v, y in zip(supplies[:3], value[:3])])
         slope = (value[4] - value[3]) / (temps[4] - temps[3])
         body = f"{poly(fit, x)}{slope:+.6g}*(temp_c-({temperature}))"
-        lines.append(f".nodeset v({short})={{vddd*({body})}}" if share else f".nodeset v({short})={{{body}}}")
+        form = "vddd*({})" if share else "vddd-({})" if under else "{}"
+        targets = [f"{r}.{short.split('.', 1)[1]}" for r in REPLICAS] if mode == "replicas" else [short]
+        lines += [f".nodeset v({target})={{{form.format(body)}}}" for target in targets]
     if not lines:
         raise SystemExit("nodeset.py: no channel node found in the tables")
     return lines
@@ -129,7 +144,7 @@ def temperature_of(log_path):
 
 if __name__ == "__main__":
     args = sys.argv[1:]
-    mode = {"--blocks": "blocks", "--bias": "bias"}.get(args[0] if args else "", "channel")
+    mode = {"--blocks": "blocks", "--bias": "bias", "--replicas": "replicas"}.get(args[0] if args else "", "channel")
     logs = args[1:] if mode != "channel" else args
     if len(logs) != 5:
         raise SystemExit(__doc__)
@@ -139,7 +154,7 @@ if __name__ == "__main__":
             runs.append((stream.read(), temperature_of(path)))
     found = nodesets(runs, mode)
     print("* Starting points for the benches' operating points. Generated by benches/nodeset.py"
-          + {"channel": "", "blocks": " --blocks", "bias": " --bias"}[mode] + " from the")
+          + ("" if mode == "channel" else f" --{mode}") + " from the")
     print("* nominal runs of benches/channel.spice at tt, ss_cold, ff_hot and at tt, 1.8 V, -40 and 85 C;")
     print("* `make nodesets` regenerates it.")
     print("\n".join(found))

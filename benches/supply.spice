@@ -79,6 +79,8 @@ vid cl_vddd i_vddd dc 0
 vie 0 i_vssd dc 0
 xfire f_vdda f_vssa f_vddd f_vssd fin rvth fhit vbd disc
 xidle i_vdda i_vssa i_vddd i_vssd iin rvth ihit vbd disc
+* Starting points for both, the channel's discriminator at rest (benches/nodeset.py --replicas).
+.include nodeset_replicas.spice
 * The replica's threshold lr over its bias's operating point; its inputs 30 mV under it.
 .param lr=0.68
 * each hit loaded as the pixel's (cells/wireloads.spice): wire (5 fF over its VSSD strip) and a standard cell's

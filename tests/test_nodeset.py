@@ -92,3 +92,35 @@ def test_temperature_read_from_the_deck(tmp_path):
     (tmp_path / "run.sp").write_text("* run, no temperature\n")
     with pytest.raises(SystemExit):
         nodeset.temperature_of(str(tmp_path / "run.log"))
+
+
+def disc_log(vdd, c):
+    return (f"Initial Transient Solution\n------\n\nNode Voltage\nvdda {vdd}\nvddd {vdd}\nxch.xbias.n1 0.6\n"
+            f"xch.xdisc.nb 0.7\nxch.xdisc.c {c}\nxch.xdisc.hb {vdd}\nhit 0\n\n\n")
+
+
+# The discriminator's c sits a V_SG under VDDD: 1.40 V at 1.8 V, 1.38 at 1.62 V, 1.42 at 1.98 V; 1.45 V at
+# -40 C and 1.35 at 85 C at 1.8 V.
+DISC_RUNS = [(disc_log(1.8, 0.40), 27), (disc_log(1.62, 0.24), -40), (disc_log(1.98, 0.56), 85),
+             (disc_log(1.8, 0.35), -40), (disc_log(1.8, 0.45), 85)]
+
+
+def test_the_discriminators_gain_stage_follows_vddd_from_under_it():
+    c = [line for line in nodeset.nodesets(DISC_RUNS) if "xdisc.c)" in line][0]
+    assert c.startswith(".nodeset v(xch.xdisc.c)={vddd-(")
+    for vdd, temp, expected in ((1.8, 27, 0.40), (1.62, -40, 0.24), (1.98, 85, 0.56)):
+        assert value(c, vdd=vdd, vddd=vdd, temp_c=temp) == pytest.approx(expected, abs=1e-5)
+    # VDDD 1.98 V over VDDA 1.62 V at -40 C: 1.62 V's V_SG (1.38 V) under 1.98 V
+    assert value(c, vdd=1.62, vddd=1.98, temp_c=-40) == pytest.approx(0.60, abs=1e-5)
+    assert value(c, vdd=1.98, vddd=1.62, temp_c=85) == pytest.approx(0.20, abs=1e-5)
+    # 1.8 V at 85 C: 0.1 V over the 125 C from -40 C, 58 C of it above 27 C
+    assert value(c, vdd=1.8, vddd=1.8, temp_c=85) == pytest.approx(0.40 + 58 * 0.1 / 125, abs=1e-5)
+
+
+def test_replicas_get_the_discriminators_nodes_under_both_names():
+    lines = nodeset.nodesets(DISC_RUNS, "replicas")
+    names = [line.split("v(")[1].split(")")[0] for line in lines]
+    assert names == ["xfire.nb", "xidle.nb", "xfire.c", "xidle.c", "xfire.hb", "xidle.hb"]
+    assert value(lines[3], vdd=1.62, vddd=1.98, temp_c=-40) == pytest.approx(0.60, abs=1e-5)
+    assert value(lines[4], vdd=1.62, vddd=1.98, temp_c=-40) == pytest.approx(1.98, abs=1e-5)
+    assert value(lines[0], vdd=1.8, vddd=1.8, temp_c=27) == pytest.approx(0.7, abs=1e-5)
