@@ -1,9 +1,9 @@
 linearity: peak output against charge from 0.5 to 8 fC, against the least-squares line
 * Nine runs of a 5 ns current pulse (4.5 ns flat, 0.5 ns edges) drawn out of `in` at 2 us, of 0.5 fC and every
-* 1 fC from 1 to 8 fC, each from the operating point (six charges, 0.5, 1, 2, 4, 6, 8, read a bow between 4 and
-* 8 fC low: 1.84 % where these give 2.27 %, design review R28). The deck writes each waveform; benches/measure.py takes each peak
-* height above its baseline and prints inl_pct: the largest deviation from the least-squares line (with
-* offset) over the line's value at 8 fC.
+* 1 fC from 1 to 8 fC (1 fC steps, so that a bow above 4 fC is not read low; design review R28), each from the
+* operating point. The deck writes each waveform; benches/measure.py takes each peak height above its baseline
+* and prints inl_pct: the largest deviation from the least-squares line (with offset) over the line's value at
+* 8 fC.
 * The channel under test, its detector and supplies (dut.spice).
 .include dut.spice
 xlev vhi vlo vth sel_lo 0 levels vth_v={vdd}

@@ -16,9 +16,10 @@
 * with that one device shifted. Sum of squares 0.84 mV (4.7 mV with the first cut's sizes, where Rb was
 * 3.2 mV of it, M1 2.2, MP1 and MP2 1.5 each, MND 1.3, MPD 0.8); the CSA's own input device adds 0.29
 * of it and its load 0.17. These figures predate the vbe branch (R28), where MNE and MPE took MND's and
-* MPD's place in setting the load's current (MNE as MND, MPE at twice MPD's area; not run again). benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with
-* the first cut's sizes), gain 0.40 % (1.8 %); the baseline's part of the threshold 146 e- (660 e-). Any
-* change of the netlist redraws every sample, so a sigma of 30 samples moves by ~13 % from run to run.
+* MPD's place in setting the load's current (MNE as MND, MPE at twice MPD's area; not run again).
+* benches/dispersion.spice, 30 samples at tt: baseline 1.12 mV sigma (4.67 mV with the first cut's sizes),
+* gain 0.40 % (1.8 %); the baseline's part of the threshold 146 e- (660 e-). Any change of the netlist
+* redraws every sample, so a sigma of 30 samples moves by ~13 % from run to run.
 .subckt bias VDDA VSSA vbp vcasp vcasn vbd pre
 *
 * ---------------- beta multiplier core ----------------

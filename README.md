@@ -98,16 +98,15 @@ signoff/feedback.toml).
 Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
 Magic, LVS matched; areas 3057 um^2 (CSA, its load at twice the unit's W/L and its lvt PMOS cascode twice as
 wide, R28), 3848 um^2 (feedback), 327 um^2 (injector). The crossings of the ranges that CI leaves out, the supplies apart
-and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at b7b57c6): every
+and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at 4a6b476): every
 row met at every crossing, the 10 ms ramp at ss_cold_rclow and linearity at 85 C and 1.62 V (row
-linearity_hot_low, at most 1.52 %) included, except supply_excursion at ss_cold_vddd_high, where the supply
-bench found no operating point (signoff/pending); the records too long for CI, doc/scurves.md and doc/linearity.md, date from before the supplies were split and were
-not run again.
+linearity_hot_low, at most 1.52 %) included. The records too long for CI are from the circuit of b7b57c6
+too: doc/linearity.md (`make linearity` at 4a6b476), doc/scurves.md (`make scurves` at 4985e5b) and the
+datasheet's plots (`make plots` at ebe45f6).
 
 Open (the whole list is signoff/pending, which CI prints): the stretch ENC of 150 e- (missed at every
-corner); the supply bench's operating point at the crossing ss_cold_vddd_high; Magic's second count of each
-MIM's plates in every extracted figure (a 'tool:' row; the tester's Cinj in the datasheet is the kit model's,
-`make mim`).
+corner); Magic's second count of each MIM's plates in every extracted figure (a 'tool:' row; the tester's
+Cinj in the datasheet is the kit model's, `make mim`).
 
 ## Set-up and use
 

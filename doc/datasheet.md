@@ -113,40 +113,38 @@ It then draws 25 charge steps x 500 injections, each the model's pulse plus a fr
 the .noise spectrum, through the fitted discriminator within the sequencer's 1.04 us window, and fits an erf:
 the 50 % point (mid_e) and the width (width_e). The row model_width holds |width_e / enc_e - 1| to 15 %.
 
-Figures of the model bench in the clean-clone run of the rows table below (`bash .ci/run` at b1fba22,
-extracted core; the model's own figures are model, the ones marked transistors come from the transistor runs
-that the bench makes):
+Figures of the model bench from `make plots` at ebe45f6 (`signoff sim signoff/channel.toml model --corner
+tt,ss_cold,ff_hot --samples 0`, the circuit of the rows table below, extracted core; the model's own figures
+are model, the ones marked transistors come from the transistor runs that the bench makes):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENC from .noise, enc_e (e- rms, transistors) | 174.4 | 160.1 | 188.2 |
-| S-curve width, width_e (e- rms, model) | 159.5 | 146.7 | 174.5 |
-| width_error_pct (row model_width, <= 15 %) | 8.5 | 8.3 | 7.3 |
+| ENC from .noise, enc_e (e- rms, transistors) | 176.9 | 162.5 | 190.8 |
+| S-curve width, width_e (e- rms, model) | 161.1 | 148.7 | 175.9 |
+| width_error_pct (row model_width, <= 15 %) | 8.9 | 8.5 | 7.8 |
 | the width's statistical error (%, 500 injections a step) | 1.5 | 1.5 | 1.5 |
-| S-curve 50 % point, mid_e (e-, model), at vth 60 mV over the baseline | 7684 | 8177 | 7551 |
-| noise-free firing charge on the transistors, fire_tran_e (e-) | 7672 | 8174 | 7481 |
-| peak gain, model / transistors (mV/fC) | 51.65 / 51.78 | 47.14 / 47.18 | 53.84 / 54.38 |
-| peaking time, model / transistors (ns) | 203.4 / 204.0 | 255.8 / 256.5 | 160.6 / 161.8 |
-| r = tau_r / tau_f from the two-ports | 0.49 | 0.47 | 0.49 |
-| leakage term, leak_e_per_na (e- a nA, R10) | 2417 | 3051 | 1956 |
-| discriminator low-pass, fitted (ns) | 56 | 104 | 40 |
+| S-curve 50 % point, mid_e (e-, model), at vth 60 mV over the baseline | 7740 | 8252 | 7578 |
+| noise-free firing charge on the transistors, fire_tran_e (e-) | 7727 | 8249 | 7507 |
+| peak gain, model / transistors (mV/fC) | 51.28 / 51.42 | 46.70 / 46.74 | 53.58 / 54.12 |
+| peaking time, model / transistors (ns) | 205.2 / 205.8 | 256.5 / 257.3 | 162.0 / 163.1 |
+| r = tau_r / tau_f from the two-ports | 0.50 | 0.48 | 0.50 |
+| leakage term, leak_e_per_na (e- a nA, R10) | 2434 | 3080 | 1966 |
+| discriminator low-pass, fitted (ns) | 56 | 102 | 42 |
 
-The S-curve is narrower than the ENC by 7..9 %: the discriminator takes tens of ns to decide (fitted low-pass
-40..104 ns), so it averages the fast part of the output noise more than it cuts the pulse's peak. The fitted
-delay comes out negative (-6 to -30 ns): with a first-order lag standing for the discriminator's decision,
+The S-curve is narrower than the ENC by 8..9 %: the discriminator takes tens of ns to decide (fitted low-pass
+42..102 ns), so it averages the fast part of the output noise more than it cuts the pulse's peak. The fitted
+delay comes out negative (-7 to -28 ns): with a first-order lag standing for the discriminator's decision,
 the delay term only takes back part of that lag; it moves no count, since hits fall 100..260 ns into a 1 us
 window. Not in the model: the discriminator's own input noise (it is not in .noise at `out`), and the
-correlation of low-frequency noise between injections. The plots below are from `make plots` at commit
-83f338e (doc/plots.txt), before the supplies were split and the pre-charge switch added; their curves differ
-from this run's by the figures' changes (gain 52.3 -> 51.8 mV/fC at tt), and they were not made again.
+correlation of low-frequency noise between injections. The plots below are from the runs of `make plots` at commit
+ebe45f6 (doc/plots.txt; the circuit of b7b57c6, extracted core), whose figures are this run's.
 
 ![S-curves](plot_scurve.png)
 
 Over the whole threshold range (doc/scurves.md, `make scurves`: the model bench at 24, 60, 95, 130 and 166
-mV over the baseline at each CI corner, 15 runs, commit 7fc10fb with changes to documents only uncommitted,
-before the supplies were split; not run again):
-the width stays within 157.6..160.8 e- at tt, 146.1..147.9 at ss_cold and 171.8..174.9 at ff_hot, and
-width_error_pct within 7.0..9.6 %; the 50 % point lies 3..15 % above vth over the gain (the discriminator's
+mV over the baseline at each CI corner, 15 runs, commit 4985e5b, extracted core):
+the width stays within 159.5..163.1 e- at tt, 148.5..149.2 at ss_cold and 173.4..176.5 at ff_hot, and
+width_error_pct within 7.5..9.9 %; the 50 % point lies 3..16 % above vth over the gain (the discriminator's
 fitted low-pass and trip offset).
 
 ## Threshold dispersion (untrimmed)
@@ -204,13 +202,13 @@ which spreads the pixels' thresholds by 2/sqrt(45) = 0.298 of it rms (doc/design
 ## Pulse, linearity and noise
 
 Linearity on a dense grid of charges (doc/linearity.md, `make linearity`: 20 charges from 0.25 to 16 fC on
-transistors at tt, ss_cold, ff_hot and the crossing ss_cold_rclow, commit 9764ed9, before the supplies were split; not
-run again): INL over 0.5..8 fC at most 0.19 %; the output stays within 2 % of that line up to 12 fC at tt
-and ss_cold, 13 fC at ff_hot and 9 fC at ss_cold_rclow (ss at -40 C and 1.62 V with resistors and capacitors
+transistors at tt, ss_cold, ff_hot and the crossing ss_cold_rclow, commit 4a6b476, extracted core): INL over
+0.5..8 fC at most 0.21 %; the output stays within 2 % of that line up to 13 fC at tt, 12 fC at ss_cold, 14 fC
+at ff_hot and 10 fC at ss_cold_rclow (ss at -40 C and 1.62 V with resistors and capacitors
 low, the largest swing at the lowest supply).
 At 85 C and 1.62 V, where the output has the least room above it, linearity on 0.5 fC and every 1 fC from 1 to
 8 fC is at most 1.52 % (ss with resistors and capacitors low; row linearity_hot_low of benches/crossings.toml,
-`make crossings` at b7b57c6, extracted core; design review R28).
+`make crossings` at 4a6b476, extracted core; design review R28).
 
 ![pulse](plot_pulse.png)
 
@@ -234,8 +232,8 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   with no charge injected: `out` moves at most 1.35 / 1.47 / 1.49 mV at tt / ss_cold / ff_hot (50.2 mV at tt
   for the channel before the split, a copy of commit eb6db5e outside the repository).
 - **Supplies apart.** The crossings with VDDA 1.62 V and VDDD 1.98 V (ss, -40 C) and the reverse (ff, 85 C)
-  meet every row but supply_excursion at ss_cold_vddd_high, which the supply bench did not measure: it found no
-  operating point there (doc/crossings.md; signoff/pending, crossings).
+  meet every row; `out` moves at most 1.38 and 1.52 mV at the edges there (doc/crossings.md, `make crossings`
+  at 4a6b476).
 - **Start-up (R20, R24).** While the supply rises a slope detector holds the bias filters' bypass closed, and
   the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes
   a switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in
@@ -357,8 +355,6 @@ block, the discriminator and the decoupling MIM are not drawn.
 
 - Stretch ENC (150 e-) missed at every corner: 176.9 / 162.5 / 190.8 e- (row enc_stretch; the input device is
   most of the noise power).
-- The supply bench found no operating point at the crossing ss_cold_vddd_high (ss, -40 C, VDDA 1.62 V, VDDD
-  1.98 V), so supply_excursion was not measured there (doc/crossings.md; signoff/pending, crossings).
 - The extracted core carries Magic's second count of each MIM's plates (see "Test charge scale"); the
   tester's Cinj is the kit model's, and silicon's gain is a few per cent above the extracted figures
   (signoff/pending, mim_excess).

@@ -594,3 +594,20 @@ committed benches, on the schematics.
   two, `--schematic`, at the four hot, low corners and ss_cold, tt, ff_hot, ss_cold_rclow; `signoff sim
   signoff/csa.toml csa_gain --schematic` at tt, ss_cold, ff_hot; `signoff sim benches/crossings.toml
   linearity` on the tree of b7b57c6.
+
+## The supply bench voided at the crossing ss_cold_vddd_high
+- What: `make crossings` at b7b57c6: the supply bench at ss, -40 C with VDDD 1.98 V over VDDA 1.62 V gave no
+  figure: Newton's first steps failed, and in dynamic gmin stepping the bodies of feedback, bias and start-up
+  resistors printed "out of range for sqrt" (true gmin stepping then reached the right operating point, but
+  the errors void the run). 738d269 had measured it.
+- Cause: the replica discriminator and its idle twin had no starting points (the typed ones were dropped for
+  ff_cold_high, see above), and the discriminator's gain stage on VDDD (c, a V_SG under VDDD, and o) was
+  fitted on VDDA: 0.38 and 0.32 V off at this crossing. Starting the replicas' 18 nodes at their operating point,
+  or at the channel's discriminator at rest, converges directly; the channel's own c and o alone do not.
+- Fix: benches/nodeset.py --replicas writes the channel's discriminator's fits for xfire and xidle
+  (benches/nodeset_replicas.spice, included by the supply bench), and c and o are fitted as a distance under
+  vddd. At every corner with VDDD = VDDA the starting points are the same.
+- Run: the voided deck rerun by hand with the run's .spiceinit and each set of starting points; `signoff sim
+  benches/crossings.toml supply --corner ss_cold_vddd_high,ff_hot_vddd_low` (1.38 and 1.52 mV, no gmin
+  stepping), `signoff sim signoff/channel.toml supply --corner tt,ss_cold,ff_hot` (1.35 / 1.47 / 1.49 mV as
+  before); `make crossings` at 4a6b476 (doc/crossings.md).
