@@ -27,8 +27,7 @@ distance under vddd written {vddd-(...)}, so they follow the digital supply wher
 With --blocks the names lose their xch. prefix (benches that wire the blocks themselves: loop); with --bias
 only the bias block's nodes and its outputs are kept (benches that place the bias block alone); with
 --replicas the discriminator's own nodes are written for the supply bench's two discriminators xfire and xidle,
-at rest as the channel's is (without them, Newton's first steps at ss, -40 C with VDDD 1.98 V over VDDA 1.62 V
-failed and gmin stepping drove a resistor body out of range).
+at rest as the channel's is (their operating point with VDDD over VDDA needs them: doc/failures.md).
 """
 
 import os
@@ -73,14 +72,18 @@ def kept(name, mode):
     return short
 
 
-def digital(name):
-    """A net of the digital supply: hit, sel_lo, the injector's gate drive (not its far plate), the disc's hb."""
-    return name in ("hit", "sel_lo", "xch.xdisc.hb") or (name.startswith("xch.xinj.") and name != "xch.xinj.fp")
+def reference(name):
+    """How a net follows the supplies: "share" of vddd (hit, sel_lo, the injector's gate drive but not its far
+    plate, the disc's hb), "under" vddd (the disc's PMOS mirror on VDDD, c, and its output o), or "vdd"."""
+    if name in ("hit", "sel_lo", "xch.xdisc.hb") or (name.startswith("xch.xinj.") and name != "xch.xinj.fp"):
+        return "share"
+    return "under" if name in ("xch.xdisc.c", "xch.xdisc.o") else "vdd"
 
 
-def under_vddd(name):
-    """A net held a distance under the digital supply: the discriminator's PMOS mirror on VDDD (c) and its output o."""
-    return name in ("xch.xdisc.c", "xch.xdisc.o")
+# reference: (the value fitted, from the node's voltage and vddd; how the fit is written)
+FITTED = {"share": (lambda v, vddd: v / vddd, "vddd*({})"),
+          "under": (lambda v, vddd: vddd - v, "vddd-({})"),
+          "vdd": (lambda v, vddd: v, "{}")}
 
 
 def parabola(points):
@@ -119,12 +122,11 @@ def nodesets(runs, mode="channel"):
         short = kept(name, mode)
         if short is None or any(name not in t for t in tables[1:]):
             continue
-        share, under = digital(name), under_vddd(name)
-        value = [t[name] / t["vddd"] if share else t["vddd"] - t[name] if under else t[name] for t in tables]
+        of, form = FITTED[reference(name)]
+        value = [of(t[name], t["vddd"]) for t in tables]
         fit = parabola([(v - TYPICAL, y) for v, y in zip(supplies[:3], value[:3])])
         slope = (value[4] - value[3]) / (temps[4] - temps[3])
         body = f"{poly(fit, x)}{slope:+.6g}*(temp_c-({temperature}))"
-        form = "vddd*({})" if share else "vddd-({})" if under else "{}"
         targets = [f"{r}.{short.split('.', 1)[1]}" for r in REPLICAS] if mode == "replicas" else [short]
         lines += [f".nodeset v({target})={{{form.format(body)}}}" for target in targets]
     if not lines:
