@@ -1,4 +1,4 @@
-* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12-R14, R20, R24, R27, R28).
+* bias: the channel's constant-gm reference (architecture: bias; design review R2, R12-R14, R20, R24, R27-R29).
 * NMOS beta multiplier, K = 8, Rb of res_xhigh_po_0p35: Iref = 5.17 uA at tt (3.55 at ss_cold, 7.32 at
 * ff_hot). Its NMOS unit (w=28 l=4: W/L = 7 as the CSA's input finger w=7 l=1) runs in moderate inversion
 * and M2's units in weak inversion, so the unit's gm ~ ln(K)/Rb tracks 1/Rb. The CSA's input is 20 fingers
@@ -180,7 +180,7 @@ xmst vpl sd sst VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 xrst sst VSSA VSSA sky130_fd_pr__res_xhigh_po_0p35 l=3.4 mult=1
 * Bypass timer (R20, R24): the bypass holds while the reference is dead (MPC), while the supply still rises
 * (MPQ, from the slope detector below) and then for the timer: MNB1-2 (two long copies on n1, 10..30 nA)
-* discharge CB. At rest the keeper (MKS, MKN, below) holds byp at 0 V. doc/design.md: the sizing.
+* discharge CB. At rest they hold byp at 0 V against MPC's off current (fA). doc/design.md: the sizing.
 xmpc byp sdb vsu vsu sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb1 byp n1 nb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmnb2 nb n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
@@ -214,9 +214,14 @@ xmqi1p qn q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.121
 xmqi1n qn q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmqi2p qh qn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmqi2n qh qn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* MPQ: holds byp at VDDA while qh is low (the supply rising), against MNB's 10..30 nA. lvt: at ff, -40 C a
-* pfet_01v8 here lost to MNB at VDDA ~0.65 V on the 10 ms ramp, and the bypass opened for good (R24).
-xmpq byp qh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MQS1P, MQS1N: qs, qh inverted, MPQ's source: VDDA while the supply rises, VSSA at rest, so that MPQ's off
+* current (11..70 nA at ff_hot in mismatch) runs out of byp, not in (R29). lvt pull-up as MPQ; the long NMOS
+* lets qs fall late in qh's edge, and byp loses 0.01..0.09 V as MPQ turns off (bias block alone).
+xmqs1p qs qh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1
+xmqs1n qs qh VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
+* MPQ: holds byp at qs (VDDA) while qh is low (the supply rising), against MNB's 10..30 nA. lvt: at ff, -40 C
+* a pfet_01v8 here lost to MNB at VDDA ~0.65 V on the 10 ms ramp, and the bypass opened for good (R24).
+xmpq byp qh qs VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 * MRG: once the bypass has opened it sinks 19..61 nA from g to VSSA through MRS: g to 0, MH off, no tail
 * current through MQ, and a slow rise no longer closes the bypass; only a fast rise (a dip's return) does.
 xmrg rg n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
@@ -226,12 +231,6 @@ xmrs g nbyp rg VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 
 * MBP, MBN: nbyp, byp inverted; long, for a small crowbar while byp falls on the timer; none at rest.
 xmbp nbyp byp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
 xmbn nbyp byp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-* MKS, MKN: byp's keeper (R27). Once byp falls through MBP/MBN's threshold, nbyp closes MKS, and MKN (an n1
-* copy) sinks 0.36/0.65/1.08 uA (ss_cold/tt/ff_hot, byp at 0.5 V): 15x MPQ's largest off current in 200
-* samples at ff_hot (lvt, 11..70 nA at 85 C), which MNB's 10..30 nA alone did not hold. Off while byp is
-* high, so the timer is MNB's alone; off with the reference, so MPC still raises byp.
-xmks byp nbyp kn VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=1
-xmkn kn n1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
 *
 * ---------------- pre-charge pulse (R20): high while the reference is dead and 4..7 us after ----------------
 * pre closes the CSA's switch across Rf, so `in` does not charge through Rf into ~2 pF after a fast ramp

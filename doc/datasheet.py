@@ -25,7 +25,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CORE = "extracted core"
 # The view of each bench's figures: what signoff/channel.toml simulates for it.
 VIEW = {
-    "noise": CORE, "pulse": CORE, "linearity": CORE, "inject": CORE, "loop": CORE, "power": CORE,
+    "noise": CORE, "noise_powerup": CORE, "pulse": CORE, "linearity": CORE, "inject": CORE, "loop": CORE, "power": CORE,
     "startup": CORE, "startup_slow": CORE, "channel": CORE, "threshold": CORE, "dispersion": CORE, "precharge": CORE,
     "supply": CORE,
     "rcheck": "extracted feedback",

@@ -3,7 +3,7 @@ Design review: findings, fixes and the runs that show them
 
 One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (the first cut in transistors),
 R19..R22 (the drawn core, the model and the flow), R24..R26 (the start-up hold, the supplies apart and the
-starting points), R27 (the bypass at rest), R28 (linearity at 85 C and 1.62 V), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
+starting points), R27 and R29 (the bypass at rest), R28 (linearity at 85 C and 1.62 V), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
 *high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
 see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of b7b57c6 on 2026-12-26 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
 CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
@@ -172,7 +172,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
    * - R27
      - the bypass rested closed in mismatch samples at ff_hot: ENC up to 496 e-
      - high
-     - a keeper on byp (MKS, MKN: an n1 copy)
+     - MPQ's off current out of byp at rest (R29; a keeper on byp first)
      - noise (row enc_mismatch_hot)
      - met: 190.4..191.3 e- in 100 samples at ff_hot
    * - R28
@@ -181,6 +181,12 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - the load at twice the unit's W/L from its own branch (vbe), the PMOS cascode twice as wide, MP8 w=1
      - crossings (row linearity_hot_low)
      - met: at most 1.52 % (ss_hot_low_rclow)
+   * - R29
+     - after a power-up the bypass stayed closed in 23 of 199 samples at ff_hot, the keeper never engaging: ENC up to 599 e-
+     - high
+     - MPQ's source on qs (qh inverted), its off current out of byp at rest; keeper removed
+     - noise_powerup (row enc_powerup_hot)
+     - met: 190.0..191.4 e- in 200 samples at ff_hot
    * - N1
      - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the bench ground (the bench's floor plan, static; about a third of it at the pads, the rest along the column); against a threshold line referred to the periphery that is ~114..132 e- of threshold a mV, up to ~1800 e- at the far pixel
      - medium

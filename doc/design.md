@@ -80,22 +80,27 @@ low, MRG sinks 19..61 nA from g as before: a slow rise does not close the bypass
 At rest g is at 0 and MH leaks 0.005 / 0.004 / 0.19 nA (tt / ss_cold / ff_hot) through the MQ string (q held
 at the supply, scratch): the detector draws no more than that.
 
-### The bypass at rest: the keeper (design review R27)
+### The bypass at rest: MPQ's source (design review R27, R29)
 
 At rest byp must sit low, or the switches xsbp and xsbc (sources on vbp and vcasp, 0.28..0.79 V) short the
-filter resistors and the bias lines' noise reaches the load and the PMOS cascode. MPQ (lvt, 0.42 / 0.5, gate
-at VDDA) is off then, but it leaks: 27.6 nA at ff_hot and 11..70 nA over 200 mismatch samples, 68 nA at fs
-(1.98 V, 85 C) and 33..144 nA over its samples. MNB1-2, sized as the timer's 10..30 nA, cannot hold byp
-against that, and a leakage against a bias-sized current is no margin at all at 85 C.
+filter resistors and the bias lines' noise reaches the load and the PMOS cascode. MPQ (lvt, 0.42 / 0.5) is off
+then, but it leaks: 27.6 nA at ff_hot and 11..70 nA over 200 mismatch samples, 68 nA at fs (1.98 V, 85 C).
+MNB1-2, the timer's sink, pass 10..30 nA, so with MPQ's source on VDDA byp had a second state near VDDA
+wherever MPQ leaked more, and a power-up, which leaves byp at VDDA, ended there.
 
-The keeper makes it a latch. Once the timer has taken byp through MBP/MBN's threshold, nbyp closes MKS and MKN,
-an NMOS copy on n1 (w=2 l=1), sinks 0.36 / 0.65 / 1.08 uA (ss_cold / tt / ff_hot; 0.92 uA at fs, 85 C; byp
-held at 0.5 V, scratch): 15x the largest off current in the ff_hot samples, 6x in the fs ones. byp then rests
-at 0.7..4.6 mV over 200 samples at ff_hot and 2.4..11 mV at fs, 85 C (scratch .op of the channel). While
-byp is high nbyp is low and the keeper is off, so the timer and the hold are MNB's and MPQ's as before
-(startup and startup_slow unchanged: open_us 386 / 479 / 221 us after the 10 ms ramp). With a dead reference
-n1 is at 0 and the keeper sinks nothing, so MPC still raises byp. A supply ramp or a dip's return lifts byp
-through CB and MPQ, and the keeper lets go once byp crosses the threshold (the start-up bench's dips).
+MPQ's source is qs, qh inverted by MQS1P and MQS1N: at VDDA while the supply rises, at VSSA at rest. At rest
+MPQ's off current runs out of byp into qs and adds to MNB's sink. With byp held 50 mV under VDDA the pull-down
+is 38.4 nA at ff_hot (MNB 29.8, MPQ 8.6) and 45.7 nA at fs, 85 C (19.4 and 26.2); what pulls byp up is MPC's off
+current, 5.6 fA at ff_hot and 23 fA at fs (a pfet_01v8 with its gate at its source; scratch .op of the bias
+block, schematic). The low state is the only one: from a start at VDDA, byp rests at 0.013..0.015 mV in all
+200 samples of the channel at ff_hot (noise_powerup, row enc_powerup_hot), and 1.0 and 1.5 ms after a 10 us ramp
+it is at 0.015 mV or less in all 200 samples of the bias block alone (scratch; sample 57 rerun with 0.2 us
+steps, where 1 us steps stopped at 3.7 us).
+
+qs falls only once qh is well into its edge (MQS1N long, MQS1P lvt and wide); until MPQ turns off, byp follows
+qs down. qh's edge takes less than 1 us, and byp loses 0.02 / 0.01 / 0.09 V in it (tt / ss_cold / ff_hot,
+bias block alone, 10 us ramp); the timer then runs from there, and MPQ's off current shortens it at ff_hot
+(byp through 0.9 V 43 / 71 / 26 us after qh rises). At rest MQS1P's off current flows into MQS1N.
 
 ### The baseline on a slow ramp: the PMOS cascode in lvt
 
