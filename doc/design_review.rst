@@ -186,7 +186,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - high
      - MPQ's source on qs (qh inverted), its off current out of byp at rest; keeper removed
      - noise_powerup (row enc_powerup_hot)
-     - met: 190.0..191.4 e- in 200 samples at ff_hot
+     - met: 190.4..191.3 e- in 100 samples at ff_hot
    * - N1
      - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the bench ground (the bench's floor plan, static; about a third of it at the pads, the rest along the column); against a threshold line referred to the periphery that is ~114..132 e- of threshold a mV, up to ~1800 e- at the far pixel
      - medium

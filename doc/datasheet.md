@@ -234,23 +234,24 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
 - **Supplies apart.** The crossings with VDDA 1.62 V and VDDD 1.98 V (ss, -40 C) and the reverse (ff, 85 C)
   meet every row; `out` moves at most 1.38 and 1.52 mV at the edges there (doc/crossings.md, `make crossings`
   at 4a6b476).
-- **Start-up (R20, R24).** While the supply rises a slope detector holds the bias filters' bypass closed, and
-  the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after) closes
-  a switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in
-  10 us, 1 ms (benches/startup.spice) and 10 ms (benches/startup_slow.spice), VDDA and VDDD together, plus dips to
-  0.6 V and to 0 V and the core's PMOS gate held at the supply for 1 us (this disturbs the reference but does
-  not stop it, and the start-up does not act); the bypass holds to the end of each ramp and opens 493..708 us
-  after the 10 us and 1 ms ramps and 221 / 386 / 479 us after the 10 ms ramp (ff_hot / tt / ss_cold; open_us,
+- **Start-up (R20, R24, R29).** While the supply rises a slope detector holds the bias filters' bypass closed,
+  and the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after)
+  closes a switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in
+  10 us, 1 ms (benches/startup.spice) and 10 ms (benches/startup_slow.spice), VDDA and VDDD together, plus dips
+  to 0.6 V and to 0 V and the core's PMOS gate held at the supply for 1 us (this disturbs the reference but does
+  not stop it, and the start-up does not act); the bypass holds to the end of each ramp and opens 475..706 us
+  after the 10 us and 1 ms ramps and 203 / 386 / 479 us after the 10 ms ramp (ff_hot / tt / ss_cold; open_us,
   row startup_hold_slow), then the filters act (slower ramps were not run; the detector is sized for 10 ms,
   doc/design.md). settle_us (Iref within 2 % and the baseline within 2 mV, from 90 % of the supply): rows
   startup_time and startup_time_slow, <= 20 us. The 10 ms ramp meets startup_time_slow at every crossing,
-  ss_cold_rclow included (doc/crossings.md). A reference stopped at a steady supply is not restarted by the start-up at ss,
-  -40 C, 1.62 V. It comes back through leakage after milliseconds. Any rise of the supply restarts it. The
-  switch leaks at `in` when off (row precharge_leak). At rest the timer's sink holds byp at VSSA: the hold's lvt PMOS takes its source from
-  the slope detector's output inverted, at VSSA at rest, so its off current runs out of byp (R29). Started
-  from byp at VDDA, the state that a power-up leaves, byp rests at 0.013..0.015 mV and ENC reads 190.0..191.4
-  e- in 200 mismatch samples at ff_hot (row enc_powerup_hot); from the benches' starting points ENC reads
-  190.4..191.3 e- in 100 samples there (row enc_mismatch_hot; both the clean-clone run of the rows table).
+  ss_cold_rclow included (doc/crossings.md). A reference stopped at a steady supply is not restarted by the
+  start-up at ss, -40 C, 1.62 V. It comes back through leakage after milliseconds. Any rise of the supply
+  restarts it. The switch leaks at `in` when off (row precharge_leak). At rest the timer's sink holds byp at
+  VSSA: the hold's lvt PMOS takes its source from the slope detector's output inverted, at VSSA at rest, so its
+  off current runs out of byp (R29). Started from byp at VDDA, the state that a power-up leaves, byp rests at
+  0.014..0.015 mV and ENC reads 190.4..191.3 e- in 100 mismatch samples at ff_hot (row enc_powerup_hot); from
+  the benches' starting points ENC reads 190.4..191.3 e- in 100 samples there (row enc_mismatch_hot; both the
+  clean-clone run of the rows table).
 - **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.43 / 7.05
   / 16.12 mV above the bench ground at rest (vssa_port_mv, the clean-clone run of the rows table), 3.73 / 2.48 /
   5.41 mV of it at the pads and 7.70 / 4.57 / 10.70 mV along the column, and its baseline with it: against a

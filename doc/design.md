@@ -92,10 +92,10 @@ MPQ's source is qs, qh inverted by MQS1P and MQS1N: at VDDA while the supply ris
 MPQ's off current runs out of byp into qs and adds to MNB's sink. With byp held 50 mV under VDDA the pull-down
 is 38.4 nA at ff_hot (MNB 29.8, MPQ 8.6) and 45.7 nA at fs, 85 C (19.4 and 26.2); what pulls byp up is MPC's off
 current, 5.6 fA at ff_hot and 23 fA at fs (a pfet_01v8 with its gate at its source; scratch .op of the bias
-block, schematic). The low state is the only one: from a start at VDDA, byp rests at 0.013..0.015 mV in all
-200 samples of the channel at ff_hot (noise_powerup, row enc_powerup_hot), and 1.0 and 1.5 ms after a 10 us ramp
-it is at 0.015 mV or less in all 200 samples of the bias block alone (scratch; sample 57 rerun with 0.2 us
-steps, where 1 us steps stopped at 3.7 us).
+block, schematic). The low state is the only one: from a start at VDDA, byp rests at 0.013..0.015 mV in all 200
+samples of the channel at ff_hot (`signoff sim` of noise_powerup on the circuit of a167b35; row enc_powerup_hot
+takes the first 100), and 1.0 and 1.5 ms after a 10 us ramp it is at 0.015 mV or less in all 200 samples of the
+bias block alone (scratch; sample 57 rerun with 0.2 us steps, where 1 us steps stopped at 3.7 us).
 
 qs falls only once qh is well into its edge (MQS1N long, MQS1P lvt and wide); until MPQ turns off, byp follows
 qs down. qh's edge takes less than 1 us, and byp loses 0.02 / 0.01 / 0.09 V in it (tt / ss_cold / ff_hot,
@@ -147,22 +147,23 @@ device's gate bar, it adds 0.19 fF from `in` to `out` to the extracted CSA (0.21
 
 ### Result
 
-`bash .ci/run` on a clean clone of 738d269 (`signoff run signoff/channel.toml`; drawn CSA, feedback and injector
-extracted; bias and discriminator schematics), settle_us in us (rows startup_time and startup_time_slow: 20 us):
+`signoff sim signoff/channel.toml startup startup_slow --corner tt,ss_cold,ff_hot` at a167b35 (drawn CSA,
+feedback and injector extracted; bias and discriminator schematics), settle_us in us (rows startup_time and
+startup_time_slow: 20 us):
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1: 10 us ramp | 7.75 | 11.0 | 4.44 |
+| 1: 10 us ramp | 7.55 | 11.4 | 4.56 |
 | 2: 1 ms ramp | 0 | 0 | 0 |
-| 3: dip to 0.6 V | 8.38 | 10.4 | 6.44 |
-| 4: dip to 0 V | 9.50 | 10.9 | 7.44 |
-| 5: kill | 7.37 | 11.9 | 10.1 |
+| 3: dip to 0.6 V | 8.38 | 10.4 | 6.45 |
+| 4: dip to 0 V | 8.94 | 10.6 | 7.37 |
+| 5: kill | 6.95 | 12.4 | 9.69 |
 | 10 ms ramp (startup_slow) | 0 | 0 | 0 |
 
-The bypass opens 648 / 708 / 524 us after the 10 us ramp ends, 620 / 682 / 493 us after the 1 ms ramp and 386 /
-479 / 221 us after the 10 ms ramp (open_us; row startup_hold_slow: after the ramp's end). vcasp 0.63 / 0.44 /
-0.79 V with MP7, MP8 and the cascode in lvt. ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 /
-0.016 nA. Before R24 (10 us and 1 ms ramps, dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the
+The bypass opens 648 / 706 / 505 us after the 10 us ramp ends, 619 / 682 / 475 us after the 1 ms ramp and 386 /
+479 / 203 us after the 10 ms ramp (open_us; row startup_hold_slow: after the ramp's end). vcasp 0.82 / 0.58 /
+1.02 V with MP7, MP8 and the cascode in lvt. ibias_ua 5.16 / 3.54 / 7.32 uA; isu_na at most 0.007 / 0.005 /
+0.017 nA. Before R24 (10 us and 1 ms ramps, dips at 250 us): 8.07 / 11.49 / 4.78 us on the 10 us ramp, and the
 10 ms ramp was not run. The crossings are in doc/crossings.md.
 
 ## The output's room above the peak: load and PMOS cascode (design review R28)

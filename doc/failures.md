@@ -613,21 +613,22 @@ committed benches, on the schematics.
   before); `make crossings` at 4a6b476 (doc/crossings.md).
 
 ## ENC up to 599 e- at ff_hot after a power-up: the keeper never engaged (R29)
-- What: started from the state that a power-up leaves (byp at VDDA, nbyp at VSSA), the channel's operating
-  point at ff_hot kept byp above 0.3 V in 23 of 199 fixed-seed mismatch samples and up to 1.87 V, and ENC read
-  599, 470 and 300 e- in three of them (row enc_powerup_hot; the 200th run voided in gmin stepping). The bias
-  block alone, 1.5 ms after a 10 us ramp, left byp above 0.3 V in 22 of 199 samples, up to 1.87 V. The keeper
-  also held byp low against a slow return of the supply, so the bypass stayed open after it.
+- What: started from the state that a power-up leaves (byp at VDDA, nbyp at VSSA), the channel's operating point
+  at ff_hot kept byp above 0.3 V in 23 of 199 fixed-seed mismatch samples and up to 1.87 V, and ENC read 599,
+  470 and 300 e- in three of them (sample 154 voided in gmin stepping); row enc_powerup_hot takes the first 100,
+  where sample 68 reads 599 e-. The bias block alone, 1.5 ms after a 10 us ramp, left byp above 0.3 V in 22 of
+  199 samples, up to 1.87 V. The keeper also held byp low against a slow return of the supply, so the bypass
+  stayed open after it.
 - Cause: the keeper (MKS, switched by nbyp) closed only once the timer had taken byp through MBP/MBN's
   threshold. Until then byp was held down by MNB1-2 alone (10..30 nA) against MPQ's off current (lvt, 11..70 nA
   at 85 C), and where MPQ leaked more byp stayed near VDDA. Every bench started its operating point from byp
   near 0 V, where the keeper held.
 - Fix: MPQ's source on qs, qh inverted by MQS1P (lvt, w=1 l=0.5) and MQS1N (w=0.42 l=4): at rest MPQ's off
-  current runs out of byp, and MPC's off current (fA) is all that pulls byp up. The keeper is removed. From
-  byp at VDDA, byp rests at 0.013..0.015 mV and ENC reads 190.0..191.4 e- in all 200 samples; after the ramp
-  byp is at 0.015 mV or less in all 200 samples of the bias block alone, and at fs, 1.98 V, 85 C (nominal) at
-  0.02 mV. After a dip to 0.5 V for 50 us with a 100 us return at ss_cold the bypass closes (byp 1.62 V),
-  `out` is within 2 mV of its final value as the return ends, and the bypass opens 702 us later.
+  current runs out of byp, and MPC's off current (fA) is all that pulls byp up. The keeper is removed. From byp
+  at VDDA, byp rests at 0.013..0.015 mV and ENC reads 190.0..191.4 e- in all 200 samples; after the ramp byp is
+  at 0.015 mV or less in all 200 samples of the bias block alone, and at fs, 1.98 V, 85 C (nominal) at 0.02 mV.
+  After a dip to 0.5 V for 50 us with a 100 us return at ss_cold the bypass closes (byp 1.62 V), `out` is within
+  2 mV of its final value as the return ends, and the bypass opens 702 us later.
 - Run: `signoff sim signoff/channel.toml noise_powerup --corner ff_hot --samples 200` before and after the
   change; scratch decks through `signoff sim`: the bias block's power-up over the same 200 samples, before and
   after, its .op with byp held, at ff_hot and at fs and sf, 1.98 V, 85 C, and the channel's slow dip at ss_cold.
