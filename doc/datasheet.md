@@ -244,14 +244,13 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   row startup_hold_slow), then the filters act (slower ramps were not run; the detector is sized for 10 ms,
   doc/design.md). settle_us (Iref within 2 % and the baseline within 2 mV, from 90 % of the supply): rows
   startup_time and startup_time_slow, <= 20 us. The 10 ms ramp meets startup_time_slow at every crossing,
-  ss_cold_rclow included (doc/crossings.md). A reference stopped at a steady supply is not restarted by the
-  start-up at ss, -40 C, 1.62 V. It comes back through leakage after milliseconds. Any rise of the supply
-  restarts it. The switch leaks at `in` when off (row precharge_leak). At rest the timer's sink holds byp at
-  VSSA: the hold's lvt PMOS takes its source from the slope detector's output inverted, at VSSA at rest, so its
-  off current runs out of byp (R29). Started from byp at VDDA, the state that a power-up leaves, byp rests at
-  0.014..0.015 mV and ENC reads 190.4..191.3 e- in 100 mismatch samples at ff_hot (row enc_powerup_hot); from
-  the benches' starting points ENC reads 190.4..191.3 e- in 100 samples there (row enc_mismatch_hot; both the
-  clean-clone run of the rows table).
+  ss_cold_rclow included (doc/crossings.md). No bench stops the reference at a steady supply. Any rise of the
+  supply restarts a stopped one. The switch leaks at `in` when off (row precharge_leak). At rest the timer's
+  sink holds byp at VSSA: the hold's lvt PMOS takes its source from the slope detector's output inverted, at
+  VSSA at rest, so its off current runs out of byp (R29). Started from byp at VDDA, the state that a power-up
+  leaves, byp rests at 0.014..0.015 mV and ENC reads 190.4..191.3 e- in 100 mismatch samples at ff_hot (row
+  enc_powerup_hot); from the benches' starting points ENC reads 190.4..191.3 e- in 100 samples there (row
+  enc_mismatch_hot; both the clean-clone run of the rows table).
 - **Across a column (not judged).** With the supply bench's floor plan the far pixel's VSSA sits 11.43 / 7.05
   / 16.12 mV above the bench ground at rest (vssa_port_mv, the clean-clone run of the rows table), 3.73 / 2.48 /
   5.41 mV of it at the pads and 7.70 / 4.57 / 10.70 mV along the column, and its baseline with it: against a
