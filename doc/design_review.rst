@@ -60,7 +60,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - peaking centred near 200 ns; crossings with every xhigh_po scaled by the kit's tc1, tc2
      - ``make crossings`` (ss_cold_tc, ff_hot_tc, schematics; doc/crossings.md)
-     - met at both: peaking 295 ns (ss_cold_tc) and 130 ns (ff_hot_tc), every row met there (``make crossings`` at 4a6b476, schematics)
+     - met at both: peaking 295 ns (ss_cold_tc) and 130 ns (ff_hot_tc), every row met there (``make crossings`` at a167b35, schematics)
    * - R8
      - a 10 fF MIM does not track a 2 pF one: r reaches 0.81
      - medium
@@ -150,19 +150,19 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - every corner carries temp_c (and vddd); starting points follow supply and temperature (``make nodesets``)
      - ``make crossings`` (doc/crossings.md), every row at every crossing
-     - met: ``make crossings`` at 4a6b476 measured every row at every crossing, ff_cold_high and ss_cold_vddd_high included (the supply bench's two discriminators got starting points of their own, doc/failures.md)
+     - met: ``make crossings`` at a167b35 measured every row at every crossing, ff_cold_high and ss_cold_vddd_high included (the supply bench's two discriminators got starting points of their own, doc/failures.md)
    * - R24
      - the slope detector let the bias filters open while a slow supply ramp still rose: at ss_cold, 0 to 1.62 V in 4 ms, byp fell at 3.35 ms (1.36 V), settle_us 165.6 us; in 10 ms 422 us (scratch)
      - high
      - the slope detector sized for 10 ms ramps (MH 96 fingers, ten MQ in series), MRG's sink switched off while byp is high (MRS, nbyp), q buffered to an lvt MPQ (MQI1-2); the CSA's PMOS cascode, MP7 and MP8 in pfet_01v8_lvt (the replica ran out of room at ss_cold and the baseline followed VDDA on a slow ramp); a bench of its own, benches/startup_slow.spice (0 to VDDA in 10 ms at every corner), with project rows startup_time_slow, startup_hold_slow and startup_off_slow; the start-up bench's dips and kill at 1.4 ms, after the bypass opens; the ramps run (10 us, 1 ms, 10 ms) stated in the datasheet
      - startup_slow and startup (5 runs) at every corner; ``make crossings``
-     - met at every CI corner: the 10 ms ramp 0 / 0 / 0 us, the bypass opening 386 / 479 / 221 us after its end; the other runs 0..9.0 / 0..12.4 / 0..9.7 us; isu_na at most 0.017 nA; crossings (``make crossings`` at 4a6b476): the 10 ms ramp met at all nine, ss_cold_rclow included since MP8 was widened (R28; 88.9 us at 738d269), the bypass opening 72..545 us after its end
+     - met at every CI corner: the 10 ms ramp 0 / 0 / 0 us, the bypass opening 386 / 479 / 221 us after its end; the other runs 0..9.0 / 0..12.4 / 0..9.7 us; isu_na at most 0.017 nA; crossings (``make crossings`` at a167b35): the 10 ms ramp met at all nine, ss_cold_rclow included since MP8 was widened (R28; 88.9 us at 738d269), the bypass opening 60..545 us after its end
    * - R25
      - the records of the crossings and of the review table did not come from the circuit that landed: crossings.md from before the split and the start-up hold, placeholders in this table and in the README, the pending row crossings stale, the datasheet's port table putting the digital NMOS bodies on the substrate
      - low
      - ``make crossings`` at the released circuit (the supplies-apart crossings and the xhigh_po temperature-coefficient runs included, and the 10 ms ramp); every placeholder filled from named runs; the pending rows rewritten; the port table corrected (NMOS in deep n-wells on VSSD)
      - doc/crossings.md; ``grep -rn '@[A-Z0-9]*@' README.md doc/`` finds nothing
-     - met: doc/crossings.md from ``make crossings`` at 4a6b476 (every row measured and met at the nine crossings and the two temperature-coefficient runs); no placeholder in README.md or doc/; signoff/pending rewritten; the port table corrected
+     - met: doc/crossings.md from ``make crossings`` at a167b35 (every row measured and met at the nine crossings and the two temperature-coefficient runs); no placeholder in README.md or doc/; signoff/pending rewritten; the port table corrected
    * - R26
      - the supply bench's floor plan (32 x 32 pixels at 150 um pitch, every column fed from one edge), every corner: the far pixel's VSSA ~11 mV over the bench ground at tt, ~7 mV of it along the column, ~800 e- of threshold from the near to the far pixel against ~215 e- rms of mismatch; the dispersion record stated mismatch and leakage only
      - medium
@@ -210,7 +210,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - run at ss, -40 C, 1.62 V with res and cap low (crossing ss_cold_rclow)
      - ``make crossings``; ``make linearity`` (doc/linearity.md)
-     - met at ss_cold_rclow: 0.07 % (``make crossings`` at 4a6b476); the lowest-supply hot crossings read the most, 1.52 % at ss_hot_low_rclow (R28); the dense grid (doc/linearity.md, ``make linearity`` at 4a6b476) stays within 2 % up to 10 fC there
+     - met at ss_cold_rclow: 0.07 % (``make crossings`` at a167b35); the lowest-supply hot crossings read the most, 1.52 % at ss_hot_low_rclow (R28); the dense grid (doc/linearity.md, ``make linearity`` at 4a6b476) stays within 2 % up to 10 fC there
    * - C4
      - a short t_high cuts the pulse before its peak on slow parts
      - low

@@ -97,12 +97,14 @@ signoff/feedback.toml).
 
 Drawn blocks (signoff/csa.toml, feedback.toml, injector.toml; each SIGNOFF PASS): DRC clean in KLayout and
 Magic, LVS matched; areas 3057 um^2 (CSA, its load at twice the unit's W/L and its lvt PMOS cascode twice as
-wide, R28), 3848 um^2 (feedback), 327 um^2 (injector). The crossings of the ranges that CI leaves out, the supplies apart
-and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at 4a6b476): every
-row met at every crossing, the 10 ms ramp at ss_cold_rclow and linearity at 85 C and 1.62 V (row
-linearity_hot_low, at most 1.52 %) included. The records too long for CI are from the circuit of b7b57c6
-too: doc/linearity.md (`make linearity` at 4a6b476), doc/scurves.md (`make scurves` at 4985e5b) and the
-datasheet's plots (`make plots` at ebe45f6).
+wide, R28), 3848 um^2 (feedback), 327 um^2 (injector). The crossings of the ranges that CI leaves out, the
+supplies apart and the xhigh_po temperature coefficient among them, are in doc/crossings.md (`make crossings` at
+a167b35): every row met at every crossing, the 10 ms ramp at ss_cold_rclow and linearity at 85 C and 1.62 V (row
+linearity_hot_low, at most 1.52 %) included. The records too long for CI are from the circuit of b7b57c6:
+doc/linearity.md (`make linearity` at 4a6b476), doc/scurves.md (`make scurves` at 4985e5b) and the datasheet's
+plots (`make plots` at ebe45f6). a167b35 changed only the bias block's start-up network (R29), and the channel
+at rest reads the same: gain, peaking, linearity and ENC at every crossing are the same at a167b35 as at
+4a6b476.
 
 Open (the whole list is signoff/pending, which CI prints): the stretch ENC of 150 e- (missed at every
 corner); Magic's second count of each MIM's plates in every extracted figure (a 'tool:' row; the tester's

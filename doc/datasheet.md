@@ -208,7 +208,7 @@ at ff_hot and 10 fC at ss_cold_rclow (ss at -40 C and 1.62 V with resistors and 
 low, the largest swing at the lowest supply).
 At 85 C and 1.62 V, where the output has the least room above it, linearity on 0.5 fC and every 1 fC from 1 to
 8 fC is at most 1.52 % (ss with resistors and capacitors low; row linearity_hot_low of benches/crossings.toml,
-`make crossings` at 4a6b476, extracted core; design review R28).
+`make crossings` at a167b35, extracted core; design review R28).
 
 ![pulse](plot_pulse.png)
 
@@ -232,8 +232,8 @@ Figures from the clean-clone run of the rows table (extracted core) unless named
   with no charge injected: `out` moves at most 1.35 / 1.47 / 1.49 mV at tt / ss_cold / ff_hot (50.2 mV at tt
   for the channel before the split, a copy of commit eb6db5e outside the repository).
 - **Supplies apart.** The crossings with VDDA 1.62 V and VDDD 1.98 V (ss, -40 C) and the reverse (ff, 85 C)
-  meet every row; `out` moves at most 1.38 and 1.52 mV at the edges there (doc/crossings.md, `make crossings`
-  at 4a6b476).
+  meet every row; `out` moves at most 1.45 and 1.52 mV at the edges there (doc/crossings.md, `make crossings`
+  at a167b35).
 - **Start-up (R20, R24, R29).** While the supply rises a slope detector holds the bias filters' bypass closed,
   and the timer opens it only after; a pulse `pre` from the start-up (the reference dead and 4..7 us after)
   closes a switch across Rf so that `in` does not charge through 20 MOhm. Supply ramps run: 0 V to the supply in

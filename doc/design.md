@@ -118,7 +118,7 @@ at every corner, 0.06 % before; the whole sign-off at 7e1c15b). With MP8 in lvt 
 lower as a whole: vcasp 0.44 / 0.63 / 0.79 V, linearity 0.03 / 0.04 / 0.15 % (ss_cold / tt / ff_hot), and the
 slow ramp settles at every CI corner. At the crossing ss_cold_rclow (Iref 41 % over ss_cold's) the branch
 still ran out of room below ~1.5 V and the 10 ms ramp read 88.9 us (doc/failures.md); with MP8 at w=1 (R28) it
-reads 0 us there (`make crossings` at 4a6b476).
+reads 0 us there (`make crossings` at a167b35).
 
 ### The pre-charge
 
