@@ -5,7 +5,7 @@ One line for each finding of the design reviews: R1..R12 (the plan), R13..R18 (t
 R19..R22 (the drawn core, the model and the flow), R24..R26 (the start-up hold, the supplies apart and the
 starting points), R27 and R29 (the bypass at rest), R28 (linearity at 85 C and 1.62 V), C1..C4 (the second reading of the plan) and N1, met while fixing R21. Severity:
 *high*, a binding row or the tester's reading wrong in silicon; *medium*, a margin or a figure that a row did not
-see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of b7b57c6 on 2026-12-26 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
+see; *low*, a bench or a record. Results are from ``bash .ci/run`` on a clean clone of aae9e84 on 2026-12-27 (empty HOME, CI=true, nothing beside the clone): ``signoff run signoff/channel.toml`` and the drawn blocks' configurations unless the line names another run; "extracted" means the
 CSA, the feedback and the injector simulated from their extracted layouts with the bias block and the
 discriminator from their schematics; figures at tt / ss_cold / ff_hot.
 
@@ -96,7 +96,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - high
      - Rb as 16 long strings, larger matched copies, strong-inversion core mirror; 150 um^2 disc pair into diode loads
      - dispersion (row threshold_spread, 30 samples); disc (30 samples: rows disc_*_mismatch)
-     - met in this draw: 233 e- sigma (712 on the first cut; 216 at b1fba22, 265 at 738d269, 228 in 100 samples at 7cea15e: each netlist draws anew); hysteresis 5.59..8.57 mV, delay at most 57.7 ns
+     - met in this draw: 218 e- sigma (712 on the first cut; 216 at b1fba22, 265 at 738d269, 233 at b7b57c6, 228 in 100 samples at 7cea15e: each netlist draws anew); hysteresis 5.40..8.46 mV, delay at most 59.2 ns
    * - R14
      - after a supply dip the CSA stays mis-biased for ~100 us while the start-up rows read 0
      - medium
@@ -138,13 +138,13 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - high
      - the bypass holds while the supply still rises: a slope detector (0.98 pF MIM from VDDA into a diode, its 29x copy against a string of vbd copies) drives byp, and the timer runs only after it; a power-up pulse `pre` (the reference dead and 4..7 us after) closes a pre-charge switch across Rf in the CSA (nfet_01v8_lvt 0.42 / 0.15 um, drawn, pin pre); the dip re-arm of R14 is replaced by the slope detector (cells/bias.spice, cells/csa.spice, doc/design.md)
      - startup (5 runs: two ramps, two dips, the kill) at every corner and crossing; noise contributors; precharge (the switch's off current at `in`, project row precharge_leak <= 5 pA)
-     - met: settle_us 0..9.0 / 0..12.4 / 0..9.7 us over the 5 runs, the 1 ms ramp 0 at every corner (50.2 us at ss_cold before); isu_na at most 0.017 nA; the switch off 0.0013 / 0.0007 / 0.29 pA at `in`; its share of the output noise power ~2e-10 at tt and ff_hot (the noise bench's contributors at tt and ff_hot, at commit 63ac03e); crossings: the 10 us and 1 ms ramps, dips and kill met at the nine crossings of ``make crossings`` at b7b57c6 (0..12.4 us; doc/crossings.md)
+     - met: settle_us 0..8.9 / 0..12.4 / 0..9.7 us over the 5 runs, the 1 ms ramp 0 at every corner (50.2 us at ss_cold before); isu_na at most 0.017 nA; the switch off 0.0013 / 0.0007 / 0.29 pA at `in`; its share of the output noise power ~2e-10 at tt and ff_hot (the noise bench's contributors at tt and ff_hot, at commit 63ac03e); crossings: the 10 us and 1 ms ramps, dips and kill met at the nine crossings of ``make crossings`` at b7b57c6 (0..12.4 us; doc/crossings.md)
    * - R21
      - one VSS for the CSA input, the threshold and the digital returns: ~1.15 mV of ground bounce fires a pixel
      - high
      - VDDA/VSSA for the CSA, feedback, bias and the disc's front end, VDDD/VSSD for the injector's gate drive and the disc's output stage; the detector returned to its own far electrode in every bench
      - supply (row supply_excursion <= 2.5 mV, every corner)
-     - met: 1.35 / 1.47 / 1.49 mV (50.2 mV at tt on the single-VSS channel of eb6db5e, a copy outside the repository); the discriminator's decision stage and the injector's NMOS in deep n-wells on VSSD, a 5 pF MIM on the digital supply, the injector redrawn with shielded phases (doc/failures.md); crossings: 0.99..1.69 mV at the seven crossings, the two with the supplies apart 1.37 / 1.53 mV (``make crossings`` at 738d269)
+     - met: 1.36 / 1.47 / 1.49 mV (50.2 mV at tt on the single-VSS channel of eb6db5e, a copy outside the repository); the discriminator's decision stage and the injector's NMOS in deep n-wells on VSSD, a 5 pF MIM on the digital supply, the injector redrawn with shielded phases (doc/failures.md); crossings: 0.99..1.69 mV at the seven crossings, the two with the supplies apart 1.37 / 1.53 mV (``make crossings`` at 738d269)
    * - R22
      - ff_cold_high voided: starting points that could not follow temperature
      - medium
@@ -156,7 +156,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - high
      - the slope detector sized for 10 ms ramps (MH 96 fingers, ten MQ in series), MRG's sink switched off while byp is high (MRS, nbyp), q buffered to an lvt MPQ (MQI1-2); the CSA's PMOS cascode, MP7 and MP8 in pfet_01v8_lvt (the replica ran out of room at ss_cold and the baseline followed VDDA on a slow ramp); a bench of its own, benches/startup_slow.spice (0 to VDDA in 10 ms at every corner), with project rows startup_time_slow, startup_hold_slow and startup_off_slow; the start-up bench's dips and kill at 1.4 ms, after the bypass opens; the ramps run (10 us, 1 ms, 10 ms) stated in the datasheet
      - startup_slow and startup (5 runs) at every corner; ``make crossings``
-     - met at every CI corner: the 10 ms ramp 0 / 0 / 0 us, the bypass opening 386 / 479 / 221 us after its end; the other runs 0..9.0 / 0..12.4 / 0..9.7 us; isu_na at most 0.017 nA; crossings (``make crossings`` at a167b35): the 10 ms ramp met at all nine, ss_cold_rclow included since MP8 was widened (R28; 88.9 us at 738d269), the bypass opening 60..545 us after its end
+     - met at every CI corner: the 10 ms ramp 0 / 0 / 0 us, the bypass opening 386 / 479 / 203 us after its end; the other runs 0..8.9 / 0..12.4 / 0..9.7 us; isu_na at most 0.017 nA; crossings (``make crossings`` at a167b35): the 10 ms ramp met at all nine, ss_cold_rclow included since MP8 was widened (R28; 88.9 us at 738d269), the bypass opening 60..545 us after its end
    * - R25
      - the records of the crossings and of the review table did not come from the circuit that landed: crossings.md from before the split and the start-up hold, placeholders in this table and in the README, the pending row crossings stale, the datasheet's port table putting the digital NMOS bodies on the substrate
      - low
@@ -168,7 +168,7 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - medium
      - the supply bench prints each rail's static drop in the pads' part and the column's (vssa_pads_mv, vssa_column_mv; vdda, vddd, vssd the same); doc/dispersion.md states every term (mismatch at one vth, e- a nA of leakage, e- a mV of VSSA against the vth line's reference from the model's gain, the floor plan's near-to-far gradient and the pads' offset) and their sum over leakage and ground spreads; the datasheet states what a matrix's grid must hold; in a later design, a threshold referred to the pixel's own baseline
      - supply (the drops printed, no row); dispersion and model at tt (``make dispersion``)
-     - stated, not judged: at tt 121.4 e- a mV (the model's 51.42 mV/fC); VSSA 3.73 mV at the pads (452 e-) and 7.70 mV along the column (935 e- near to far, 279 e- rms over the matrix) against 233 e- rms of mismatch in this draw; the ground term at or below the mismatch term needs at most 6.4 mV along a column; at ss_cold / ff_hot 4.57 / 10.70 mV along the column (609 / 1225 e-, the pulse bench's gain); doc/dispersion.md and the datasheet from the same run, extracted
+     - stated, not judged: at tt 121.4 e- a mV (the model's 51.42 mV/fC); VSSA 3.73 mV at the pads (452 e-) and 7.70 mV along the column (935 e- near to far, 279 e- rms over the matrix) against 218 e- rms of mismatch in this draw; the ground term at or below the mismatch term needs at most 6.0 mV along a column; at ss_cold / ff_hot 4.57 / 10.70 mV along the column (609 / 1225 e-, the pulse bench's gain); doc/dispersion.md and the datasheet from the same run, extracted
    * - R27
      - the bypass rested closed in mismatch samples at ff_hot: ENC up to 496 e-
      - high

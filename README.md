@@ -49,24 +49,22 @@ layout/png.py and layout/injector_png.py).
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit b7b57c6 on 2026-12-26 (empty HOME, CI=true, nothing beside
-the clone; 88 min on this machine with `make crossings` running beside it): `signoff run signoff/channel.toml`
-measured every row at every corner, met them all, threshold_spread included (232.6 e- in this draw), and
-ended SIGNOFF FAIL only because signoff/pending still listed threshold_spread, under which nothing failed; the
-row was taken out of signoff/pending after that run. The planted faults were caught (3 of 3). csa.toml,
-feedback.toml and injector.toml did not run in that clone (`set -e` stopped the loop): `signoff run
-signoff/csa.toml` in the work tree with b7b57c6's CSA ended SIGNOFF PASS; the feedback and the injector have
-not changed since 738d269, whose clean clone ended SIGNOFF PASS for both. doc/datasheet.md has every row at every corner (its table written from the same figures by doc/datasheet.py). View: "extracted"
-means the CSA, the feedback and the injector simulated from their extracted layouts (Magic, capacitance) with
-the bias block, the discriminator and the decoupling MIM from their schematics, which is what
-signoff/channel.toml simulates; signoff's report says so, and its row lines read "on the schematic" for that
-reason. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and
-cap low), VDDD equal to VDDA.
+From `bash .ci/run` on a clean clone of commit aae9e84 on 2026-12-27 (empty HOME, CI=true, nothing beside the
+clone; 81 min on this machine, `make crossings` running beside it for the first 28 min): `signoff run
+signoff/channel.toml` measured every row at every corner and met them all (spec 36 of 36), threshold_spread
+included (218.2 e- in this draw), caught the planted faults (3 of 3) and ended SIGNOFF PASS; csa.toml,
+feedback.toml and injector.toml each ended SIGNOFF PASS. doc/datasheet.md has every row at every corner (its
+table written from the same figures by doc/datasheet.py). View: "extracted" means the CSA, the feedback and the
+injector simulated from their extracted layouts (Magic, capacitance) with the bias block, the discriminator and
+the decoupling MIM from their schematics, which is what signoff/channel.toml simulates; signoff's report says
+so, and its row lines read "on the schematic" for that reason. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40
+C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), VDDD equal to VDDA.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
 | ENC at 1 pF, 1 nA (noise.enc_e) | <= 250 e- (stretch 150) | 176.9 | 162.5 | 190.8 | extracted |
 | the same in 100 fixed-seed mismatch samples at ff_hot (project row enc_mismatch_hot) | <= 250 e- | | | 190.4..191.3 | extracted |
+| the same from the state that a power-up leaves, byp at VDDA (noise_powerup, project row enc_powerup_hot) | <= 250 e- | | | 190.4..191.3 | extracted |
 | peak charge gain (pulse.gain_mv_fc) | >= 30 mV/fC | 51.5 | 46.8 | 54.5 | extracted |
 | peaking time (pulse.peaking_ns) | 80..400 ns | 206 | 258 | 164 | extracted |
 | linearity 0.5 fC and 1..8 fC in 1 fC steps (linearity.inl_pct) | <= 2 % | 0.079 | 0.011 | 0.23 | extracted |
@@ -76,19 +74,19 @@ cap low), VDDD equal to VDDA.
 | model's S-curve width against the ENC (model.width_error_pct) | <= 15 % | 8.9 | 8.5 | 7.8 | model |
 | whole channel with the sequencer, miscounts (channel.miscounts) | 0 | 0 | 0 | 0 | extracted |
 | the same with mismatch, 10 fixed-seed samples | 0 at tt | 0 (all 10) | | | extracted |
-| start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..9.0 | 0..12.4 | 0..9.7 | extracted |
+| start-up settling, Iref and baseline, 5 runs (startup.settle_us) | <= 20 us | 0..8.9 | 0..12.4 | 0..9.7 | extracted |
 | the same on a 10 ms ramp (startup_slow.settle_us, project row) | <= 20 us | 0 | 0 | 0 | extracted |
-| bypass opening after the 10 ms ramp's end (startup_slow.open_us, project row) | >= 0 us | 386 | 479 | 221 | extracted |
-| output excursion at the matrix's digital edges (supply.excursion_mv, project row) | <= 2.5 mV | 1.35 | 1.47 | 1.49 | extracted |
+| bypass opening after the 10 ms ramp's end (startup_slow.open_us, project row) | >= 0 us | 386 | 479 | 203 | extracted |
+| output excursion at the matrix's digital edges (supply.excursion_mv, project row) | <= 2.5 mV | 1.36 | 1.47 | 1.49 | extracted |
 | pre-charge switch's leakage at `in` (precharge.iin_pa, project row) | <= 5 pA | 0.001 | 0.0007 | 0.29 | extracted |
-| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 233 | | | extracted |
+| threshold spread at one vth, sigma of 30 samples (dispersion.thr_e, project row) | <= 250 e- | 218 | | | extracted |
 | sequencer bench / unknown outputs after reset (seqsim) | 0 / 0 | 0 / 0 | | | RTL, Icarus |
 | routed violations; setup / hold slack slow, fast (seqflow) | 0; >= 0 ns | 0; 1.01 / 0.91, 5.29 / 0.09 | | | routed, sky130hd |
 
 The model's figures: S-curve width 161.1 / 148.7 / 175.9 e- against the ENC of 176.9 / 162.5 / 190.8 e-; its
 pulse gain within 0.26 / 0.08 / 1.00 % of the transistors'. The untrimmed threshold dispersion's terms at tt
-(doc/dispersion.md, the same run): 233 e- of mismatch in this draw (its 30-sample sigma moves by ~13 % with
-every change of the netlist: 216, 277, 242, 265 and 233 e- in the last five draws), 2434 e- a nA of leakage
+(doc/dispersion.md, the same run): 218 e- of mismatch in this draw (its 30-sample sigma moves by ~13 % with
+every change of the netlist: 277, 242, 265, 233 and 218 e- in the last five draws), 2434 e- a nA of leakage
 spread, 121.4 e- a mV of VSSA against the threshold line's reference, and in the supply bench's floor plan 935
 e- from the near to the far pixel of a column; the datasheet says what a matrix's grid must hold.
 The planted faults are caught: a logic slip (logic_bench), a start-up sense left open (startup_off), CL drawn a
