@@ -182,11 +182,11 @@ discriminator from their schematics; figures at tt / ss_cold / ff_hot.
      - crossings (row linearity_hot_low)
      - met: at most 1.52 % (ss_hot_low_rclow)
    * - R29
-     - after a power-up the bypass stayed closed in 23 of 199 samples at ff_hot, the keeper never engaging: ENC up to 599 e-
+     - after a power-up the bypass stayed closed in 23 of 199 samples at ff_hot: ENC up to 599 e-
      - high
-     - MPQ's source on qs (qh inverted), its off current out of byp at rest; keeper removed
-     - noise_powerup (row enc_powerup_hot)
-     - met: 190.4..191.3 e- in 100 samples at ff_hot
+     - MPQ's source on qs, so its off current leaves byp; keeper removed
+     - row enc_powerup_hot
+     - met: 190.4..191.3 e-, 100 samples
    * - N1
      - found with the supply bench: the far pixel of a column sits with VSSA up to ~15 mV above the bench ground (the bench's floor plan, static; about a third of it at the pads, the rest along the column); against a threshold line referred to the periphery that is ~114..132 e- of threshold a mV, up to ~1800 e- at the far pixel
      - medium
